@@ -1,0 +1,67 @@
+# UMARS build. Everything under build/ is made from the sources here.
+#   make            netlist the leaf cells and synthesise the logic into SPICE
+#   make pattern    the main job: the pattern bench at typical, with its figures
+#   make test       the project's unit tests, then the whole sign-off run
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+CELLS := umars_bitcell umars_repcell umars_predec umars_wldrv umars_precharge \
+         umars_colmux umars_senseamp umars_wdrv umars_ctrl
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic array stimuli pattern test unit signoff clean
+all: netlists logic array stimuli
+
+netlists: $(NETLISTS)
+
+# xschem wants a .xschem folder in HOME; CI runs with an empty HOME, so give it one here.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# The 16 x 16 array: 256 repeated bitcells and their wire, written by one loop.
+array: build/spice/umars_array.spice
+build/spice/umars_array.spice: tools/gen_array.py
+	$(PYTHON) tools/gen_array.py $@
+
+# Input waveforms of the whole-circuit benches, from their cycle schedules.
+STIMULI := $(foreach b,pattern read walk powerup,build/stim/$(b)_stim.spice)
+stimuli: $(STIMULI)
+build/stim/%_stim.spice: benches/gen_stimuli.py benches/schedule.py
+	$(PYTHON) benches/gen_stimuli.py $* $@
+
+# The main job: the pattern bench at typical, with every figure it prints.
+pattern: all
+	signoff sim signoff/umars.toml pattern --corner tt
+
+# The test command: the project's unit tests, then the whole sign-off run.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/umars.toml
+
+clean:
+	rm -rf build
+
+# Logic
+# umars_io: Yosys onto sky130_fd_sc_hd, then the gate-level netlist as a SPICE subcircuit
+# of kit cells, with the port order that the macro's top level uses.
+UMARS_IO_PORTS := CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3 \
+                  SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 VDD VSS
+
+logic: build/spice/umars_io.spice
+
+build/logic/umars_io.v: rtl/umars_io.sv synth/umars_io.tcl
+	@mkdir -p build/logic
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/logic/umars_io.log -c synth/umars_io.tcl
+
+build/spice/umars_io.spice: build/logic/umars_io.v tools/v2spice.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/v2spice.py --ports "$(UMARS_IO_PORTS)" -o $@ $<

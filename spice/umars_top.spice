@@ -1,0 +1,83 @@
+* umars_top: the UMARS macro, 64 words of 4 bits, on transistors.
+* Ports: CLK CS WE A[5:0] D[3:0] in, Q[3:0] out (each into the chip's 20 fF), and the
+* supply split by block group so that a bench can measure energy by group; the chip
+* ties the four VDD pins to one supply (1.62-1.98 V) and VSS to ground.
+*   VDD_IO   umars_io: input flip-flops, column decode, data clock gate
+*   VDD_DEC  umars_rowdec and umars_ctrl: decoder, wordline drivers, control
+*   VDD_ARR  umars_array and umars_replica: bitcells, replica column, replica row
+*   VDD_SL   four umars_slice and four umars_wdrv: precharge, mux, sense, output, write
+* Bit i of a word is in slice i, column 4i + A[1:0], row A[5:2].
+.include build/spice/umars_array.spice
+.include spice/umars_rowdec.spice
+.include spice/umars_replica.spice
+.include spice/umars_slice.spice
+.include build/spice/umars_io.spice
+
+.subckt umars_top CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
++ VDD_IO VDD_DEC VDD_ARR VDD_SL VSS
+xio CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3
++ SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 VDD_IO VSS umars_io
+
+xctrl CLK CS_Q WE_Q RBL RWL_FAR SAD0 SAD1 SAD2 SAD3 WLEN RWLEN PCH_B EQ_B SAE WDEN
++ VDD_DEC VSS umars_ctrl
+
+xrow AR0 AR1 AR2 AR3 WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 RWL VDD_DEC VSS umars_rowdec
+
+xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD_ARR VSS umars_array
+
+xrep RWL RBL RWL_FAR PCH_B VDD_ARR VSS umars_replica
+
+xs0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PCH_B EQ_B SEL0 SEL1 SEL2 SEL3
++ SEL_B0 SEL_B1 SEL_B2 SEL_B3 SAE DL0 DLB0 Q0 SAD0 VDD_SL VSS umars_slice
+xs1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 PCH_B EQ_B SEL0 SEL1 SEL2 SEL3
++ SEL_B0 SEL_B1 SEL_B2 SEL_B3 SAE DL1 DLB1 Q1 SAD1 VDD_SL VSS umars_slice
+xs2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 PCH_B EQ_B SEL0 SEL1 SEL2 SEL3
++ SEL_B0 SEL_B1 SEL_B2 SEL_B3 SAE DL2 DLB2 Q2 SAD2 VDD_SL VSS umars_slice
+xs3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 PCH_B EQ_B SEL0 SEL1 SEL2 SEL3
++ SEL_B0 SEL_B1 SEL_B2 SEL_B3 SAE DL3 DLB3 Q3 SAD3 VDD_SL VSS umars_slice
+
+xw0 DQ0 WDEN DL0 DLB0 VDD_SL VSS umars_wdrv
+xw1 DQ1 WDEN DL1 DLB1 VDD_SL VSS umars_wdrv
+xw2 DQ2 WDEN DL2 DLB2 VDD_SL VSS umars_wdrv
+xw3 DQ3 WDEN DL3 DLB3 VDD_SL VSS umars_wdrv
+
+* Wires between blocks that no block holds, estimated from the floorplan (array 48 um
+* wide and 64 um tall at the 3.0 x 4.0 um cell; slices below, decoder and control to
+* the left). Metal at about 0.15 fF/um with its neighbours.
+* RBL from the replica column's foot to the detector in umars_ctrl: about 30 um.
+crbl RBL VSS 4.5f
+* RWL_FAR from the replica row's far end back to umars_ctrl: about 60 um.
+crwlf RWL_FAR VSS 9f
+* WLEN and RWLEN from umars_ctrl to the predecoders: about 20 um each.
+cwlen WLEN VSS 3f
+crwlen RWLEN VSS 3f
+* SA_done of each slice back to umars_ctrl: 10 to 50 um, 30 um on average.
+csad0 SAD0 VSS 1.5f
+csad1 SAD1 VSS 3f
+csad2 SAD2 VSS 4.5f
+csad3 SAD3 VSS 6f
+* AR[3:0] from the input flops to the predecoders: about 30 um each.
+car0 AR0 VSS 4.5f
+car1 AR1 VSS 4.5f
+car2 AR2 VSS 4.5f
+car3 AR3 VSS 4.5f
+* SEL and SEL_B from the column decode to the first slice: about 20 um each (their run
+* across the four slices is in umars_slice).
+csel0 SEL0 VSS 3f
+csel1 SEL1 VSS 3f
+csel2 SEL2 VSS 3f
+csel3 SEL3 VSS 3f
+cselb0 SEL_B0 VSS 3f
+cselb1 SEL_B1 VSS 3f
+cselb2 SEL_B2 VSS 3f
+cselb3 SEL_B3 VSS 3f
+* WDEN and DQ to the write drivers beside the slices: about 50 um and 20 um.
+cwden WDEN VSS 7.5f
+cdq0 DQ0 VSS 3f
+cdq1 DQ1 VSS 3f
+cdq2 DQ2 VSS 3f
+cdq3 DQ3 VSS 3f
+.ends umars_top

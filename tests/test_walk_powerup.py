@@ -1,0 +1,99 @@
+"""Tests of the walking-address and power-up measurements (benches/walk_post.py and
+benches/powerup_post.py), on the synthetic macro of tests/test_meas.py."""
+
+import pytest
+
+from test_meas import NS, VDD, Signal, macro, run, schedule, write
+
+
+def test_walk_known_answers(tmp_path):
+    cycles = schedule.walk_cycles()
+    write(tmp_path, "walk.dat", macro(cycles), cycles)
+    result, f = run("walk_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f["errors"] == 0
+    # Addresses 0, 1, 2 share row 0; 4, 8, 16, 32 are rows 1, 2, 4, 8: five rows.
+    assert f["rows_covered"] == 5
+    assert f["selects_covered"] == 3   # selects 0, 1 and 2
+    assert f["wl_pulses_max"] == 1
+
+
+def test_walk_merged_addresses_read_back_wrong(tmp_path):
+    # A decoder that merges address 32 into 0 reads word 0's data there.
+    cycles = schedule.walk_cycles()
+    wrong = [c if not (c.op == "R" and c.addr == 32) else schedule.Cycle("R", 32, schedule.WALK_DATA[0], 0.6)
+             for c in cycles]
+    write(tmp_path, "walk.dat", macro(wrong), cycles)
+    result, f = run("walk_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = bin(schedule.WALK_DATA[0] ^ schedule.WALK_DATA[-1]).count("1")
+    assert f["errors"] == expected
+
+
+def test_walk_needs_its_own_file(tmp_path):
+    cycles = schedule.walk_cycles()
+    write(tmp_path, "pattern.dat", macro(cycles), cycles)
+    result, _ = run("walk_post.py", tmp_path)
+    assert result.returncode == 1 and "walk.dat" in result.stderr
+
+
+def powerup_signals(cycles, on_a=3 * NS, on_b=0.0, bad_bit=None):
+    """Two synthetic macros; pch_b of each falls at the given time (0: low from the start)."""
+    base = macro(cycles)
+    sig = {"clk": base["clk"]}
+    for copy in ("a", "b"):
+        for i in range(4):
+            sig[f"q{copy}{i}"] = base[f"q{i}"]
+    if bad_bit is not None:
+        flipped = Signal(VDD)
+        flipped.parts = [(s, r, e, f, -a) for s, r, e, f, a in base[f"q{bad_bit}"].parts]
+        sig[f"qb{bad_bit}"] = flipped if base[f"q{bad_bit}"].parts else Signal(VDD)
+    for copy, on in (("a", on_a), ("b", on_b)):
+        pch = Signal()
+        if on > 0:
+            pch.trapezoid(0.0, 0.0, on - 50e-12, 100e-12, VDD)
+        sig[f"pch{copy}"] = pch
+    return sig
+
+
+def test_powerup_known_answers(tmp_path):
+    cycles = schedule.powerup_cycles()
+    write(tmp_path, "powerup.dat", powerup_signals(cycles), cycles)
+    result, f = run("powerup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f["powerup_errors"] == 0
+    assert f["pch_on_ns"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("times", [(3 * NS, 5 * NS), (5 * NS, 3 * NS)])
+def test_powerup_takes_the_later_macro_in_either_order(tmp_path, times):
+    cycles = schedule.powerup_cycles()
+    write(tmp_path, "powerup.dat", powerup_signals(cycles, *times), cycles)
+    result, f = run("powerup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f["pch_on_ns"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_powerup_counts_a_wrong_bit_of_either_macro(tmp_path):
+    cycles = schedule.powerup_cycles()
+    write(tmp_path, "powerup.dat", powerup_signals(cycles, bad_bit=1), cycles)
+    result, f = run("powerup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f["powerup_errors"] >= 1
+
+
+def test_powerup_precharge_never_on_fails(tmp_path):
+    cycles = schedule.powerup_cycles()
+    sig = powerup_signals(cycles)
+    stuck = Signal(VDD)
+    sig["pchb"] = stuck
+    write(tmp_path, "powerup.dat", sig, cycles)
+    result, _ = run("powerup_post.py", tmp_path)
+    assert result.returncode == 1 and "never turned on" in result.stderr
+
+
+def test_powerup_missing_column_fails(tmp_path):
+    cycles = schedule.powerup_cycles()
+    write(tmp_path, "powerup.dat", powerup_signals(cycles), cycles, drop_columns=("qb3",))
+    result, _ = run("powerup_post.py", tmp_path)
+    assert result.returncode == 1 and "qb3" in result.stderr

@@ -1,0 +1,86 @@
+# Design failures
+
+Each failure met while building UMARS, with its cause and its fix. Figures name the run
+that showed them; all are schematic (no layout is drawn yet).
+
+## Logic (umars_io)
+1. **The synthesised decode used low-power isolation cells.** abc mapped the column
+   decode onto `lpflow_isobufsrc_1` and `lpflow_inputiso1p_1`, which the stock flow's
+   sky130hd platform does not allow. Fix: `-dont_use` on `lpflow_*` and `probe*` in both
+   `dfflibmap` and `abc` (synth/umars_io.tcl).
+2. **The netlist's port order was not the RTL's.** read_slang writes ports in its own
+   order, and `splitnets -ports` scrambled them further, so the SPICE subcircuit would
+   have wired A to CLK. Fix: no `splitnets`; tools/v2spice.py takes the port order from
+   the Makefile (`--ports`) and checks it against the module's ports.
+3. **SEL is the slowest logic output**: 0.50 ns at tt and 0.91 ns at ss from CLK, at
+   10 fF (hand run of the synthesised netlist). Resizing in synthesis changed nothing, and
+   swapping the select flops to dfxtp_4 gave 0.46 ns. Kept; the control's matched delay
+   (ARDY, in umars_ctrl) carries a copy of the select's load so that it waits for SEL.
+
+## Netlisting
+4. **xschem wrote the leaf as a commented top level.** `--tcl 'set top_is_subckt 1'`
+   runs after the netlist mode is fixed. Fix: `--preinit 'set top_is_subckt 1'` (Makefile).
+
+## Bitcell and row decoder
+5. **A third stable point in the cold read butterfly** (ss and fs, with a 0.42/0.15
+   pull-down): the pull-down and the access device were both near threshold at the trip,
+   so the loop gain there fell below one. Fix: the pull-up 0.42/0.25 and pull-down
+   0.42/0.6; the snm bench takes the outer two lobes.
+6. **4.4 fF a cell on the wordline** with a 0.42/1.5 access device. Fix: 0.42/1.0 with
+   a 0.42/0.6 pull-down, which keeps I_read near 33 uA at tt (2.7 fF a cell).
+7. **A slow predecoder edge at ff, 125 C**: a 3.5 um EN pull-up fighting the NAND3 stack
+   took 110 ps, and the wordline fall 261 ps. Fix: a 5 um pull-up (169 ps).
+8. **The first snm bench relied on measures that fail in normal runs**, which voids a
+   sign-off run. Fix: crossings and lobes by vector maths in `.control`, no `meas`.
+9. **The hold butterfly's stable points sat at the ends of the sweep.** Fix: sweep to
+   plus and minus 1.2 VDD.
+
+## Slice (precharge, mux, sense amplifier, write driver)
+10. **A systematic offset of 22 mV** with nominal devices: the output latch (a NAND pair)
+    sat directly on the amplifier's outputs, so each side's load depended on the stored Q.
+    Fix: identical buffers on both outputs, the Q drivers fed from them, a weak keeper on
+    Q. The residual is below 0.1 mV (offset bench, tt, nominal).
+11. **Offset sigma too high**: 13.4 mV over 8 seeds (inputs 1.5/0.4, cross-coupled NMOS
+    2.0/0.15), then 7.07 mV over 40 (1.5/0.5 and 3.0/0.35). With DL near VDD the input pair
+    is already in triode when the cross-coupled NMOS turn on, so their threshold mismatch
+    reaches the input at 0.5 to 0.7 times. Fix: inputs 4 x 2.0/0.5 and cross-coupled NMOS
+    6.0/0.2: 5.35 mV over 40 seeds at tt (offset bench, `signoff sim ... --samples 40`).
+12. **SA_done rose before the latch had decided**: a NAND of the two outputs, and later a
+    gate on the buffered outputs, switched at the latch's undecided level (both outputs at
+    0.6-0.8 V). Under R7 that would restart precharge under an undecided latch. Fix: a
+    detector that conducts only when the outputs differ by about 0.6 V at any common level.
+    It costs speed: SAE to SA_done 265 ps at tt against a 150 ps target.
+13. **The offset search hung on a trial at exactly 0 V**: with nominal devices the latch is
+    balanced and never resolves in a noiseless simulator. Fix: an off-centre search range
+    (-100 to +103.1 mV, 12 halvings); a trial still unresolved is decided by the sign of
+    the outputs and counted; both ends of the range must resolve, or the run fails.
+14. **ngspice bookkeeping in the offset search**: vectors made after a `tran` are lost at
+    the next one, `meas val=` rejects `const.x`, and an `if` on a vector missing after a
+    failed measure is silently false. Fix: loop state kept in the const plot, and every
+    check sets a flag only when its figures are present and right.
+
+## Control and the whole macro
+15. **The wordline stayed on about 1.0 ns** (first integration, read bench at tt: swing
+    1.44 V, dV_BL 630 mV, access 2.34 ns). The replica was slow with N_rep = 4, and the
+    wordline was ended through the detector inverter and three more gates. Fix, first
+    step: N_rep = 8, RBL itself drives the NAND2 that ends WLEN, and a shorter start path
+    (a NAND4 into a NAND latch). Read bench at tt after it: wordline on 0.79 ns, swing
+    1.23 V, dV_BL 501 mV, access 2.16 ns. R1's 0.3 V target is still far: the loop from
+    the replica's trip to the wordline's fall is about 0.5 ns of gates (two in the
+    control, four in the decoder).
+16. **The replica's dummy row drew a read current from every cell**: its bitlines were
+    tied to VDD, so each of the 16 dummy cells sank I_read while RWL was high, 0.69 pJ a
+    read in VDD_ARR (pattern bench at tt). Fix: each dummy cell's bitlines are stubs of its
+    own, which no precharge drives: 0.12 pJ a read (walk bench at tt, split supplies).
+17. **Read energy 5.7 pJ against the 1.5 pJ limit** (pattern bench at tt, first
+    integration). Split by block (walk bench at tt, the control and the replica on their
+    own supplies): control 1.78 pJ, row decoder 1.38 pJ, slices 2.08 pJ. Second attempt:
+    the predecoder and wordline driver sized for energy (their drivers had been sized for
+    speed, 8 and 10 um), the replica's dummy row fixed (failure 16): 5.0 pJ (walk bench at
+    tt: control 1.64, row decoder 0.91, slices 2.05, replica 0.12, logic 0.28). Unmet and
+    listed in signoff/pending; the next steps are the control's loads (PCH_B, SAE, EQ_B,
+    WLEN and its kit cells), the sense amplifier's size and the bitline swing.
+18. **A longer transient step made the whole-macro runs slower**: `.tran 100p` and
+    `.tran 250p`, which lift ngspice's largest internal step, ran a 45 ns window for over
+    7.5 minutes against 2.4 minutes with `.tran 20p`. Kept 20 ps; the KLU solver
+    (`klu` in the configuration's options) took the window from 3.2 to 2.4 minutes.
