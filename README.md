@@ -46,7 +46,39 @@ turns precharge on by itself, from any state, and Q is undefined until the first
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is **schematic** (the leaf cells from their xschem schematics, the levels
+above from their SPICE, estimated wire loads, junction areas on every device), from the
+whole sign-off run `signoff run signoff/umars.toml` (`make test`), whose runs are under
+build/signoff/umars/spec/BENCH/CORNER. No figure is from an extracted layout or from the
+model yet. The specification's rows about the slice are judged on its extracted layout,
+which is not drawn yet, so they stand in `signoff/pending`; the project's `*_schematic`
+rows hold the same limits on the schematic at every corner.
+
+| figure (bench) | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| pattern: bits wrong, 16 rows and 4 selects covered (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access, CLK to Q at 50%, 20 fF, worst timed read, ns (read) | 4.0 (stretch 2.5 at tt) | 2.16 | 3.40 | 1.73 | 2.67 | 2.57 |
+| dV_BL at the sense enable, least, mV (read) | 80 or more | 501 | 669 | 441 | 415 | 495 |
+| dV on the data lines at the sense enable, least, mV (read) | | 361 | 442 | 300 | 305 | 385 |
+| bitline swing when the wordline turns off, mV (read) | target 300 at tt (R1) | 1234 | 1350 | 1172 | 1050 | 1174 |
+| read SNM, nominal devices, mV (snm) | 120 or more | 369 | 345 | 380 | 300 | 391 |
+| I_read of a cell, uA (snm) | target 20-40 at tt | 33.0 | 27.5 | 36.0 | 21.3 | 28.4 |
+| SAE to SA_done, 100 mV in, ps (offset, nominal) | | 265 | 363 | 228 | 336 | 321 |
+| sense-amplifier offset, 40 fixed seeds, mV (offset) | sigma 8 or less | sigma 5.35, mean +0.21 | | | | |
+| read energy a read, pJ (pattern) | 1.5 or less at tt | **4.93: unmet** | | | | |
+| ... of which umars_io (flops, decode) | | 0.26 | | | | |
+| ... row decoder and control | | 2.56 | | | | |
+| ... array and replica column | | 0.12 | | | | |
+| ... slices (precharge, mux, sensing, outputs) and write drivers | | 1.99 | | | | |
+| pattern bench wall time, min (pattern, eight runs at once on eight cores) | target 20 (R9) | 30.8 | 31.2 | 28.1 | 31.0 | 30.7 |
+
+At typical the whole macro also holds the project's own rows (tt only for now): one
+wordline pulse a cycle (pattern), the largest unselected wordline 5.6 mV (read), no
+precharge-wordline overlap, no wordline pulse and no change of Q in cycles with CS low,
+the walking-address bench reads back all seven words (walk), and two macros started in
+forced control states turn precharge on by 1.27 ns and then write and read correctly
+(powerup). The read energy is more than three times its limit: `docs/failures.md` (17)
+says where it goes and what comes next.
 
 ## Using it
 

@@ -77,8 +77,8 @@ that showed them; all are schematic (no layout is drawn yet).
     own supplies): control 1.78 pJ, row decoder 1.38 pJ, slices 2.08 pJ. Second attempt:
     the predecoder and wordline driver sized for energy (their drivers had been sized for
     speed, 8 and 10 um), the replica's dummy row fixed (failure 16): 5.0 pJ (walk bench at
-    tt: control 1.64, row decoder 0.91, slices 2.05, replica 0.12, logic 0.28). Unmet and
-    listed in signoff/pending; the next steps are the control's loads (PCH_B, SAE, EQ_B,
+    tt: control 1.64, row decoder 0.91, slices 2.05, replica 0.12, logic 0.28), and 4.93 pJ
+    in the sign-off run's pattern bench at tt. Unmet and listed in signoff/pending; the next steps are the control's loads (PCH_B, SAE, EQ_B,
     WLEN and its kit cells), the sense amplifier's size and the bitline swing.
 18. **A longer transient step made the whole-macro runs slower**: `.tran 100p` and
     `.tran 250p`, which lift ngspice's largest internal step, ran a 45 ns window for over

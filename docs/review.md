@@ -12,18 +12,18 @@ corner. A finding that nothing answers yet says so, and stands in signoff/pendin
 
 | finding | what answers it | result at tt |
 |---|---|---|
-| R1 loop delay, not the replica, set the bitline swing; read energy | The detector ends the wordline directly: RBL drives the NAND2 that ends WLEN, two gates before the predecoders (umars_ctrl, row 4). The read bench prints the swing when the wordline turns off (swing_mv); the pattern bench prints read energy by supply group. | RUN_R1 |
-| R2 replica must set dV_BL and track skewed corners | Replica cells keep the access-and-pull-down stack (umars_repcell); N_rep = 8, so (VDD - V_trip)/N_rep is about 110 mV at tt. The read bench's dvbl figure at every corner (row dvbl_schematic). The model bench, which prints t_rep and t_det at every corner, is not built yet. | RUN_R2 |
-| R3 flip-flop energy | The data flops' clock is gated off on reads and idle cycles (sky130_fd_sc_hd__dlclkp_1 in rtl/umars_io.sv); the pattern bench prints the logic group's read energy (e_io_pj). | RUN_R3 |
-| R4 nothing held a finished read | DONE in umars_ctrl, set at the end of an access and cleared by CLK low once RBL is high, blocks a second start. The pattern bench counts wordline pulses in each cycle (row wl_pulses, at most one). | RUN_R4 |
-| R5 column select outside the WLEN and WDEN timing | WLEN and WDEN wait for ARDY, a copy of the address flop with a copy of the select line's load, then three gates. The pattern writes all 16 words, the select changing between writes, before it reads any back. | RUN_R5 |
-| R6 the matched WLEN delay raced the address path | WLEN gates the predecoders, so idle predecoded lines are low; the read bench prints the largest unselected wordline over every cycle (row wl_unselected, below 10% of VDD), with timed reads preceded by the complementary address. Mismatch runs at ff, sf and fs are not run yet. | RUN_R6 |
-| R7 precharge restarting under the wordline | Precharge restarts only after RWL's far end is low, the wordline's tail has passed and all four SA_done are high (umars_ctrl, rows 5-8); the read bench measures the overlap of precharge with any wordline above VDD/2 (row pch_overlap). | RUN_R7 |
-| R8 CLK falling could abort a read | On a read the access latch is reset only by the detector, or by a CLK low longer than any read's remainder; the read bench runs at 40% duty, the pattern at 60%. | RUN_R8 |
-| R9 pattern wall time | Measured in the sign-off run: ngspice's analysis time of the pattern bench at tt. | RUN_R9 |
-| R10 the read bench could not time a falling Q | benches/read_post.py times only reads that turn Q over, on both edges, and fails the run on a missing crossing; tests/test_meas.py checks both edges at known times, a swapped edge and a missing crossing. | RUN_R10 |
+| R1 loop delay, not the replica, set the bitline swing; read energy | The detector ends the wordline directly: RBL drives the NAND2 that ends WLEN, two gates before the predecoders (umars_ctrl, row 4). The read bench prints the swing when the wordline turns off (swing_mv); the pattern bench prints read energy by supply group. | Not met: swing 1234 mV (target 300), read energy 4.93 pJ (limit 1.5): signoff/pending. Wordline on 0.79 ns, of which about 0.5 ns is the loop from the replica's trip to the wordline's fall (read bench; docs/failures.md 15, 17) |
+| R2 replica must set dV_BL and track skewed corners | Replica cells keep the access-and-pull-down stack (umars_repcell); N_rep = 8, so (VDD - V_trip)/N_rep is about 110 mV at tt. The read bench's dvbl figure at every corner (row dvbl_schematic). The model bench, which prints t_rep and t_det at every corner, is not built yet. | dV_BL 501 mV at tt, least 415 mV at sf (read bench, every corner, signoff run); t_rep and t_det not printed yet (model bench pending) |
+| R3 flip-flop energy | The data flops' clock is gated off on reads and idle cycles (sky130_fd_sc_hd__dlclkp_1 in rtl/umars_io.sv); the pattern bench prints the logic group's read energy (e_io_pj). | 0.26 pJ a read for umars_io (pattern bench, signoff run), against 0.41 pJ budgeted |
+| R4 nothing held a finished read | DONE in umars_ctrl, set at the end of an access and cleared by CLK low once RBL is high, blocks a second start. The pattern bench counts wordline pulses in each cycle (row wl_pulses, at most one). | one wordline pulse in every cycle of the pattern (wl_pulses_max = wl_pulses_min = 1, pattern bench, signoff run); the same at every corner in those runs |
+| R5 column select outside the WLEN and WDEN timing | WLEN and WDEN wait for ARDY, a copy of the address flop with a copy of the select line's load, then three gates. The pattern writes all 16 words, the select changing between writes, before it reads any back. | pattern: 0 bits wrong, 16 rows and 4 selects, at every corner (signoff run); in the read bench at tt SEL settles at 0.59 ns and WLEN rises at 0.96 ns after CLK |
+| R6 the matched WLEN delay raced the address path | WLEN gates the predecoders, so idle predecoded lines are low; the read bench prints the largest unselected wordline over every cycle (row wl_unselected, below 10% of VDD), with timed reads preceded by the complementary address. Mismatch runs at ff, sf and fs are not run yet. | largest unselected wordline 5.6 mV at tt (read bench, signoff run; row wl_unselected, 180 mV); 2.7-10.7 mV over the corners in the same runs; mismatch not run yet (signoff/pending: project-corners) |
+| R7 precharge restarting under the wordline | Precharge restarts only after RWL's far end is low, the wordline's tail has passed and all four SA_done are high (umars_ctrl, rows 5-8); the read bench measures the overlap of precharge with any wordline above VDD/2 (row pch_overlap). | no overlap, 0 ps at tt (read bench, signoff run; row pch_overlap); 0 ps at every corner in the same runs |
+| R8 CLK falling could abort a read | On a read the access latch is reset only by the detector, or by a CLK low longer than any read's remainder; the read bench runs at 40% duty, the pattern at 60%. | read bench (40% duty) and pattern (60%) read back with 0 bits wrong at every corner (signoff run) |
+| R9 pattern wall time | Measured in the sign-off run: the pattern bench's wall time at tt, from its run folder (deck written to log closed). | 30.8 min at tt, eight runs at once on eight cores (signoff run), against the 20 min target: not met (signoff/pending: pattern-walltime) |
+| R10 the read bench could not time a falling Q | benches/read_post.py times only reads that turn Q over, on both edges, and fails the run on a missing crossing; tests/test_meas.py checks both edges at known times, a swapped edge and a missing crossing. | access 2.16 ns rising, 2.11 ns falling at tt, every timed read turning Q over (read bench, signoff run); 84 unit tests pass (make unit) |
 | R11 replica cell skipped the pull-down | umars_repcell is the bitcell's access and pull-down in series, the pull-down's gate at VDD: I_rep equals I_read (32.96 uA each at tt, scratch DC run of the two cells). | answered |
-| R12 RWL on through writes drained RBL | RWLEN = ACT and RBL high, on writes as on reads; the reads that follow writes at 60% duty in the read bench come out right. | RUN_R12 |
+| R12 RWL on through writes drained RBL | RWLEN = ACT and RBL high, on writes as on reads; the reads that follow writes at 60% duty in the read bench come out right. | 0 bits wrong in the read bench at every corner, reads after full-swing writes at 60% duty included (signoff run) |
 | R13 half-selected cells under read stress | The project row of read SNM mean less four sigma over 40 seeds at sf is not built yet (signoff/pending: r13-halfselect). | not answered yet |
 | R14 margin with the 95% bound and the mean | The margin row needs sigma and mean from the offset bench and dV at SAE from the read bench, combined by the model bench, not built yet (signoff/pending: margin). | not answered yet |
 | R15 ABBA over BAAB needs four fingers a side | The sense amplifier's input pair is four separate 2.0/0.5 instances a side (umars_senseamp); the common-centroid layout is not drawn yet. | schematic ready |
@@ -33,9 +33,9 @@ corner. A finding that nothing answers yet says so, and stands in signoff/pendin
 
 | case | what answers it | result at tt |
 |---|---|---|
-| 1 Power-up can lock the control with precharge off | CLKLD in umars_ctrl: CLK low for four delay cells (about 1.5 ns at tt) resets the access latch and ends an access whose data lines never resolve. The power-up bench starts two macros from forced states (an access under way with RBL and every data line at 0 V; DONE set with RBL at 0 V) and then writes and reads (rows powerup, powerup_precharge). | RUN_C1 |
-| 2 A read after a write of the other data in the same column, at 60% duty | The read bench writes one row, then reads at once another row of the same columns holding the opposite data, in both polarities, at 60% duty; both reads are timed and count in access and dvbl. | RUN_C2 |
-| 3 A CS=0 cycle could start an access | The start is taken only when ARDY says that CS_Q and WE_Q have settled. The read bench has idle cycles (CS low, WE high, new address and data) after a read and after a write (rows idle_wordline, idle_q). | RUN_C3 |
-| 4 Unselected-wordline and access checks at a constant address | Each timed read of the read bench follows an access at the complementary address holding the opposite data; wl_unsel_mv is taken over every cycle. | RUN_C4 |
-| 5 The pattern passes with half of the rows missing | The pattern's selects are chosen so that half of its reads turn Q over. The walk bench writes distinct words at addresses 0, 1, 2, 4, 8, 16 and 32 and reads them back (row walk, at tt). | RUN_C5 |
-| 6 The amplifier sees less than the bitline differential | The read bench prints the data-line differential at SAE (dvdl_mv) beside dvbl_mv. The margin formula and its 30 mV row at every corner need the model bench (signoff/pending: margin). | RUN_C6 |
+| 1 Power-up can lock the control with precharge off | CLKLD in umars_ctrl: CLK low for four delay cells (about 1.5 ns at tt) resets the access latch and ends an access whose data lines never resolve. The power-up bench starts two macros from forced states (an access under way with RBL and every data line at 0 V; DONE set with RBL at 0 V) and then writes and reads (rows powerup, powerup_precharge). | Fixed. Both forced macros turn precharge on by 1.27 ns and then read back with 0 bits wrong (powerup bench at tt, signoff run) |
+| 2 A read after a write of the other data in the same column, at 60% duty | The read bench writes one row, then reads at once another row of the same columns holding the opposite data, in both polarities, at 60% duty; both reads are timed and count in access and dvbl. | Added to the read bench. 0 bits wrong; those reads count in access and dvbl: dV_BL at least 501 mV over all timed reads at tt (read bench, signoff run) |
+| 3 A CS=0 cycle could start an access | The start is taken only when ARDY says that CS_Q and WE_Q have settled. The read bench has idle cycles (CS low, WE high, new address and data) after a read and after a write (rows idle_wordline, idle_q). | Fixed by the start's timing, checked: 0 wordline pulses and 0 changes of Q in the idle cycles at tt (read bench, signoff run); the same at every corner in those runs |
+| 4 Unselected-wordline and access checks at a constant address | Each timed read of the read bench follows an access at the complementary address holding the opposite data; wl_unsel_mv is taken over every cycle. | Fixed in the read bench: largest unselected wordline 5.6 mV at tt over every cycle (read bench, signoff run) |
+| 5 The pattern passes with half of the rows missing | The pattern's selects are chosen so that half of its reads turn Q over. The walk bench writes distinct words at addresses 0, 1, 2, 4, 8, 16 and 32 and reads them back (row walk, at tt). | Fixed: the walk bench reads back all seven words, 0 bits wrong at tt (signoff run); the pattern's Q turns over on half of its reads |
+| 6 The amplifier sees less than the bitline differential | The read bench prints the data-line differential at SAE (dvdl_mv) beside dvbl_mv. The margin formula and its 30 mV row at every corner need the model bench (signoff/pending: margin). | Printed: dV on the data lines 361 mV against 501 mV on the bitlines at tt, least 300 mV at ff (read bench, signoff run); the margin row is not built yet (signoff/pending: margin) |
