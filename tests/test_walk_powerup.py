@@ -45,9 +45,7 @@ def powerup_signals(cycles, on_a=3 * NS, on_b=0.0, bad_bit=None):
         for i in range(4):
             sig[f"q{copy}{i}"] = base[f"q{i}"]
     if bad_bit is not None:
-        flipped = Signal(VDD)
-        flipped.parts = [(s, r, e, f, -a) for s, r, e, f, a in base[f"q{bad_bit}"].parts]
-        sig[f"qb{bad_bit}"] = flipped if base[f"q{bad_bit}"].parts else Signal(VDD)
+        sig[f"qb{bad_bit}"] = Signal()  # stuck at 0 V
     for copy, on in (("a", on_a), ("b", on_b)):
         pch = Signal()
         if on > 0:
@@ -75,11 +73,13 @@ def test_powerup_takes_the_later_macro_in_either_order(tmp_path, times):
 
 
 def test_powerup_counts_a_wrong_bit_of_either_macro(tmp_path):
+    # Bit 1 of macro b stuck at 0: the read of 0xA has it wrong, the read of 0x5 right.
     cycles = schedule.powerup_cycles()
+    assert [c.data for c in cycles if c.op == "R"] == [0xA, 0x5]
     write(tmp_path, "powerup.dat", powerup_signals(cycles, bad_bit=1), cycles)
     result, f = run("powerup_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert f["powerup_errors"] >= 1
+    assert f["powerup_errors"] == 1
 
 
 def test_powerup_precharge_never_on_fails(tmp_path):

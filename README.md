@@ -42,7 +42,8 @@ Ports of `umars_top` (spice/umars_top.spice): CLK, CS, WE, A[5:0], D[3:0] in; Q[
 each into 20 fF; the supply in four pins by block group (VDD_IO, VDD_DEC, VDD_ARR,
 VDD_SL) that the chip ties to one 1.62-1.98 V supply, and VSS. Bit i of a word is in
 slice i, column 4i + A[1:0], row A[5:2]. There is no reset pin: with CLK low the control
-turns precharge on by itself, from any state, and Q is undefined until the first read.
+turns precharge on by itself (shown at tt from the two stuck states that the power-up
+bench forces), and Q is undefined until the first read.
 
 ## Results
 
@@ -63,6 +64,8 @@ rows hold the same limits on the schematic at every corner.
 | bitline swing when the wordline turns off, mV (read) | target 300 at tt (R1) | 1234 | 1350 | 1172 | 1050 | 1174 |
 | read SNM, nominal devices, mV (snm) | 120 or more | 369 | 345 | 380 | 300 | 391 |
 | I_read of a cell, uA (snm) | target 20-40 at tt | 33.0 | 27.5 | 36.0 | 21.3 | 28.4 |
+| hold SNM, mV (snm) | | 733 | 663 | 722 | 630 | 723 |
+| write margin: the BL voltage that flips a stored 1, mV (snm) | | 541 | 541 | 461 | 502 | 443 |
 | SAE to SA_done, 100 mV in, ps (offset, nominal) | | 265 | 363 | 228 | 336 | 321 |
 | sense-amplifier offset, 40 fixed seeds, mV (offset) | sigma 8 or less | sigma 5.35, mean +0.21 | | | | |
 | read energy a read, pJ (pattern) | 1.5 or less at tt | **4.93: unmet** | | | | |
