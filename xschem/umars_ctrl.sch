@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {umars_ctrl: the self-timed control of one access. Kit standard cells (sky130_fd_sc_hd), one supply.} 0 -260 0 0 0.4 0.4 {}
+T {Sizes: a cell with no drive named in the rows below is the _1 size: it drives one to five gate inputs of this block, a few um away.} 0 -230 0 0 0.25 0.25 {}
 T {Row 1, matched address delay (R5, R6): a copy of the address flop (dfxtp_1, as the logic's flops) toggles every cycle;
 a latch open while CLK is low keeps its old state, so ARDY = TQ xor TL rises one flop delay plus one gate after CLK rises,
 as the one-hot select does (a flop and a decode gate), and falls with CLK. One inv_4 input (about 9 fF) loads ARDY as the

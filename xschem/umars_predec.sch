@@ -94,14 +94,14 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1220 1230 0 0 {name=l42 lab=P0}
 C {lab_pin.sym} 1180 1200 0 0 {name=l43 lab=NK0}
 C {lab_pin.sym} 1220 1200 0 0 {name=l44 lab=VDD}
-T {line driver pull-up 3.0/0.15, 2 fingers: the line (about 22 fF) rises in about 50 ps at tt} 1260 1180 0 0 0.2 0.2 {}
+T {line driver pull-up 3.0/0.15, 2 fingers: the line (about 22 fF); the whole path's delays are beside umars_wldrv's M5} 1260 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MK0ON W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'1*1.5*0.29'" as="'1*1.5*0.29'" pd="'2*1*(1.5+0.29)'" ps="'2*1*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 1370 0 0 {name=l45 lab=P0}
 C {lab_pin.sym} 1220 1430 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1180 1400 0 0 {name=l47 lab=NK0}
 C {lab_pin.sym} 1220 1400 0 0 {name=l48 lab=VSS}
-T {line driver pull-down 1.5/0.15: the line falls in about 45 ps} 1260 1380 0 0 0.2 0.2 {}
+T {line driver pull-down 1.5/0.15: half the pull-up, for about equal edges} 1260 1380 0 0 0.2 0.2 {}
 T {output P1: A1A0 = 01, inputs A1B A0} 2300 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MK1PE W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'1*2*0.29'" as="'1*2*0.29'" pd="'2*1*(2+0.29)'" ps="'2*1*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0}

@@ -22,14 +22,17 @@ that showed them; all are schematic (no layout is drawn yet).
    runs after the netlist mode is fixed. Fix: `--preinit 'set top_is_subckt 1'` (Makefile).
 
 ## Bitcell and row decoder
-5. **A third stable point in the cold read butterfly** (ss and fs, with a 0.42/0.15
+5. **A third stable point in the cold read butterfly** (snm bench at ss and fs, with a 0.42/0.15
    pull-down): the pull-down and the access device were both near threshold at the trip,
    so the loop gain there fell below one. Fix: the pull-up 0.42/0.25 and pull-down
    0.42/0.6; the snm bench takes the outer two lobes.
-6. **4.4 fF a cell on the wordline** with a 0.42/1.5 access device. Fix: 0.42/1.0 with
+6. **4.4 fF a cell on the wordline** with a 0.42/1.5 access device (scratch runs of the cell). Fix: 0.42/1.0 with
    a 0.42/0.6 pull-down, which keeps I_read near 33 uA at tt (2.7 fF a cell).
 7. **A slow predecoder edge at ff, 125 C**: a 3.5 um EN pull-up fighting the NAND3 stack
-   took 110 ps, and the wordline fall 261 ps. Fix: a 5 um pull-up (169 ps).
+   took 110 ps, and the wordline fall 261 ps (scratch run of the row decoder with the
+   array). Fix then: a 5 um pull-up (169 ps). The decoder was later sized for energy
+   (failure 17: a 2 um EN pull-up); its ff fall is now 205 ps from WLEN to the far end of
+   WL15 (read bench at ff, signoff run).
 8. **The first snm bench relied on measures that fail in normal runs**, which voids a
    sign-off run. Fix: crossings and lobes by vector maths in `.control`, no `meas`.
 9. **The hold butterfly's stable points sat at the ends of the sweep.** Fix: sweep to
@@ -49,7 +52,8 @@ that showed them; all are schematic (no layout is drawn yet).
     gate on the buffered outputs, switched at the latch's undecided level (both outputs at
     0.6-0.8 V). Under R7 that would restart precharge under an undecided latch. Fix: a
     detector that conducts only when the outputs differ by about 0.6 V at any common level.
-    It costs speed: SAE to SA_done 265 ps at tt against a 150 ps target.
+    It costs speed: SAE to SA_done 265 ps at tt against a 150 ps target (offset bench,
+    nominal devices, signoff run).
 13. **The offset search hung on a trial at exactly 0 V**: with nominal devices the latch is
     balanced and never resolves in a noiseless simulator. Fix: an off-centre search range
     (-100 to +103.1 mV, 12 halvings); a trial still unresolved is decided by the sign of
@@ -81,6 +85,6 @@ that showed them; all are schematic (no layout is drawn yet).
     in the sign-off run's pattern bench at tt. Unmet and listed in signoff/pending; the next steps are the control's loads (PCH_B, SAE, EQ_B,
     WLEN and its kit cells), the sense amplifier's size and the bitline swing.
 18. **A longer transient step made the whole-macro runs slower**: `.tran 100p` and
-    `.tran 250p`, which lift ngspice's largest internal step, ran a 45 ns window for over
+    `.tran 250p`, which lift ngspice's largest internal step, ran a 45 ns window of the walk bench (scratch runs at tt) for over
     7.5 minutes against 2.4 minutes with `.tran 20p`. Kept 20 ps; the KLU solver
     (`klu` in the configuration's options) took the window from 3.2 to 2.4 minutes.
