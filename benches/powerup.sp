@@ -27,7 +27,7 @@ cqb3 qb3 0 20f
 .ic v(xa.dl0)=0 v(xa.dlb0)=0 v(xa.dl1)=0 v(xa.dlb1)=0 v(xa.dl2)=0 v(xa.dlb2)=0 v(xa.dl3)=0 v(xa.dlb3)=0
 .ic v(xb.xctrl.act)=0 v(xb.xctrl.actx)={vdd} v(xb.xctrl.doneb)=0 v(xb.xctrl.t3)={vdd} v(xb.rbl)=0
 .save v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) v(xa.pch_b) v(xb.pch_b)
-.tran 20p {tstop}
+.tran 20p {tstop} 0 200p
 .control
 set num_threads=1
 run

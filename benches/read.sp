@@ -23,7 +23,7 @@ cq3 q3 0 20f
 .save v(xtop.bl0) v(xtop.blb0) v(xtop.bl1) v(xtop.blb1) v(xtop.bl2) v(xtop.blb2) v(xtop.bl3) v(xtop.blb3) v(xtop.bl4) v(xtop.blb4) v(xtop.bl5) v(xtop.blb5) v(xtop.bl6) v(xtop.blb6) v(xtop.bl7) v(xtop.blb7)
 .save v(xtop.bl8) v(xtop.blb8) v(xtop.bl9) v(xtop.blb9) v(xtop.bl10) v(xtop.blb10) v(xtop.bl11) v(xtop.blb11) v(xtop.bl12) v(xtop.blb12) v(xtop.bl13) v(xtop.blb13) v(xtop.bl14) v(xtop.blb14) v(xtop.bl15) v(xtop.blb15)
 .save v(xtop.rbl) v(xtop.rwl_far) v(xtop.wlen) v(xtop.rwlen) v(xtop.wden) v(xtop.eq_b)
-.tran 20p {tstop}
+.tran 20p {tstop} 0 200p
 .control
 set num_threads=1
 run

@@ -20,6 +20,15 @@ The cycles are schedule.read_cycles(). Prints:
   idle_wl_pulses   wordline rises through VDD/2 within idle cycles (counted as in
                    pattern_post.py: a line re-arms at 40% of VDD)
   idle_q_changes   crossings of VDD/2 by Q bits within idle cycles
+The read loop, over the timed reads (all through VDD/2; the wordline is the far end):
+  clk_wlen_ns      worst CLK rise to WLEN rise
+  t_rep_ps         least time from the wordline's rise to RBL's fall (the replica)
+  t_det_ps         worst time from RBL's fall to SAE's rise (the detector)
+  wl_on_ps         worst time the selected wordline stays high
+  rbl_min_mv       lowest RBL over the whole bench, after the first CLK edge
+After each write (S9: no access may be dropped):
+  pch_write_ns     worst time from CLK's fall to precharge on (PCH_B falling)
+  pch_write_slack_ns  least time from precharge on to the next CLK rise
 """
 
 import numpy as np
@@ -28,7 +37,7 @@ import schedule
 import umars_meas as m
 
 ROWS, COLUMNS, BITS = 16, 16, schedule.BITS
-NEEDED = (["time", "clk", "sae", "pch_b"] + [f"q{i}" for i in range(BITS)]
+NEEDED = (["time", "clk", "sae", "pch_b", "wlen", "rbl"] + [f"q{i}" for i in range(BITS)]
           + [f"wl{r}" for r in range(ROWS)] + [f"dl{i}" for i in range(BITS)]
           + [f"dlb{i}" for i in range(BITS)] + [f"bl{c}" for c in range(COLUMNS)]
           + [f"blb{c}" for c in range(COLUMNS)])
@@ -57,6 +66,34 @@ def differential(wave, name_true, name_false, want, time):
     return difference if want else -difference
 
 
+def first(times, what, k):
+    if len(times) == 0:
+        raise m.MeasError(f"cycle {k}: {what}")
+    return float(times[0])
+
+
+def read_loop(wave, k, window, pulse, sae, half):
+    """(clk_wlen, t_rep, t_det, wl_on) of a timed read, in seconds; t_rep is negative if
+    RBL falls before the wordline's far end rises."""
+    t, start = wave.t, window[0]
+    wlen = first(m.crossings(t, wave.col("wlen"), half, start, window[1], +1), "WLEN never rises through VDD/2", k)
+    rbl = first(m.crossings(t, wave.col("rbl"), half, wlen, window[1], -1),
+                "RBL never falls through VDD/2 after WLEN rises", k)
+    if rbl > sae:
+        raise m.MeasError(f"cycle {k}: SAE rises before RBL falls through VDD/2")
+    return wlen - start, rbl - pulse[0], sae - rbl, pulse[1] - pulse[0]
+
+
+def precharge_after_write(wave, k, window, next_rise, half):
+    """(CLK fall to PCH_B on, PCH_B on to the next CLK rise) of a write, in seconds."""
+    t = wave.t
+    fall = first(m.crossings(t, wave.col("clk"), half, *window, -1), "CLK never falls through VDD/2", k)
+    on = m.crossings(t, wave.col("pch_b"), half, window[0], next_rise, -1)
+    if len(on) == 0 or on[-1] < fall:
+        raise m.MeasError(f"cycle {k}: precharge is not turned on (PCH_B falling) between CLK's fall and the next rise")
+    return float(on[-1]) - fall, next_rise - float(on[-1])
+
+
 def measure(folder, vdd, cycles=None):
     cycles = cycles or schedule.read_cycles()
     wave = m.read_wave(f"{folder}/read.dat", NEEDED)
@@ -66,6 +103,7 @@ def measure(folder, vdd, cycles=None):
     errors, rises, falls, dvbl, dvdl, swings, unselected = 0, [], [], [], [], [], []
     idle_pulses = idle_q = 0
     timed = 0
+    loops, writes = [], []
     for k, (cycle, window) in enumerate(zip(cycles, windows)):
         others = [r for r in range(ROWS) if cycle.op == "N" or r != cycle.row]
         inside = (wave.t >= window[0]) & (wave.t <= window[1])
@@ -77,6 +115,9 @@ def measure(folder, vdd, cycles=None):
             idle_pulses += sum(len(t) for t in m.wordline_pulses(wave, vdd, window).values())
             idle_q += sum(len(m.crossings(wave.t, wave.col(f"q{bit}"), half, *window)) for bit in range(BITS))
             continue
+        if cycle.op == "W":
+            next_rise = windows[k + 1][0] if k + 1 < len(windows) else window[1]
+            writes.append(precharge_after_write(wave, k, window, next_rise, half))
         if cycle.op != "R":
             continue
         errors += len(m.q_bits_wrong(wave, cycle, window, vdd))
@@ -101,12 +142,17 @@ def measure(folder, vdd, cycles=None):
             raise m.MeasError(f"cycle {k}: wordline {cycle.row} never falls through VDD/2 in the timed read")
         lowest = min(m.at(wave, f"{side}{c}", fall[0]) for side in ("bl", "blb") for c in range(COLUMNS))
         swings.append(vdd - lowest)
+        loops.append(read_loop(wave, k, window, (pulse[0], float(fall[0])), float(sae[0]), half))
 
     if not timed:
         raise m.MeasError("the schedule has no timed read")
     if not rises or not falls:
         raise m.MeasError("the timed reads time only one edge of Q; the schedule must flip Q both ways")
+    if not writes:
+        raise m.MeasError("the schedule has no write")
     start, end = windows[0][0], windows[-1][1]
+    after = (wave.t >= start) & (wave.t <= end)
+    clk_wlen, t_rep, t_det, wl_on = zip(*loops)
     wordlines = [f"wl{r}" for r in range(ROWS)]
     return {
         "errors": errors,
@@ -120,6 +166,13 @@ def measure(folder, vdd, cycles=None):
         "pch_overlap_ps": m.overlap(wave, "pch_b", wordlines, half, start, end) * 1e12,
         "idle_wl_pulses": idle_pulses,
         "idle_q_changes": idle_q,
+        "clk_wlen_ns": max(clk_wlen) * 1e9,
+        "t_rep_ps": min(t_rep) * 1e12,
+        "t_det_ps": max(t_det) * 1e12,
+        "wl_on_ps": max(wl_on) * 1e12,
+        "rbl_min_mv": float(np.min(wave.col("rbl")[after])) * 1e3,
+        "pch_write_ns": max(w[0] for w in writes) * 1e9,
+        "pch_write_slack_ns": min(w[1] for w in writes) * 1e9,
     }
 
 

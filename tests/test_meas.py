@@ -10,6 +10,9 @@ A synthetic macro answers each cycle of the schedule at known times and levels:
   WL      the cycle's row, 50 ps edges from +500 ps; a read's falls from +1500 ps,
           a write's at the CLK fall + 50 ps
   SAE     a read's rises from +1200 ps (crosses VDD/2 at +1225 ps)
+  WLEN    in an access, from +400 ps (crosses VDD/2 at +425 ps) to the wordline's fall
+  RBL     in a read, falls from VDD at +600 ps over 100 ps to 0 (crosses VDD/2 at +650 ps),
+          back at the wordline's fall; in a write the same, from +700 ps
   BL      in a read, the discharging side of the selected column drops 0.2 V/ns from
           +525 ps to +1525 ps (140 mV at SAE, 200 mV when the wordline falls); the other
           columns drop 0.1 V/ns; DL follows at 0.15 V/ns (105 mV at SAE)
@@ -66,7 +69,7 @@ class Signal:
 def macro(cycles, vdd=VDD, q_delay=None, skip_q=(), q_level=None, drop=None, other_drop=0.1 / NS):
     """{name: Signal} of the synthetic macro over the cycles."""
     q_level = q_level or {}
-    sig = {"clk": Signal(), "sae": Signal(), "pch_b": Signal()}
+    sig = {"clk": Signal(), "sae": Signal(), "pch_b": Signal(), "wlen": Signal(), "rbl": Signal(vdd)}
     for i in range(4):
         sig[f"q{i}"], sig[f"sel{i}"] = Signal(), Signal()
         sig[f"dl{i}"], sig[f"dlb{i}"] = Signal(vdd), Signal(vdd)
@@ -91,6 +94,9 @@ def macro(cycles, vdd=VDD, q_delay=None, skip_q=(), q_level=None, drop=None, oth
         wl_fall = s + 1500 * PS if cy.op == "R" else fall + 50 * PS
         sig[f"wl{cy.row}"].trapezoid(s + 500 * PS, 50 * PS, wl_fall, 50 * PS, vdd)
         sig["pch_b"].trapezoid(s + 400 * PS, 50 * PS, wl_fall + 150 * PS, 50 * PS, vdd)
+        sig["wlen"].trapezoid(s + 400 * PS, 50 * PS, wl_fall, 50 * PS, vdd)
+        trip = s + (600 if cy.op == "R" else 700) * PS
+        sig["rbl"].trapezoid(trip, 100 * PS, wl_fall, 50 * PS, -vdd)
         scale = 1 if cy.op == "R" else 2
         for g, amplitude in GROUPS.items():
             sig[f"i_{g}"].trapezoid(s + 500 * PS, 100 * PS, s + 1400 * PS, 100 * PS, scale * amplitude)
@@ -341,7 +347,17 @@ def test_read_known_answers(tmp_path):
     assert f["wl_unsel_mv"] == pytest.approx(0.0, abs=1e-6)
     assert f["pch_overlap_ps"] == pytest.approx(0.0, abs=1e-6)
     assert f["idle_wl_pulses"] == 0 and f["idle_q_changes"] == 0
-    assert len(f) == 11
+    # WLEN at +425 ps; the wordline's far end at +525 ps, RBL at +650 ps, SAE at +1225 ps.
+    assert f["clk_wlen_ns"] == pytest.approx(0.375, abs=1e-6)
+    assert f["t_rep_ps"] == pytest.approx(125.0, abs=1e-3)
+    assert f["t_det_ps"] == pytest.approx(575.0, abs=1e-3)
+    assert f["wl_on_ps"] == pytest.approx(1000.0, abs=1e-3)
+    assert f["rbl_min_mv"] == pytest.approx(0.0, abs=1e-3)
+    # a write's wordline falls 50 ps after CLK (+50 ps), precharge 150 ps later: CLK's fall
+    # to precharge on 175 ps; at 60% duty the next rise follows 3.825 ns after it
+    assert f["pch_write_ns"] == pytest.approx(0.175, abs=1e-6)
+    assert f["pch_write_slack_ns"] == pytest.approx(3.825, abs=1e-6)
+    assert len(f) == 18
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -453,6 +469,74 @@ def test_read_precharge_overlap(tmp_path):
     result, f = read_run(tmp_path, sig, cycles)
     assert result.returncode == 0, result.stderr
     assert f["pch_overlap_ps"] == pytest.approx(1525 - 1300, abs=1e-3)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_read_loop_worst_in_either_order(tmp_path, first):
+    # Two timed reads with a slower replica (RBL 100 and 300 ps later): t_rep least is
+    # the normal 125 ps of a third, and t_det worst the earlier-tripping of the slow two.
+    timed = timed_reads()
+    a, b = (timed[0], timed[1]) if first else (timed[1], timed[0])
+    sig, cycles, _ = read(tmp_path)
+    for k, late in ((a, 100 * PS), (b, 300 * PS)):
+        s = schedule.cycle_start(k)
+        sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
+        sig["rbl"].trapezoid(s + 600 * PS + late, 100 * PS, s + 1550 * PS, 50 * PS, -VDD)
+    result, f = read_run(tmp_path, sig, cycles)
+    assert result.returncode == 0, result.stderr
+    assert f["t_rep_ps"] == pytest.approx(125.0, abs=1e-3)
+    assert f["t_det_ps"] == pytest.approx(575.0, abs=1e-3)
+    # now the slow ones are the only timed reads' replica: both others trip late too
+    for k in timed:
+        if k in (a, b):
+            continue
+        s = schedule.cycle_start(k)
+        sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
+        sig["rbl"].trapezoid(s + 700 * PS, 100 * PS, s + 1550 * PS, 50 * PS, -VDD)
+    result, f = read_run(tmp_path, sig, cycles)
+    assert f["t_rep_ps"] == pytest.approx(225.0, abs=1e-3)
+    assert f["t_det_ps"] == pytest.approx(475.0, abs=1e-3)
+
+
+def test_read_rbl_undershoot_and_late_precharge(tmp_path):
+    cycles = schedule.read_cycles()
+    write_60 = [k for k, c in enumerate(cycles) if c.op == "W" and c.duty == 0.6][0]
+    sig, cycles, _ = read(tmp_path)
+    s = schedule.cycle_start(timed_reads()[0])
+    sig["rbl"].trapezoid(s + 800 * PS, 20 * PS, s + 900 * PS, 20 * PS, -0.25)
+    # precharge comes back 2.5 ns after CLK's fall in one write at 60% duty
+    s = schedule.cycle_start(write_60)
+    fall = s + 6 * NS
+    sig["pch_b"].parts = [p for p in sig["pch_b"].parts if p[0] != s + 400 * PS]
+    sig["pch_b"].trapezoid(s + 400 * PS, 50 * PS, fall + 2.525 * NS, 50 * PS, VDD)
+    result, f = read_run(tmp_path, sig, cycles)
+    assert result.returncode == 0, result.stderr
+    assert f["rbl_min_mv"] == pytest.approx(-250.0, abs=1e-3)
+    assert f["pch_write_ns"] == pytest.approx(2.5, abs=1e-6)
+    assert f["pch_write_slack_ns"] == pytest.approx(10.05 - 6.0 - 2.55, abs=1e-6)
+
+
+def test_read_rbl_that_never_falls_fails(tmp_path):
+    k = timed_reads()[2]
+    sig, cycles, _ = read(tmp_path)
+    s = schedule.cycle_start(k)
+    sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
+    result, f = read_run(tmp_path, sig, cycles)
+    assert result.returncode == 1 and f"cycle {k}" in result.stderr and "RBL" in result.stderr
+    assert not result.stdout
+
+
+def test_read_precharge_never_back_after_a_write_fails(tmp_path):
+    cycles = schedule.read_cycles()
+    k = [j for j, c in enumerate(cycles) if c.op == "W"][-1]
+    sig, cycles, _ = read(tmp_path)
+    s = schedule.cycle_start(k)
+    sig["pch_b"].parts = [p for p in sig["pch_b"].parts if p[0] != s + 400 * PS]
+    sig["pch_b"].step(s + 400 * PS, 50 * PS, VDD)
+    sig["pch_b"].step(schedule.cycle_start(k + 1) + 400 * PS, 50 * PS, -VDD)   # keep later cycles as they were
+    result, f = read_run(tmp_path, sig, cycles)
+    assert result.returncode == 1 and f"cycle {k}" in result.stderr and "precharge" in result.stderr
+    assert not result.stdout
 
 
 # ---------------------------------------------------------------- bad input
