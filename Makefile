@@ -12,7 +12,7 @@ CELLS := umars_bitcell umars_repcell umars_predec umars_wldrv umars_precharge \
          umars_colmux umars_senseamp umars_wdrv umars_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic array stimuli pattern test unit signoff clean
+.PHONY: all netlists logic array stimuli pattern test unit signoff clean crossings
 all: netlists logic array stimuli
 
 netlists: $(NETLISTS)
@@ -65,3 +65,16 @@ build/logic/umars_io.v: rtl/umars_io.sv synth/umars_io.tcl
 
 build/spice/umars_io.spice: build/logic/umars_io.v tools/v2spice.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/v2spice.py --ports "$(UMARS_IO_PORTS)" -o $@ $<
+
+# Crossings, outside CI: each block's shortest bench (snm for the bitcell, offset for the
+# slice, read for the whole macro) at the corners that the ranges allow beyond the five
+# signed-off ones, and the slow corner on the kit's own ngspice library (review S9).
+# The results are written up in docs/crossings.md.
+crossings: all
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim crossings/umars_crossings.toml snm offset read --out build/crossings/signoff \
+	  -j 4 | tee build/crossings/signoff.txt
+	set -o pipefail; $(PYTHON) tools/kitlib_run.py snm ss 1.62 -40 build/crossings/kitlib_snm_ss \
+	  | tee build/crossings/kitlib_snm_ss.txt
+	set -o pipefail; $(PYTHON) tools/kitlib_run.py read ss 1.62 -40 build/crossings/kitlib_read_ss \
+	  --post read_post.py | tee build/crossings/kitlib_read_ss.txt

@@ -88,3 +88,9 @@ that showed them; all are schematic (no layout is drawn yet).
     `.tran 250p`, which lift ngspice's largest internal step, ran a 45 ns window of the walk bench (scratch runs at tt) for over
     7.5 minutes against 2.4 minutes with `.tran 20p`. Kept 20 ps; the KLU solver
     (`klu` in the configuration's options) took the window from 3.2 to 2.4 minutes.
+    Later, the print step kept at 20 ps and only the largest step raised to 200 ps
+    (`.tran 20p {tstop} 0 200p`) took the whole walk bench at tt from 6.6 to 3.9 minutes of
+    wall time on a loaded machine (four runs at once: 200 ps, 500 ps, and 200 ps with
+    looser vntol and abstol all took 3.9 minutes), with every figure within 0.5% and the
+    same errors, rows and pulses (`signoff sim` of four copies of the walk deck at tt, first
+    circuit). The whole-macro decks now use it.
