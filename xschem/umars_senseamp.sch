@@ -153,73 +153,76 @@ C {lab_pin.sym} 1120 1230 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 1120 1260 0 1 {name=l72 lab=VDD}
 T {M18 0.42/0.15: reset XR: as M17} 1210 1235 0 0 0.2 0.2 {}
 T {Data-line precharge and equaliser, on when PCH_B is low} 2140 -90 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M19 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2220 30 0 1 {name=l73 lab=DL}
 C {lab_pin.sym} 2180 0 0 0 {name=l74 lab=PCH_B}
 C {lab_pin.sym} 2220 -30 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 2220 0 0 1 {name=l76 lab=VDD}
-T {M19 0.84/0.15: DL precharge: DL (about 19 fF) back to VDD with the bitline;
-helps the bitline through the mux after a write} 2310 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 140 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0}
+T {M19 0.42/0.15: DL precharge: minimum; DL also returns with its bitline through the
+mux: at ss, -40 C, 1.62 V within 5 mV of DLB 0.9 ns after a read and 1.4 ns after
+a write (3 ns allowed)} 2310 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 140 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2220 170 0 1 {name=l77 lab=DLB}
 C {lab_pin.sym} 2180 140 0 0 {name=l78 lab=PCH_B}
 C {lab_pin.sym} 2220 110 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 2220 140 0 1 {name=l80 lab=VDD}
-T {M20 0.84/0.15: DLB precharge: as M19} 2310 115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 280 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0}
+T {M20 0.42/0.15: DLB precharge: as M19} 2310 115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 280 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2220 310 0 1 {name=l81 lab=DL}
 C {lab_pin.sym} 2180 280 0 0 {name=l82 lab=PCH_B}
 C {lab_pin.sym} 2220 250 0 1 {name=l83 lab=DLB}
 C {lab_pin.sym} 2220 280 0 1 {name=l84 lab=VDD}
-T {M21 0.5/0.15: DL/DLB equaliser: equal start for each read} 2310 255 0 0 0.2 0.2 {}
+T {M21 0.42/0.15: DL/DLB equaliser: equal start for each read; minimum} 2310 255 0 0 0.2 0.2 {}
 T {Outputs: buffers, SA_done, Q driver and keeper} 3240 -90 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M22 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M22 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 30 0 1 {name=l85 lab=SL}
 C {lab_pin.sym} 3280 0 0 0 {name=l86 lab=OL}
 C {lab_pin.sym} 3320 -30 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 3320 0 0 1 {name=l88 lab=VDD}
-T {M22 1.2/0.15: OL buffer: OL and OR see the same load whatever Q holds (a NAND
-latch on OL/OR gave 22 mV of systematic offset)} 3410 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 140 0 0 {name=M23 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
+T {M22 0.6/0.15: OL buffer: OL and OR see the same load whatever Q holds (a NAND
+latch on OL/OR gave 22 mV of systematic offset); small, it drives only the SLB
+inverter} 3410 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 140 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 110 0 1 {name=l89 lab=SL}
 C {lab_pin.sym} 3280 140 0 0 {name=l90 lab=OL}
 C {lab_pin.sym} 3320 170 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3320 140 0 1 {name=l92 lab=VSS}
-T {M23 0.6/0.15: OL buffer: 1.2/0.6 sets its threshold near VDD/2} 3410 115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 280 0 0 {name=M24 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0}
+T {M23 0.42/0.15: OL buffer: with M22 a threshold near 0.8 V, below the level that
+the deciding side dips to} 3410 115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 280 0 0 {name=M24 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 310 0 1 {name=l93 lab=SR}
 C {lab_pin.sym} 3280 280 0 0 {name=l94 lab=OR}
 C {lab_pin.sym} 3320 250 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 3320 280 0 1 {name=l96 lab=VDD}
-T {M24 1.2/0.15: OR buffer: as M22} 3410 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 420 0 0 {name=M25 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
+T {M24 0.6/0.15: OR buffer: as M22; drives the Q pull-down M35} 3410 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 420 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 390 0 1 {name=l97 lab=SR}
 C {lab_pin.sym} 3280 420 0 0 {name=l98 lab=OR}
 C {lab_pin.sym} 3320 450 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 3320 420 0 1 {name=l100 lab=VSS}
-T {M25 0.6/0.15: OR buffer: as M23} 3410 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 560 0 0 {name=M26 W=1.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'1.6*0.29'" as="'1.6*0.29'" pd="'2*(1.6+0.29)'" ps="'2*(1.6+0.29)'" nrd="'0.29/1.6'" nrs="'0.29/1.6'" sa=0 sb=0 sd=0}
+T {M25 0.42/0.15: OR buffer: as M23} 3410 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 560 0 0 {name=M26 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'1.0*0.29'" as="'1.0*0.29'" pd="'2*(1.0+0.29)'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 590 0 1 {name=l101 lab=SLB}
 C {lab_pin.sym} 3280 560 0 0 {name=l102 lab=SL}
 C {lab_pin.sym} 3320 530 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 3320 560 0 1 {name=l104 lab=VDD}
-T {M26 1.6/0.15: SLB inverter: drives the 8 um Q pull-up M34 (low on a read of 1)
+T {M26 1.0/0.15: SLB inverter: drives the 4 um Q pull-up M34 (low on a read of 1)
 at a fanout of about 4} 3410 535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 700 0 0 {name=M27 W=0.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.8*0.29'" as="'0.8*0.29'" pd="'2*(0.8+0.29)'" ps="'2*(0.8+0.29)'" nrd="'0.29/0.8'" nrs="'0.29/0.8'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 700 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 670 0 1 {name=l105 lab=SLB}
 C {lab_pin.sym} 3280 700 0 0 {name=l106 lab=SL}
 C {lab_pin.sym} 3320 730 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 3320 700 0 1 {name=l108 lab=VSS}
-T {M27 0.8/0.15: SLB inverter} 3410 675 0 0 0.2 0.2 {}
+T {M27 0.5/0.15: SLB inverter} 3410 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 840 0 0 {name=M28 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 810 0 1 {name=l109 lab=NX}
@@ -266,22 +269,22 @@ C {lab_pin.sym} 3280 1540 0 0 {name=l130 lab=NX}
 C {lab_pin.sym} 3320 1570 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 3320 1540 0 1 {name=l132 lab=VSS}
 T {M33 1.0/0.15: SA_done driver} 3410 1515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 1680 0 0 {name=M34 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'8.0*0.29'" as="'8.0*0.29'" pd="'2*(8.0+0.29)'" ps="'2*(8.0+0.29)'" nrd="'0.29/8.0'" nrs="'0.29/8.0'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1680 0 0 {name=M34 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'4.0*0.29'" as="'4.0*0.29'" pd="'2*(4.0+0.29)'" ps="'2*(4.0+0.29)'" nrd="'0.29/4.0'" nrs="'0.29/4.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 1710 0 1 {name=l133 lab=Q}
 C {lab_pin.sym} 3280 1680 0 0 {name=l134 lab=SLB}
 C {lab_pin.sym} 3320 1650 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 3320 1680 0 1 {name=l136 lab=VDD}
-T {M34 8.0/0.15: Q pull-up: on only on a read of 1; one stage longer than the pull-
-down, so wide: 20 fF to 50% within 300 ps of SAE at tt} 3410 1655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 1820 0 0 {name=M35 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'2.0*0.29'" as="'2.0*0.29'" pd="'2*(2.0+0.29)'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0}
+T {M34 4.0/0.15: Q pull-up: on only on a read of 1; 20 fF to 50% 280 ps after SAE at
+tt (budget 300); 8 um gave 250 ps for 16 fJ more a read in the output stage} 3410 1655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1820 0 0 {name=M35 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.0*0.29'" as="'1.0*0.29'" pd="'2*(1.0+0.29)'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 1790 0 1 {name=l137 lab=Q}
 C {lab_pin.sym} 3280 1820 0 0 {name=l138 lab=SR}
 C {lab_pin.sym} 3320 1850 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 3320 1820 0 1 {name=l140 lab=VSS}
-T {M35 2.0/0.15: Q pull-down: on only on a read of 0; one stage shorter than the
-pull-up} 3410 1795 0 0 0.2 0.2 {}
+T {M35 1.0/0.15: Q pull-down: on only on a read of 0; one stage shorter than the
+pull-up, so half as wide is as fast (235 ps)} 3410 1795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 1960 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 1990 0 1 {name=l141 lab=QK}
