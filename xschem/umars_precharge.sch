@@ -19,8 +19,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PCH_B}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {M1 0.42/0.15: BL pull-up: minimum: at ss, -40 C, 1.62 V a 0.39 V read swing is
-back within 10 mV of VDD in 0.33 ns, and a written bitline from 0 V in 2.0 ns
-(mux on; 3 ns allowed); 0.6 took 1.3 ns for 40% more PCH_B load} 110 -25 0 0 0.2 0.2 {}
+within 10 mV of VDD 0.2 ns after PCH_B falls, and a written bitline from 0 V
+1.8 ns after (mux on; 3 ns allowed); 0.6 took 1.2 ns for 43% more PCH_B load} 110 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=BLB}

@@ -160,8 +160,8 @@ C {lab_pin.sym} 2180 0 0 0 {name=l74 lab=PCH_B}
 C {lab_pin.sym} 2220 -30 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 2220 0 0 1 {name=l76 lab=VDD}
 T {M19 0.42/0.15: DL precharge: minimum; DL also returns with its bitline through the
-mux: at ss, -40 C, 1.62 V within 5 mV of DLB 0.9 ns after a read and 1.4 ns after
-a write (3 ns allowed)} 2310 -25 0 0 0.2 0.2 {}
+mux: at ss, -40 C, 1.62 V within 5 mV of DLB 0.75 ns after PCH_B falls from a read
+and 1.2 ns from a write (3 ns allowed)} 2310 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 140 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2220 170 0 1 {name=l77 lab=DLB}
@@ -192,8 +192,8 @@ C {lab_pin.sym} 3320 110 0 1 {name=l89 lab=SL}
 C {lab_pin.sym} 3280 140 0 0 {name=l90 lab=OL}
 C {lab_pin.sym} 3320 170 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3320 140 0 1 {name=l92 lab=VSS}
-T {M23 0.42/0.15: OL buffer: with M22 a threshold near 0.8 V, below the level that
-the deciding side dips to} 3410 115 0 0 0.2 0.2 {}
+T {M23 0.42/0.15: OL buffer: with M22 a threshold near 0.8 V, well below the 1.2 V
+that the side staying high dips to (SR stays under 20 mV)} 3410 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 280 0 0 {name=M24 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 310 0 1 {name=l93 lab=SR}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 3280 1680 0 0 {name=l134 lab=SLB}
 C {lab_pin.sym} 3320 1650 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 3320 1680 0 1 {name=l136 lab=VDD}
 T {M34 4.0/0.15: Q pull-up: on only on a read of 1; 20 fF to 50% 280 ps after SAE at
-tt (budget 300); 8 um gave 250 ps for 16 fJ more a read in the output stage} 3410 1655 0 0 0.2 0.2 {}
+tt (budget 300); 8 um with larger buffers gave 250 ps for 16 fJ more a read} 3410 1655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 1820 0 0 {name=M35 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'1.0*0.29'" as="'1.0*0.29'" pd="'2*(1.0+0.29)'" ps="'2*(1.0+0.29)'" nrd="'0.29/1.0'" nrs="'0.29/1.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3320 1790 0 1 {name=l137 lab=Q}
