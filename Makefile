@@ -1,19 +1,20 @@
 # UMARS build. Everything under build/ is made from the sources here.
-#   make            netlist the leaf cells and synthesise the logic into SPICE
+#   make            netlist the leaf cells, synthesise the logic into SPICE, draw the slice
 #   make pattern    the main job: the pattern bench at typical, with its figures
 #   make test       the project's unit tests, then the whole sign-off run
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR := /tmp
 
 CELLS := umars_bitcell umars_repcell umars_predec umars_wldrv umars_precharge \
          umars_colmux umars_senseamp umars_wdrv umars_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic array stimuli pattern test unit signoff clean
-all: netlists logic array stimuli
+.PHONY: all netlists logic array stimuli layout pattern test unit signoff clean
+all: netlists logic array stimuli layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +29,22 @@ build/xschem/%.spice: xschem/%.sch
 array: build/spice/umars_array.spice
 build/spice/umars_array.spice: tools/gen_array.py
 	$(PYTHON) tools/gen_array.py $@
+
+# The drawn slice: layout/umars_slice.tcl run in Magic writes its GDS. Its schematic for LVS
+# is the slice without the estimated wire loads (cw_*), which the extraction replaces,
+# followed by its three leaf cells.
+layout: build/layout/umars_slice.gds build/spice/umars_slice_cell.spice
+build/layout/umars_slice.gds: layout/umars_slice.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	UMARS_LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  </dev/null >build/layout/umars_slice.log 2>&1
+	@test -s $@ || { grep -i error build/layout/umars_slice.log; echo "Magic wrote no $@"; exit 1; }
+build/spice/umars_slice_cell.spice: spice/umars_slice.spice build/xschem/umars_precharge.spice \
+    build/xschem/umars_colmux.spice build/xschem/umars_senseamp.spice
+	@mkdir -p build/spice
+	grep -v '^cw_' $< >$@
+	cat $(filter build/xschem/%,$^) >>$@
 
 # Input waveforms of the whole-circuit benches, from their cycle schedules.
 STIMULI := $(foreach b,pattern read walk powerup,build/stim/$(b)_stim.spice)
