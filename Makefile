@@ -13,7 +13,7 @@ CELLS := umars_bitcell umars_repcell umars_predec umars_wldrv umars_precharge \
          umars_colmux umars_senseamp umars_wdrv umars_ctrl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic array stimuli layout pattern test unit signoff clean
+.PHONY: all netlists logic array stimuli layout layout-png pattern test unit signoff clean
 all: netlists logic array stimuli layout
 
 netlists: $(NETLISTS)
@@ -45,6 +45,9 @@ build/spice/umars_slice_cell.spice: spice/umars_slice.spice build/xschem/umars_p
 	@mkdir -p build/spice
 	grep -v '^cw_' $< >$@
 	cat $(filter build/xschem/%,$^) >>$@
+# The slice's picture in docs/, from the layout just built (kept in the repository).
+layout-png: build/layout/umars_slice.gds
+	$${PYTHON_EXE:-python3} layout/umars_slice_png.py $< docs/umars_slice.png
 
 # Input waveforms of the whole-circuit benches, from their cycle schedules.
 STIMULI := $(foreach b,pattern read walk powerup,build/stim/$(b)_stim.spice)
