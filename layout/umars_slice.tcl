@@ -146,7 +146,9 @@ row S2 n top [list \
     [list m29  $W_dn   $L_min  1 11.05 {OR OL#g NX}] ]
 # input pair, ABBA over BAAB on shared diffusion, with a dummy at each row end whose
 # drain, gate and source are all VSS (=g: the contact tied to its gate in metal1)
-set dumx 2.6 ;# dummy centre to the pair's centre
+# dummy centre to the pair's centre: half the four-finger strip, 0.335 um of diffusion gap,
+# half a dummy (2.6 um at L_in = 0.5)
+set dumx [expr {((3 * ($L_in + 0.29) + $L_in + 0.58) + ($L_in + 0.58)) / 2.0 + 0.335}]
 row S3 n top [list \
     [list dA1 $W_in $L_in 1 [expr {6.0 - $dumx}] {=g VSS =g}] \
     [list inA $W_in $L_in 4 6.0 {XL#a DL TAIL DLB XR#a DLB TAIL DL XL#a}] \
