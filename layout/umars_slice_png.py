@@ -17,6 +17,6 @@ view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-# the slice is tall and narrow: 12 um by about 80 um, about 2 px a 0.1 um
-view.save_image(png, 240, 1560)
+# the slice is tall and narrow: 12 um by about 37 um, 4 px a 0.1 um
+view.save_image(png, 480, 1480)
 print(f"wrote {png} from {gds}")
