@@ -94,3 +94,77 @@ that showed them; all are schematic (no layout is drawn yet).
     looser vntol and abstol all took 3.9 minutes), with every figure within 0.5% and the
     same errors, rows and pulses (`signoff sim` of four copies of the walk deck at tt, first
     circuit). The whole-macro decks now use it.
+
+## Slice sized for energy
+19. **The input pair's kickback sets the sense amplifier's energy.** On a block bench of
+    one slice at tt (43 fF lumped bitlines, control lines through 1 kohm, supplies split by
+    part; a scratch bench), both data lines fell from 1.83 to about 1.32 V when SAE fired,
+    and the selected bitlines by 0.37 and 0.56 V through the mux: each side's 34 fF of
+    input gate takes its charge from DL/DLB and the bitlines, and every read returns it
+    through the XL/XR reset (138 fJ a slice) and the precharge. Halving the input pair
+    (4 x 1.0/0.5, cross-coupled NMOS 3.0) saves about 106 fJ a slice, but sigma rose to
+    8.65 mV over 18 seeds (offset bench at tt). Not fixed: the input area is what sigma
+    needs. The next step is structural: turn the selected column's mux off as SAE rises,
+    so that only the data line takes the kickback (about 80 fJ a slice by a charge-sharing
+    estimate, not simulated).
+20. **Mismatch seeds are not tied to devices.** A change of one width redraws every
+    device: the per-seed offsets of two netlists that differ in M11/M12 only correlate at
+    r = -0.03 (offset bench at tt, 40 seeds each). A 40-seed sigma therefore compares two
+    designs only within its own spread, about +/-11%. Fix: the devices that set the offset
+    were kept, and the final netlist confirmed on the 40 fixed seeds (sigma 5.32 mV, mean
+    +0.21 mV, `signoff sim signoff/umars.toml offset --corner tt --samples 40`).
+21. **An ideal source's integral of V x I undercounts a PMOS gate line**: the gate takes
+    most of its charge while it is low. PCH_B read 6.7 fJ that way against 32.4 fJ as
+    VDD x the charge drawn (block bench at tt). Fix: line energies are counted as VDD x
+    charge, as a CMOS driver draws them.
+22. **Sizes tried and dropped** (block bench and offset bench at tt, schematic): the
+    cross-coupled NMOS at 3.0/0.2 (sigma 6.66 mV over 40 seeds, SAE to SA_done 239 ps,
+    -34 fJ); the tail at 2 x 1.0 (329 ps, -25 fJ) or 2 x 2.0 with a smaller done detector
+    (305 ps); a smaller done detector or SA_done driver (288-303 ps). Kept: tail 2 x 3.0,
+    detector and driver as they were; the data-line precharge and equaliser, the output
+    buffers and the Q driver halved, the bitline precharge pull-ups 0.6 to 0.42 um: 616 to
+    578 fJ a slice a read (block bench at tt), 4.93 to 4.81 pJ a read for the macro
+    (pattern bench at tt, `signoff sim`, the first control).
+
+## Slice layout
+23. **A Tcl proc named `snap` replaced Magic's own command** in the layout script. Fix:
+    renamed.
+24. **n-tap strips ran to the cell edge**, breaking the nwell's enclosure of the tap (48
+    errors, diff/tap.10, Magic's full rules). Fix: the strips stop 0.2 um inside each edge.
+25. **Metal2 drops of two nets that overlap fully are a short, not a DRC error**: the first
+    plan had four (OL/OR, Q/SLB, QK/SLB), which only LVS would have shown. Fix: the script
+    checks every pair of metal2 shapes of different nets and stops on a clash.
+26. **LVS counted 24 nfets against 22**: dummies that share the input pair's diffusion
+    (gate on VSS, drain and source on XL/XR) are devices; only a device whose drain, gate
+    and source are one net is dropped. Fix: each dummy on its own diffusion at the row end,
+    all three terminals on VSS.
+27. **The kit's generator alternates gate contacts top and bottom when nf > 1 and L is
+    under 0.26 um.** Fix: short devices drawn with nf = 1; XM11, XM12 and XM34 as two
+    parallel halves each, which LVS merges.
+28. **`<` and `>` in an ngspice `.control` `let` are redirections.** Fix: `if` blocks in
+    the slice bench.
+29. **The slice bench's data-line measure caught an SAE glitch during the supply ramp.**
+    Fix: the measure starts at 3 ns.
+30. **The first cut carried 235.6 fF of wiring against 33.6 fF of estimated loads**
+    (`signoff run signoff/slice.toml`, extracted: DL/DLB 19.6/19.3 fF, SAE 18.8, OL/OR 25
+    each, Q 17.9; 961 um2, 12.0 x 79.8 um). Each net had a metal3 track in every band it
+    touched, joined by long metal4 verticals. Two tries at moving rows and spreading the
+    verticals gave 254.9 and 239.6 fF. Fix: the slice redrawn compact, devices of a net
+    side by side on shared diffusion, the latch wired in li and metal1, each line that
+    crosses the slice on one full-width track: 96.4 fF of wiring, DL/DLB 9.6/9.3 fF, SAE
+    6.7, PCH_B 5.0, 439 um2 (12.0 x 36.6 um), SAE to Q 382 ps at tt against 278 on the
+    schematic (slice bench, `signoff run signoff/slice.toml`). Still above the targets set
+    for it (60 fF in all, DL/DLB 6, SAE 5): the crossing tracks take about 25 fF, and the
+    latch's nets run 6-14 um of metal2 past the tail and the pair.
+31. **Generated devices were missing from the GDS**: the script saves each generated
+    device to read its geometry back, and Magic could not find the saved cell when placing
+    it (Magic's LU.2 check flagged the missing nfets). Fix: the save folder on Magic's
+    search path (`addpath`).
+32. **The select nfets had no substrate tie in reach**: Magic's latch-up rule measures tie
+    reach outside the nwell, and the full-width nwell band cut that pwell off from the
+    VSS ties. Fix: a p-tie between column 0's select nfets, strapped to the VSS track.
+33. **li spacing at the data-line precharge** (0.06 um from a contact). Fix: the column
+    precharge's VDD straps drop to the VDD track in metal2.
+34. **The generated pfet's nwell reaches 0.31 um past the diffusion** on the side without
+    a gate contact, breaking nwell spacing at the select rows. Fix: the row is placed with
+    that reach.
