@@ -2,18 +2,16 @@
 *
 * Two umars_predec turn AR1:AR0 and AR3:AR2 into one-hot lines pl0..pl3 and ph0..ph3, all
 * low while WLEN is low. Row r's umars_wldrv takes PA = pl(r mod 4) and PB = ph(r div 4).
-* The replica wordline RWL has the same gates: a third umars_predec, its address tied to
-* VSS and its enable on RWLEN, drives a 17th umars_wldrv with both inputs on its P0, so
-* RWL rises and falls with a wordline. RWL's load is the replica column's, outside.
+* The replica wordline RWL drives only the N_rep replica cells' gates (umars_replica), so
+* its driver is four inverters scaled to that load, as many stages as WLEN to a wordline
+* (predecoder NAND3 and inverter, driver NAND2 and inverter), so that RWL rises and falls
+* about with a wordline's far end. A full dummy row would buy no tracking: a wordline's RC
+* is about 2 ps.
 *
 * Loads on the predecoded lines, so that each stage sees what it would drive:
-* - each pl and ph line runs along the 16 rows of the decoder, 64 um of metal2 in the
-*   row pitch of 4.0 um: 7.5 fF, by the 0.117 fF/um that Magic extracts for a bitline of
-*   the array (tools/gen_array.py), and drives four umars_wldrv inputs;
-* - the replica's lines pr0..pr3 get the same 7.5 fF, and the same four inputs each:
-*   pr0 drives the 17th driver's two inputs and two idle drivers' inputs; pr1..pr3, which
-*   stay low, drive four idle drivers' inputs each. An idle driver has its other input
-*   at VSS and its output on a node of its own, so it never moves.
+* each pl and ph line runs along the 16 rows of the decoder, 64 um of metal2 in the
+* row pitch of 4.0 um: 7.5 fF, by the 0.117 fF/um that Magic extracts for a bitline of
+* the array (tools/gen_array.py), and drives four umars_wldrv inputs.
 * Wire resistance (57 ohm for 64 um of metal2) is left out: with 25 fF it is 1.4 ps.
 
 .subckt umars_rowdec AR0 AR1 AR2 AR3 WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
@@ -51,26 +49,32 @@ xwd13 pl1 ph3 WL13 VDD VSS umars_wldrv
 xwd14 pl2 ph3 WL14 VDD VSS umars_wldrv
 xwd15 pl3 ph3 WL15 VDD VSS umars_wldrv
 
-* replica wordline: the same gates, enabled by RWLEN
-xpr VSS VSS RWLEN pr0 pr1 pr2 pr3 VDD VSS umars_predec
-cpr0 pr0 VSS 7.5f
-cpr1 pr1 VSS 7.5f
-cpr2 pr2 VSS 7.5f
-cpr3 pr3 VSS 7.5f
-xwdr pr0 pr0 RWL VDD VSS umars_wldrv
-* idle drivers: the inputs that a real predecoded line would drive
-xidr0a pr0 VSS idle0a VDD VSS umars_wldrv
-xidr0b VSS pr0 idle0b VDD VSS umars_wldrv
-xidr1a pr1 VSS idle1a VDD VSS umars_wldrv
-xidr1b pr1 VSS idle1b VDD VSS umars_wldrv
-xidr1c pr1 VSS idle1c VDD VSS umars_wldrv
-xidr1d pr1 VSS idle1d VDD VSS umars_wldrv
-xidr2a pr2 VSS idle2a VDD VSS umars_wldrv
-xidr2b pr2 VSS idle2b VDD VSS umars_wldrv
-xidr2c pr2 VSS idle2c VDD VSS umars_wldrv
-xidr2d pr2 VSS idle2d VDD VSS umars_wldrv
-xidr3a pr3 VSS idle3a VDD VSS umars_wldrv
-xidr3b pr3 VSS idle3b VDD VSS umars_wldrv
-xidr3c pr3 VSS idle3c VDD VSS umars_wldrv
-xidr3d pr3 VSS idle3d VDD VSS umars_wldrv
+* replica wordline driver: RWLEN to RWL, four inverters, each with its strong side on RWL's
+* fall: RWL ends fast at the trip (R12), so that RBL stops early, and rises slowly, so
+* that it rises about with a real wordline's far end.
+* r1: as the predecoder's NAND3; pull-up strong
+xmr1p rr1 RWLEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
++ pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
+xmr1n rr1 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+* r2: as the predecoder's line inverter; pull-down strong
+xmr2p rr2 rr1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+xmr2n rr2 rr1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
++ pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
+* r3: as the driver's NAND2; pull-up strong; rr3 drives the last stage (about 3.5 fF)
+xmr3p rr3 rr2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad='1.0*0.29' as='1.0*0.29'
++ pd='2*(1.0+0.29)' ps='2*(1.0+0.29)' nrd='0.29/1.0' nrs='0.29/1.0' sa=0 sb=0 sd=0 mult=1 m=1
+xmr3n rr3 rr2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+* r4: into RWL: four replica gates, 32 um of wire and RWL_FAR's run to the control
+* (about 16 fF); pull-down strong
+xmr4p RWL rr3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad='1.0*0.29' as='1.0*0.29'
++ pd='2*(1.0+0.29)' ps='2*(1.0+0.29)' nrd='0.29/1.0' nrs='0.29/1.0' sa=0 sb=0 sd=0 mult=1 m=1
+xmr4n RWL rr3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='1.5*0.29' as='1.5*0.29'
++ pd='2*(1.5+0.29)' ps='2*(1.5+0.29)' nrd='0.29/1.5' nrs='0.29/1.5' sa=0 sb=0 sd=0 mult=1 m=1
+* the stage wires of the chain, a few um each
+crr1 rr1 VSS 0.5f
+crr2 rr2 VSS 1.5f
+crr3 rr3 VSS 0.5f
 .ends umars_rowdec

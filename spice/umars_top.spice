@@ -47,10 +47,11 @@ xw3 DQ3 WDEN DL3 DLB3 VDD_SL VSS umars_wdrv
 * Wires between blocks that no block holds, estimated from the floorplan (array 48 um
 * wide and 64 um tall at the 3.0 x 4.0 um cell; slices below, decoder and control to
 * the left). Metal at about 0.15 fF/um with its neighbours.
-* RBL from the replica column's foot to the detector in umars_ctrl: about 30 um.
-crbl RBL VSS 4.5f
-* RWL_FAR from the replica row's far end back to umars_ctrl: about 60 um.
-crwlf RWL_FAR VSS 9f
+* The replica column stands beside the row decoder, next to umars_ctrl.
+* RBL from the replica column's foot to the detector in umars_ctrl: about 20 um.
+crbl RBL VSS 3f
+* RWL_FAR from the top of the replica column back to umars_ctrl: about 40 um.
+crwlf RWL_FAR VSS 6f
 * WLEN and RWLEN from umars_ctrl to the predecoders: about 20 um each.
 cwlen WLEN VSS 3f
 crwlen RWLEN VSS 3f

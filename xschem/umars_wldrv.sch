@@ -12,20 +12,20 @@ C {iopin.sym} -600 -280 0 0 {name=p5 lab=VSS}
 T {umars_wldrv: NAND2 of the two predecoded lines and an inverter: WL high only when PA and PB are high.} -600 -560 0 0 0.2 0.2 {}
 T {Load: one wordline, 16 cells (two access gates each, about 2.7 fF a cell) and its wire, about 52 fF.} -600 -530 0 0 0.2 0.2 {}
 T {Sized for energy with speed enough: its inputs and its own gates switch on every access, and the wordline load (52 fF) is set by the cells.} -600 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'1*1*0.29'" as="'1*1*0.29'" pd="'2*1*(1+0.29)'" ps="'2*1*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ND}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PA}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {M1 NAND pull-up 1.0/0.15: pulls ND (6 um of driver gate, about 9 fF) up when the lines fall} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'1*1*0.29'" as="'1*1*0.29'" pd="'2*1*(1+0.29)'" ps="'2*1*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0}
+T {M1 NAND pull-up 1.5/0.15: pulls ND (6 um of driver gate, about 9 fF) up when the lines fall, on the path from the trip to the wordline's fall} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29/1.5'" nrs="'0.29/1.5'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l6 lab=ND}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=PB}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VDD}
-T {M2 NAND pull-up 1.0/0.15: as M1 (both lines fall together with EN)} 60 180 0 0 0.2 0.2 {}
+T {M2 NAND pull-up 1.5/0.15: as M1 (both lines fall together with EN)} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'1*1.4*0.29'" as="'1*1.4*0.29'" pd="'2*1*(1.4+0.29)'" ps="'2*1*(1.4+0.29)'" nrd="'0.29/1.4'" nrs="'0.29/1.4'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=ND}
