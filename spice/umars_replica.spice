@@ -40,4 +40,10 @@ crbl RBL VSS {8*CB}
 * unselected column-mux gate (data-line side at VDD) load RBL as they load a real bitline.
 xpre RBL VDD PCH_B PCH_B VDD umars_precharge
 xmux RBL VDD VDD VDD VSS VDD VDD VSS umars_colmux
+* Restore: RBL falls to about 0 V on every access, a real bitline by 0.4 V at most, so
+* RBL gets a pull-up of its own beside the bitline's precharge: the control clears DONE
+* only once RBL is restored, and that must end 1 ns before the next CLK edge at ss after
+* a write at 60% duty (S9).
+xmrs RBL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad='1.2*0.29' as='1.2*0.29'
++ pd='2*(1.2+0.29)' ps='2*(1.2+0.29)' nrd='0.29/1.2' nrs='0.29/1.2' sa=0 sb=0 sd=0 mult=1 m=1
 .ends umars_replica

@@ -93,14 +93,14 @@ C {lab_pin.sym} 20 930 0 0 {name=l41 lab=TRIP}
 C {lab_pin.sym} 20 870 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l43 lab=RBL}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=VDD}
-T {MDP 3.0/0.15: detector pull-up, wide: threshold 0.95 V (dc, tt) with MDN; lifts TRIP into its loads (about 14 fF) in a few tens of ps} 60 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
+T {MDP 3.0/0.15: detector pull-up, wide: with MDN a threshold of 0.92 V at tt (dc run of the pair); lifts TRIP into its loads (about 23 fF) within a few tens of ps. A low-threshold 2.0/0.35 pfet held the threshold at 0.58 VDD at every corner but lifted TRIP 35 ps later} 60 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MDN W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 870 0 0 {name=l45 lab=TRIP}
 C {lab_pin.sym} 920 930 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 880 900 0 0 {name=l47 lab=RBL}
 C {lab_pin.sym} 920 900 0 0 {name=l48 lab=VSS}
-T {MDN 0.42/0.15: detector pull-down, narrow: sets the threshold above VDD/2; the detector is the only gate on RBL} 960 880 0 0 0.2 0.2 {}
+T {MDN 0.6/0.15: detector pull-down, narrow: sets the threshold above VDD/2 and pulls TRIP down as RBL is restored, which DONE waits for; the detector is the only gate on RBL} 960 880 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1800 900 0 0 {name=xtd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1760 900 0 0 {name=l49 lab=TRIP}
 C {lab_pin.sym} 1840 900 0 0 {name=l50 lab=TRIPN}
