@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 20 830 0 0 {name=l18 lab=WL}
 C {lab_pin.sym} -20 800 0 0 {name=l19 lab=ND}
 C {lab_pin.sym} 20 800 0 0 {name=l20 lab=VDD}
-T {M5 driver pull-up 4.0/0.15, 2 fingers: drives 52 fF; with the predecoder, WLEN to the far end of WL15 at 50% takes 299 ps rising and 252 ps falling at tt, 436/353 ps at ss, 249/205 ps at ff (read bench, signoff run, schematic); fingers of 2.0 um fit the 4.0 um row} 60 780 0 0 0.2 0.2 {}
+T {M5 driver pull-up 4.0/0.15, 2 fingers: drives 52 fF; with the predecoder, WLEN to the far end of WL15 at 50% takes 360 ps rising and 267 ps falling at tt, 539/373 ps at ss (read bench, signoff sim, schematic); fingers of 2.0 um fit the 4.0 um row} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'1*2*0.29'" as="'1*2*0.29'" pd="'2*1*(2+0.29)'" ps="'2*1*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 970 0 0 {name=l21 lab=WL}
