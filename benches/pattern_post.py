@@ -10,7 +10,7 @@ The cycles are schedule.pattern_cycles(). Prints:
   selects_covered   selects s with sel_s high through the wordline pulse of a write of s
                     and of a read of s whose four bits were right
   read_energy_pj    mean over reads of VDD x the charge of all four supply groups in one cycle
-  e_io_pj, e_dec_pj, e_arr_pj, e_sl_pj   the same by group
+  e_io_pj, e_ctl_pj, e_dec_pj, e_arr_pj, e_sl_pj   the same by supply group
   write_energy_pj   the mean over writes
   wl_pulses_max     the most wordline rises (all rows) in one cycle
   wl_pulses_min     the fewest in an access (read or write) cycle
@@ -23,7 +23,7 @@ import numpy as np
 import schedule
 import umars_meas as m
 
-GROUPS = ("io", "dec", "arr", "sl")
+GROUPS = ("io", "ctl", "dec", "arr", "sl")
 NEEDED = (["time", "clk"] + [f"q{i}" for i in range(4)] + [f"wl{r}" for r in range(16)]
           + [f"sel{s}" for s in range(4)] + [f"i_{g}" for g in GROUPS])
 

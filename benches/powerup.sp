@@ -5,16 +5,17 @@ UMARS power-up bench: two macros start in forced control states and must go idle
 *   xa: an access under way (ACT set, DONE clear), RBL and both data lines of every slice
 *       at 0 V, so the sense amplifiers can never resolve and SA_done stays low;
 *   xb: DONE set with RBL at 0 V.
-* With CLK low, each must turn precharge on by itself (the long-CLK-low path, CLKLD, in
+* With CLK low, each must turn precharge on by itself (the CLK-low guard of a stuck read in
 * umars_ctrl) and then work. benches/powerup_post.py reads powerup.dat.
 .include spice/umars_top.spice
 .include build/stim/powerup_stim.spice
 vio vdd_io 0 {vdd}
+vctl vdd_ctl 0 {vdd}
 vdec vdd_dec 0 {vdd}
 varr vdd_arr 0 {vdd}
 vsl vdd_sl 0 {vdd}
-xa clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 qa0 qa1 qa2 qa3 vdd_io vdd_dec vdd_arr vdd_sl 0 umars_top
-xb clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 qb0 qb1 qb2 qb3 vdd_io vdd_dec vdd_arr vdd_sl 0 umars_top
+xa clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 qa0 qa1 qa2 qa3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top
+xb clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 qb0 qb1 qb2 qb3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top
 cqa0 qa0 0 20f
 cqa1 qa1 0 20f
 cqa2 qa2 0 20f

@@ -1,12 +1,10 @@
-* umars_top: the UMARS macro, 64 words of 4 bits, on transistors.
-* Ports: CLK CS WE A[5:0] D[3:0] in, Q[3:0] out (each into the chip's 20 fF), and the
-* supply split by block group so that a bench can measure energy by group; the chip
-* ties the four VDD pins to one supply (1.62-1.98 V) and VSS to ground.
-*   VDD_IO   umars_io: input flip-flops, column decode, data clock gate
-*   VDD_DEC  umars_rowdec and umars_ctrl: decoder, wordline drivers, control
-*   VDD_ARR  umars_array and umars_replica: bitcells, replica column, replica row
-*   VDD_SL   four umars_slice and four umars_wdrv: precharge, mux, sense, output, write
-* Bit i of a word is in slice i, column 4i + A[1:0], row A[5:2].
+* umars_top: the UMARS macro, 64 words of 4 bits, on transistors
+* The five supply pins, one a group of the energy table, are one supply on the chip:
+*   VDD_IO   umars_io
+*   VDD_CTL  umars_ctrl: control logic and the control lines' drivers
+*   VDD_DEC  umars_rowdec: predecoders, wordline drivers, the replica wordline's driver
+*   VDD_ARR  umars_array and umars_replica
+*   VDD_SL   four umars_slice and four umars_wdrv
 .include build/spice/umars_array.spice
 .include spice/umars_rowdec.spice
 .include spice/umars_replica.spice
@@ -14,12 +12,12 @@
 .include build/spice/umars_io.spice
 
 .subckt umars_top CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
-+ VDD_IO VDD_DEC VDD_ARR VDD_SL VSS
++ VDD_IO VDD_CTL VDD_DEC VDD_ARR VDD_SL VSS
 xio CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3
 + SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 VDD_IO VSS umars_io
 
 xctrl CLK CS_Q WE_Q RBL RWL_FAR SAD0 SAD1 SAD2 SAD3 WLEN RWLEN PCH_B EQ_B SAE WDEN
-+ VDD_DEC VSS umars_ctrl
++ VDD_CTL VSS umars_ctrl
 
 xrow AR0 AR1 AR2 AR3 WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 RWL VDD_DEC VSS umars_rowdec

@@ -19,7 +19,7 @@ A synthetic macro answers each cycle of the schedule at known times and levels:
   Q       a read's bits turn to the data from +1400 ps + 10 ps x bit over 40 ps, and
           100 ps later for a falling edge: access 1.40 ns rising, 1.50 ns falling
   I_*     DC 10 uA, and in an access a trapezoid of 0.9 ns area: 1, 2, 3, 4 mA in
-          reads, twice that in writes
+          reads (ctl 1.5 mA), twice that in writes
 """
 
 import os
@@ -39,7 +39,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "meas")
 VDD = 1.8
 NS, PS = 1e-9, 1e-12
 FOREVER = 1.0   # a step: a trapezoid that ends after every file
-GROUPS = {"io": 1e-3, "dec": 2e-3, "arr": 3e-3, "sl": 4e-3}
+GROUPS = {"io": 1e-3, "ctl": 1.5e-3, "dec": 2e-3, "arr": 3e-3, "sl": 4e-3}
 DC = 10e-6
 
 
@@ -250,7 +250,7 @@ def test_pattern_known_answers(tmp_path):
     assert f["write_energy_pj"] == pytest.approx(sum(VDD * (cycle + 2 * a * 0.9 * NS) for a in GROUPS.values()) * 1e12, rel=1e-6)
     assert f["wl_pulses_max"] == 1 and f["wl_pulses_min"] == 1
     assert sorted(f) == sorted(["errors", "rows_covered", "selects_covered", "read_energy_pj", "e_io_pj",
-                                "e_dec_pj", "e_arr_pj", "e_sl_pj", "write_energy_pj", "wl_pulses_max",
+                                "e_ctl_pj", "e_dec_pj", "e_arr_pj", "e_sl_pj", "write_energy_pj", "wl_pulses_max",
                                 "wl_pulses_min"])
 
 
