@@ -391,8 +391,11 @@ proc sa2_draw {} {
     dev m10 n $W_tail $L_tail 1 6.22 $yc 0 1
     set yp [py m9 0]
     R poly [px m9 0] [expr {$yp - 0.165}] [px m10 0] [expr {$yp + 0.165}]
-    li 3.95 $yp [px m10 0] $yp
+    # SAE down a metal2 lane a side (3.95 and its mirror 8.05) onto the gate bar, so that
+    # XL and XR see the same SAE beside their lanes; the right one stops under the pair
+    li 3.95 $yp 8.05 $yp
     lm2 3.95 $yp; m2 3.95 $y(sae) 3.95 $yp
+    lm2 8.05 $yp; m2 8.05 $y(sae) 8.05 $y(pbb)
     foreach x [list [cx m9 0] [cx m10 1]] { li $x [expr {$y(tt) - 0.1}] $x $y(vss) }
     li [cx m9 0] $y(vss) [cx m10 1] $y(vss)
     tap p 6.0 $y(vss)
@@ -449,7 +452,7 @@ proc sa2_draw {} {
     li $xm [expr {$y(pbt) - 0.1}] $xm $y(xl); mc $xm $y(xl)
     li $xz [expr {$y(pab) + 0.1}] $xz $y(xl); mc $xz $y(xl)
     lm2 $xa [expr {$y(pab) + 0.3}]; v1 $xa $y(xl) h
-    m2 $xa $y(xl) $xa $y(xlb)
+    m2 $xa [expr {$y(pbt) - 0.3}] $xa $y(xlb)
     m1 $xa $y(xl) $xz $y(xl)
     lm2 $xa $y(xlb); lm2 $xz $y(xlb)
 }
