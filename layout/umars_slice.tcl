@@ -432,8 +432,10 @@ proc sa2_draw {} {
     # data lines down their lanes to both rows
     lm2 5.66 $ydla; lm2 5.66 $yb
     lm2 6.34 $ya; lm2 6.34 $ydlbb
-    m2 5.66 $y(dp) 5.66 $yb
-    m2 6.34 $y(dp) 6.34 $ydlbb
+    # over the latch the lanes stand 0.5 off the axis, clear of the NX stack on it
+    set yu [expr {$y(vdd) - 0.6}]; set yj [expr {$y(tt) - 2.3}]
+    m2 5.66 $y(dp) 5.66 $yu; m2 5.66 $yu 5.5 $yu; m2 5.5 $yu 5.5 $yj; m2 5.5 $yj 5.66 $yj; m2 5.66 $yj 5.66 $yb
+    m2 6.34 $y(dp) 6.34 $yu; m2 6.34 $yu 6.5 $yu; m2 6.5 $yu 6.5 $yj; m2 6.5 $yj 6.34 $yj; m2 6.34 $yj 6.34 $ydlbb
     v1 5.66 $y(dp); v1 6.34 $y(dp)
     # TAIL: li straight through between the rows
     foreach k {1 3} {
@@ -531,10 +533,14 @@ proc sa3_draw {} {
     # SAE down its metal2 to the reset's gate
     m2 3.95 [py m9 0] 3.95 [py m30 0]; lm2 3.95 [py m30 0]
     # NX: from the detector's bar over to its lane at 4.85, down to the gate and the drains
-    mc [cx m28 1] $y(nxb); m1 [cx m28 1] $y(nxb) $ox(dn) $y(nxb); v1 $ox(dn) $y(nxb) h
-    m2 $ox(dn) $y(nxb) $ox(dn) $y(ob1); lm2 $ox(dn) $y(c3)
+    # NX: from the detector's bar on the axis down in metal3, so that it passes XL and XR,
+    # DL and DLB alike; onto the drains' metal1 at 6.1 and up a metal2 to the gate
+    mc 6.0 $y(nxb); v1 6.0 $y(nxb); v2 6.0 $y(nxb)
+    m3 6.0 $y(nxb) 6.0 $y(ob1); m3 6.0 $y(ob1) 6.1 $y(ob1)
+    v2 6.1 $y(ob1); v1 6.1 $y(ob1)
+    m2 $ox(dn) $y(c3) $ox(dn) $y(ob1); lm2 $ox(dn) $y(c3)
     foreach {d k} {m30 1 m31 0} { li [cx $d $k] [expr {$y(opt) - 0.1}] [cx $d $k] $y(ob1); mc [cx $d $k] $y(ob1) }
-    m1 [cx m30 1] $y(ob1) [cx m31 0] $y(ob1); v1 $ox(dn) $y(ob1) h
+    m1 [cx m30 1] $y(ob1) 6.1 $y(ob1); v1 $ox(dn) $y(ob1) h
     # SA_done: drains on metal1 over and under the stage, joined in metal2 at 5.6; to the keeper's gate
     li [cx m33 0] [expr {$y(onb) + 0.1}] [cx m33 0] $y(oa); mc [cx m33 0] $y(oa)
     li [cx m32 0] [expr {$y(opt) - 0.1}] [cx m32 0] $y(ob2); mc [cx m32 0] $y(ob2)
