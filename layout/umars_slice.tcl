@@ -395,7 +395,10 @@ proc sa2_draw {} {
     # XL and XR see the same SAE beside their lanes; the right one stops under the pair
     li 3.95 $yp 8.05 $yp
     lm2 3.95 $yp; m2 3.95 $y(sae) 3.95 $yp
-    lm2 8.05 $yp; m2 8.05 $y(sae) 8.05 $y(pbb)
+    lm2 8.05 $yp; m2 8.05 $y(sae) 8.05 $y(sb)
+    # the gate bar lies beside row A's DL bar; two SAE stubs in li beside row B's DLB bar
+    # give DLB the same SAE coupling (the gap between them trims it to the gate bar's)
+    li 3.95 $y(sb) 5.77 $y(sb); li 6.23 $y(sb) 8.05 $y(sb); lm2 3.95 $y(sb); lm2 8.05 $y(sb)
     foreach x [list [cx m9 0] [cx m10 1]] { li $x [expr {$y(tt) - 0.1}] $x $y(vss) }
     li [cx m9 0] $y(vss) [cx m10 1] $y(vss)
     tap p 6.0 $y(vss)
@@ -471,7 +474,8 @@ set ox(sb)  9.53  ;# XM27 / XM26: SLB, gate SL
 
 proc sa3_plan {} {
     global y W_qn
-    set y(vb)  [expr {$y(pbb) - 0.615 - 0.40}]        ;# VSS line of the stage
+    set y(sb)  [expr {$y(pbb) - 0.615 - 0.435}]       ;# SAE stub under row B
+    set y(vb)  [expr {$y(pbb) - 0.615 - 0.85}]        ;# VSS line of the stage
     set y(oa)  [expr {$y(vb) - 0.40}]                 ;# SA_done, SLB over the nfets
     set y(onb) [expr {$y(oa) - 0.30 - $W_qn}]         ;# nfet bottoms
     set y(c1)  [expr {$y(onb) - 0.275 - 0.35}]        ;# channel: SR
