@@ -264,7 +264,8 @@ proc sa1_plan {} {
     set y(dp)  [expr {$y(eq) - 1.35}]                 ;# data-line precharge, turned over
     set y(vdd) [expr {$y(dp) - 1.0}]
     set y(rpt) [expr {$y(vdd) - 0.52}]                ;# top of the latch pfets
-    set y(sae) [expr {$y(rpt) - $W_xp - 0.42}]        ;# SAE (metal3) under the lowest pfet gate
+    set y(sae) [expr {$y(rpt) - $W_xp - 0.42}]        ;# SAE gate bars under the lowest pfet gate
+    set y(saet) [expr {$y(rpt) - 0.42}]               ;# SAE (metal3) over the OL, OR drain straps
     set y(ol)  [expr {$y(sae) - 0.45}]
     set y(or)  [expr {$y(ol) - 0.40}]
     set y(rnt) [expr {$y(or) - 0.40 - 0.275}]         ;# top of the latch nfets: gate pads 0.40 under OR
@@ -309,7 +310,10 @@ proc sa1_draw {} {
         li [px $a 0] [py $a 0] [px $a 0] $y(sae)
         li [px $b 0] [py $b 0] [px $b 0] $y(sae)
         li [px $a 0] $y(sae) [px $b 0] $y(sae)
-        lm2 $xs $y(sae); v2 $xs $y(sae)
+        # the stack stands 0.3 over the bar, its metal1 clear of the OL line under the bar
+        set ys [expr {$y(sae) + 0.3}]
+        R li [expr {min($xs, [px $b 0]) - 0.085}] [expr {$y(sae) - 0.085}] [expr {max($xs, [px $b 0]) + 0.085}] [expr {$ys + 0.085}]
+        lm2 $xs $ys; m2 $xs $ys $xs $y(saet); v2 $xs $y(saet)
     }
     # the latch nfets, tops aligned, gates up; XM11, XM12 as two fingers on one diffusion
     # with their gate pads run together
@@ -394,8 +398,8 @@ proc sa2_draw {} {
     # SAE down a metal2 lane a side (3.95 and its mirror 8.05) onto the gate bar, so that
     # XL and XR see the same SAE beside their lanes; the right one stops under the pair
     li 3.95 $yp 8.05 $yp
-    lm2 3.95 $yp; m2 3.95 $y(sae) 3.95 $yp
-    lm2 8.05 $yp; m2 8.05 $y(sae) 8.05 $y(sb)
+    lm2 3.95 $yp; m2 3.95 [expr {$y(sae) + 0.3}] 3.95 $yp
+    lm2 8.05 $yp; m2 8.05 [expr {$y(sae) + 0.3}] 8.05 $y(sb)
     # the gate bar lies beside row A's DL bar; two SAE stubs in li beside row B's DLB bar
     # give DLB the same SAE coupling (the gap between them trims it to the gate bar's)
     li 3.95 $y(sb) 5.77 $y(sb); li 6.23 $y(sb) 8.05 $y(sb); lm2 3.95 $y(sb); lm2 8.05 $y(sb)
@@ -601,7 +605,9 @@ sa3_draw
 foreach t {sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pch eq vdd vss} {
     R m1 0.0 [expr {$y($t) - 0.07}] $cellw [expr {$y($t) + 0.07}]
 }
-R m3 0.0 [expr {$y(sae) - 0.15}] $cellw [expr {$y(sae) + 0.15}]
+# SAE crosses over the latch pfets' mirrored drain straps, away from the OL and OR lines,
+# which lie one above the other and would see it unequally
+R m3 0.0 [expr {$y(saet) - 0.15}] $cellw [expr {$y(saet) + 0.15}]
 # substrate ties on the VSS track, and the select nfets' tie on a metal2 strap down to it
 tap p 1.0 $y(vss); tap p 11.0 $y(vss)
 tap p 1.5 $y(mxn) 0.34; v1 1.5 $y(mxn); m2 1.5 $y(mxn) 1.5 $y(vss); v1 1.5 $y(vss)
@@ -625,7 +631,7 @@ foreach s {BL BLB} {
 foreach {name layer x t} {
     PCH_B m1 0.3 pch  EQ_B m1 0.3 eq  SEL0 m1 0.3 sel0  SEL1 m1 0.3 sel1  SEL2 m1 0.3 sel2
     SEL3 m1 0.3 sel3  SEL_B0 m1 0.3 selb0  SEL_B1 m1 0.3 selb1  SEL_B2 m1 0.3 selb2
-    SEL_B3 m1 0.3 selb3  SAE m3 0.3 sae  DL m1 2.5 dl  DLB m1 9.5 dlb  Q m1 2.2 c2
+    SEL_B3 m1 0.3 selb3  SAE m3 0.3 saet  DL m1 2.5 dl  DLB m1 9.5 dlb  Q m1 2.2 c2
     SA_done m1 5.2 oa  VDD m1 0.7 vdd  VSS m1 0.7 vss
 } {
     set h [expr {$layer eq "m3" ? 0.15 : 0.07}]
