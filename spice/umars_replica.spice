@@ -25,7 +25,9 @@ cw2 rw2 VSS {CW}
 cw3 rw3 VSS {CW}
 cw4 RWL_FAR VSS {CW}
 * N_rep = 4 replica cells, then 4 bitcells with their wordline off (their access
-* devices leak as a real column's do)
+* devices leak as a real column's do). Eight replica cells cut t_rep by 3% only, since
+* RBL waits for RWL's rise, and took the lowest RBL from -0.17 V to -0.42 V through
+* their gates' coupling at RWL's fall (scratch read runs at tt).
 xr0 RBL rw1 VDD VSS umars_repcell
 xr1 RBL rw2 VDD VSS umars_repcell
 xr2 RBL rw3 VDD VSS umars_repcell
@@ -36,10 +38,18 @@ xo6 RBL VDD VSS VDD VSS umars_bitcell
 xo7 RBL VDD VSS VDD VSS umars_bitcell
 * the column's wire, lumped: 8 cell pitches of bitline
 crbl RBL VSS {8*CB}
-* The complementary line of the dummy column is VDD itself; the precharge pair and an
-* unselected column-mux gate (data-line side at VDD) load RBL as they load a real bitline.
-xpre RBL VDD PCH_B PCH_B VDD umars_precharge
-xmux RBL VDD VDD VDD VSS VDD VDD VSS umars_colmux
+* The complementary line of the dummy column is VDD itself. A real bitline's precharge
+* device and equaliser (0.42/0.15 each, umars_slice) and its column-mux gate, held off
+* (1.0/0.15 each), load RBL with their junctions; they are drawn here as devices, since
+* the slice's children are simulated only inside its extraction.
+xmpre RBL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+xmeq RBL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+xmmn VDD VSS RBL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='1.0*0.29' as='1.0*0.29'
++ pd='2*(1.0+0.29)' ps='2*(1.0+0.29)' nrd='0.29/1.0' nrs='0.29/1.0' sa=0 sb=0 sd=0 mult=1 m=1
+xmmp VDD VDD RBL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad='1.0*0.29' as='1.0*0.29'
++ pd='2*(1.0+0.29)' ps='2*(1.0+0.29)' nrd='0.29/1.0' nrs='0.29/1.0' sa=0 sb=0 sd=0 mult=1 m=1
 * Restore: RBL falls to about 0 V on every access, a real bitline by 0.4 V at most, so
 * RBL gets a pull-up of its own beside the bitline's precharge: the control clears DONE
 * only once RBL is restored, and that must end 1 ns before the next CLK edge at ss after

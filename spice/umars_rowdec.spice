@@ -1,7 +1,9 @@
 * umars_rowdec: row decoder, 16 wordline drivers and the replica wordline's driver.
 *
 * Two umars_predec turn AR1:AR0 and AR3:AR2 into one-hot lines pl0..pl3 and ph0..ph3, all
-* low while WLEN is low. Row r's umars_wldrv takes PA = pl(r mod 4) and PB = ph(r div 4).
+* low while WLEN is low. On a read the kill K, high at the trip, pulls the ph lines low at
+* once, so the wordline ends two stages after the trip (ph line, row driver's NAND2 and
+* inverter); WLEN falls behind it and resets the predecoders. Row r's umars_wldrv takes PA = pl(r mod 4) and PB = ph(r div 4).
 * The replica wordline RWL drives only the N_rep replica cells' gates (umars_replica), so
 * its driver is four inverters scaled to that load, as many stages as WLEN to a wordline
 * (predecoder NAND3 and inverter, driver NAND2 and inverter), so that RWL rises and falls
@@ -14,12 +16,13 @@
 * the array (tools/gen_array.py), and drives four umars_wldrv inputs.
 * Wire resistance (57 ohm for 64 um of metal2) is left out: with 25 fF it is 1.4 ps.
 
-.subckt umars_rowdec AR0 AR1 AR2 AR3 WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
+.subckt umars_rowdec AR0 AR1 AR2 AR3 WLEN RWLEN K WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
 + WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
 
-* predecoders
-xpl AR0 AR1 WLEN pl0 pl1 pl2 pl3 VDD VSS umars_predec
-xph AR2 AR3 WLEN ph0 ph1 ph2 ph3 VDD VSS umars_predec
+* predecoders; the kill K (umars_ctrl) acts on the high lines only: one line of the two
+* ends the wordline, and the high predecoder's line is the one that is on in a read
+xpl AR0 AR1 WLEN pl0 pl1 pl2 pl3 VSS VDD VSS umars_predec
+xph AR2 AR3 WLEN ph0 ph1 ph2 ph3 K VDD VSS umars_predec
 
 * predecoded lines' wire: 64 um of metal2 each
 cpl0 pl0 VSS 7.5f
@@ -69,8 +72,8 @@ xmr3n rr3 rr2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' 
 + pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
 * r4: into RWL: four replica gates, 32 um of wire and RWL_FAR's run to the control
 * (about 16 fF); pull-down strong
-xmr4p RWL rr3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad='1.0*0.29' as='1.0*0.29'
-+ pd='2*(1.0+0.29)' ps='2*(1.0+0.29)' nrd='0.29/1.0' nrs='0.29/1.0' sa=0 sb=0 sd=0 mult=1 m=1
+xmr4p RWL rr3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='1.5*0.29' as='1.5*0.29'
++ pd='2*(1.5+0.29)' ps='2*(1.5+0.29)' nrd='0.29/1.5' nrs='0.29/1.5' sa=0 sb=0 sd=0 mult=1 m=1
 xmr4n RWL rr3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='1.5*0.29' as='1.5*0.29'
 + pd='2*(1.5+0.29)' ps='2*(1.5+0.29)' nrd='0.29/1.5' nrs='0.29/1.5' sa=0 sb=0 sd=0 mult=1 m=1
 * the stage wires of the chain, a few um each

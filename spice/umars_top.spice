@@ -16,10 +16,10 @@
 xio CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3
 + SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 VDD_IO VSS umars_io
 
-xctrl CLK CS_Q WE_Q RBL RWL_FAR SAD0 SAD1 SAD2 SAD3 WLEN RWLEN PCH_B EQ_B SAE WDEN
+xctrl CLK CS_Q WE_Q RBL RWL_FAR SAD0 SAD1 SAD2 SAD3 WLEN RWLEN PCH_B EQ_B SAE WDEN KILL
 + VDD_CTL VSS umars_ctrl
 
-xrow AR0 AR1 AR2 AR3 WLEN RWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+xrow AR0 AR1 AR2 AR3 WLEN RWLEN KILL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 RWL VDD_DEC VSS umars_rowdec
 
 xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -52,6 +52,8 @@ crbl RBL VSS 3f
 crwlf RWL_FAR VSS 6f
 * WLEN and RWLEN from umars_ctrl to the predecoders: about 20 um each.
 cwlen WLEN VSS 3f
+* KILL from umars_ctrl to the high predecoder: about 20 um.
+ckill KILL VSS 3f
 crwlen RWLEN VSS 3f
 * SA_done of each slice back to umars_ctrl: 10 to 50 um, 30 um on average.
 csad0 SAD0 VSS 1.5f

@@ -19,6 +19,7 @@ C {opin.sym} -600 330 0 0 {name=p12 lab=PCH_B}
 C {opin.sym} -600 360 0 0 {name=p13 lab=EQ_B}
 C {opin.sym} -600 390 0 0 {name=p14 lab=SAE}
 C {opin.sym} -600 420 0 0 {name=p15 lab=WDEN}
+C {opin.sym} -600 510 0 0 {name=p18 lab=K}
 C {iopin.sym} -600 450 0 0 {name=p16 lab=VDD}
 C {iopin.sym} -600 480 0 0 {name=p17 lab=VSS}
 T {umars_ctrl: the self-timed control of one access, in kit standard cells and four transistors of its own} 0 -300 0 0 0.4 0.4 {}
@@ -87,20 +88,20 @@ C {sky130_stdcells/inv_1.sym} 2700 600 0 0 {name=xrb VGND=VSS VNB=VSS VPB=VDD VP
 C {lab_pin.sym} 2660 600 0 0 {name=l39 lab=R}
 C {lab_pin.sym} 2740 600 0 0 {name=l40 lab=RB}
 T {RBL detector: an inverter of its own with its threshold above VDD/2 (a wide pull-up on a narrow pull-down), its input the only gate on RBL, TRIP drives the three gates of the loop, TRIPD (two inverters on) the slower ends} 0 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MDP W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd="'0.29/3.0'" nrs="'0.29/3.0'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MDP W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'4.5*0.29'" as="'4.5*0.29'" pd="'2*(4.5+0.29)'" ps="'2*(4.5+0.29)'" nrd="'0.29/4.5'" nrs="'0.29/4.5'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 930 0 0 {name=l41 lab=TRIP}
 C {lab_pin.sym} 20 870 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l43 lab=RBL}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=VDD}
-T {MDP 3.0/0.15: detector pull-up, wide: with MDN a threshold of 0.92 V at tt (dc run of the pair); lifts TRIP into its loads (about 23 fF) within a few tens of ps. A low-threshold 2.0/0.35 pfet held the threshold at 0.58 VDD at every corner but lifted TRIP 35 ps later} 60 880 0 0 0.2 0.2 {}
+T {MDP 4.5/0.15: detector pull-up, wide: with MDN a threshold above VDD/2 (0.92 V at 3.0/0.15, dc run of the pair); lifts TRIP into its loads (about 30 fF) within a few tens of ps. 4.5 for 3.0 took 13 ps off RBL at 50% to the far end's fall and raised the lowest RBL from -0.18 to -0.14 V (scratch read runs at tt). A low-threshold 2.0/0.35 pfet held the threshold at 0.58 VDD at every corner but lifted TRIP 35 ps later} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MDN W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.6*0.29'" as="'0.6*0.29'" pd="'2*(0.6+0.29)'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 870 0 0 {name=l45 lab=TRIP}
 C {lab_pin.sym} 920 930 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 880 900 0 0 {name=l47 lab=RBL}
 C {lab_pin.sym} 920 900 0 0 {name=l48 lab=VSS}
-T {MDN 0.6/0.15: detector pull-down, narrow: sets the threshold above VDD/2 and pulls TRIP down as RBL is restored, which DONE waits for; the detector is the only gate on RBL} 960 880 0 0 0.2 0.2 {}
+T {MDN 0.6/0.15: detector pull-down, narrow: sets the threshold above VDD/2 and pulls TRIP down as RBL is restored, which DONE waits for; RBL carries this detector and the kill detector (MKNR, MKPR)} 960 880 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1800 900 0 0 {name=xtd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1760 900 0 0 {name=l49 lab=TRIP}
 C {lab_pin.sym} 1840 900 0 0 {name=l50 lab=TRIPN}
@@ -185,13 +186,14 @@ C {lab_pin.sym} -60 2680 0 0 {name=l101 lab=WE_Q}
 C {lab_pin.sym} -60 2720 0 0 {name=l102 lab=T3}
 C {lab_pin.sym} 60 2700 0 0 {name=l103 lab=RDEN}
 T {xrden nor2_1: read and not done, ready before the trip} 100 2690 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_2.sym} 900 2700 0 0 {name=xsae1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_4.sym} 900 2700 0 0 {name=xsae1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 840 2680 0 0 {name=l104 lab=TRIP}
 C {lab_pin.sym} 840 2720 0 0 {name=l105 lab=RDEN}
 C {lab_pin.sym} 960 2700 0 0 {name=l106 lab=SAEB}
 C {sky130_stdcells/inv_8.sym} 1800 2700 0 0 {name=xsae2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1760 2700 0 0 {name=l107 lab=SAEB}
 C {lab_pin.sym} 1840 2700 0 0 {name=l108 lab=SAE}
+T {xsae1 nand2_4: drives xsae2's 13 um of gate; TRIP to SAE at 50% was 200 ps with a nand2_2 (scratch read run at tt)} 1000 2760 0 0 0.2 0.2 {}
 T {xsae2 inv_8: drives four sense-amplifier tails (about 14 fF each) and the line across the slices (about 9 fF): about 65 fF} 1900 2690 0 0 0.2 0.2 {}
 T {Precharge off while ACT, or TRIP & !DONE, or the write tail (R7)} 0 2920 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 0 3000 0 0 {name=xp1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -246,3 +248,30 @@ T {MGC 1.0/1.0: gate capacitance on G1 (about 9 fF)} 1860 3280 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2660 3300 0 0 {name=l139 lab=G1}
 C {lab_pin.sym} 2740 3300 0 0 {name=l140 lab=GB}
+T {Kill: K = NOR(RBL, WE_Q), a second detector on RBL that ends a read's wordline in the high predecoder (umars_predec, MKS and MKK) one stage after the trip; writes keep their wordline to CLK low} 0 4850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MKPW W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd="'0.29/3.0'" nrs="'0.29/3.0'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 5030 0 0 {name=lMKPW_d lab=KM}
+C {lab_pin.sym} 20 4970 0 0 {name=lMKPW_s lab=VDD}
+C {lab_pin.sym} -20 5000 0 0 {name=lMKPW_g lab=WE_Q}
+C {lab_pin.sym} 20 5000 0 0 {name=lMKPW_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 5000 0 0 {name=MKPR W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd="'0.29/3.0'" nrs="'0.29/3.0'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 5030 0 0 {name=lMKPR_d lab=K}
+C {lab_pin.sym} 320 4970 0 0 {name=lMKPR_s lab=KM}
+C {lab_pin.sym} 280 5000 0 0 {name=lMKPR_g lab=RBL}
+C {lab_pin.sym} 320 5000 0 0 {name=lMKPR_b lab=VDD}
+T {MKPW, MKPR 3.0/0.15: series pull-up, with MKNR a threshold near VDD/2; lifts K (about 16 fF: MKS, four MKK, 20 um of wire) in about 40 ps} 0 5060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 5000 0 0 {name=MKNR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 4970 0 0 {name=lMKNR_d lab=K}
+C {lab_pin.sym} 920 5030 0 0 {name=lMKNR_s lab=VSS}
+C {lab_pin.sym} 880 5000 0 0 {name=lMKNR_g lab=RBL}
+C {lab_pin.sym} 920 5000 0 0 {name=lMKNR_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 5000 0 0 {name=MKNW W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 4970 0 0 {name=lMKNW_d lab=K}
+C {lab_pin.sym} 1220 5030 0 0 {name=lMKNW_s lab=VSS}
+C {lab_pin.sym} 1180 5000 0 0 {name=lMKNW_g lab=WE_Q}
+C {lab_pin.sym} 1220 5000 0 0 {name=lMKNW_b lab=VSS}
+T {MKNR, MKNW 0.42/0.15: pull-downs at the least width: K falls as RBL is restored, or stays low on a write} 900 5060 0 0 0.2 0.2 {}

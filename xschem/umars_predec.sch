@@ -11,6 +11,7 @@ C {opin.sym} -600 90 0 0 {name=p4 lab=P0}
 C {opin.sym} -600 120 0 0 {name=p5 lab=P1}
 C {opin.sym} -600 150 0 0 {name=p6 lab=P2}
 C {opin.sym} -600 180 0 0 {name=p7 lab=P3}
+C {ipin.sym} -600 270 0 0 {name=p10 lab=K}
 C {iopin.sym} -600 210 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 240 0 0 {name=p9 lab=VSS}
 T {umars_predec: 2-to-4 predecoder gated by EN (WLEN): Pk high only when EN is high and A1A0 = k, so idle lines are all low (R6)} 0 -300 0 0 0.4 0.4 {}
@@ -86,10 +87,10 @@ C {lab_pin.sym} 920 550 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MK0OP W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'2.0*0.29'" as="'2.0*0.29'" pd="'2*(2.0+0.29)'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 730 0 0 {name=l41 lab=P0}
-C {lab_pin.sym} 20 670 0 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 20 670 0 0 {name=l42 lab=VP}
 C {lab_pin.sym} -20 700 0 0 {name=l43 lab=NK0}
 C {lab_pin.sym} 20 700 0 0 {name=l44 lab=VDD}
-T {MK0OP 2.0/0.15: line pull-up: the line's rise (about 26 fF)} 60 680 0 0 0.2 0.2 {}
+T {MK0OP 2.0/0.15: line pull-up: the line's rise (about 26 fF), through MKS} 60 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MK0ON W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'2.0*0.29'" as="'2.0*0.29'" pd="'2*(2.0+0.29)'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 670 0 0 {name=l45 lab=P0}
@@ -130,7 +131,7 @@ C {lab_pin.sym} 920 1050 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MK1OP W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'2.0*0.29'" as="'2.0*0.29'" pd="'2*(2.0+0.29)'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1230 0 0 {name=l69 lab=P1}
-C {lab_pin.sym} 20 1170 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 20 1170 0 0 {name=l70 lab=VP}
 C {lab_pin.sym} -20 1200 0 0 {name=l71 lab=NK1}
 C {lab_pin.sym} 20 1200 0 0 {name=l72 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MK1ON W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -172,7 +173,7 @@ C {lab_pin.sym} 920 1550 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MK2OP W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'2.0*0.29'" as="'2.0*0.29'" pd="'2*(2.0+0.29)'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1730 0 0 {name=l97 lab=P2}
-C {lab_pin.sym} 20 1670 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 20 1670 0 0 {name=l98 lab=VP}
 C {lab_pin.sym} -20 1700 0 0 {name=l99 lab=NK2}
 C {lab_pin.sym} 20 1700 0 0 {name=l100 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=MK2ON W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -214,7 +215,7 @@ C {lab_pin.sym} 920 2050 0 0 {name=l124 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MK3OP W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'2.0*0.29'" as="'2.0*0.29'" pd="'2*(2.0+0.29)'" ps="'2*(2.0+0.29)'" nrd="'0.29/2.0'" nrs="'0.29/2.0'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2230 0 0 {name=l125 lab=P3}
-C {lab_pin.sym} 20 2170 0 0 {name=l126 lab=VDD}
+C {lab_pin.sym} 20 2170 0 0 {name=l126 lab=VP}
 C {lab_pin.sym} -20 2200 0 0 {name=l127 lab=NK3}
 C {lab_pin.sym} 20 2200 0 0 {name=l128 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MK3ON W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -223,3 +224,35 @@ C {lab_pin.sym} 920 2170 0 0 {name=l129 lab=P3}
 C {lab_pin.sym} 920 2230 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 880 2200 0 0 {name=l131 lab=NK3}
 C {lab_pin.sym} 920 2200 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MKS W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'4.0*0.29'" as="'4.0*0.29'" pd="'2*(4.0+0.29)'" ps="'2*(4.0+0.29)'" nrd="'0.29/4.0'" nrs="'0.29/4.0'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2730 0 0 {name=lMKS_d lab=VP}
+C {lab_pin.sym} 20 2670 0 0 {name=lMKS_s lab=VDD}
+C {lab_pin.sym} -20 2700 0 0 {name=lMKS_g lab=K}
+C {lab_pin.sym} 20 2700 0 0 {name=lMKS_b lab=VDD}
+T {MKS 4.0/0.15: kill switch: the four line pull-ups' common source, opened by K at the trip; twice the pull-up's width, so a line rises about 30% slower than from VDD} 60 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2700 0 0 {name=MKK0 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 2670 0 0 {name=lMKK0_d lab=P0}
+C {lab_pin.sym} 920 2730 0 0 {name=lMKK0_s lab=VSS}
+C {lab_pin.sym} 880 2700 0 0 {name=lMKK0_g lab=K}
+C {lab_pin.sym} 920 2700 0 0 {name=lMKK0_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MKK1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 2670 0 0 {name=lMKK1_d lab=P1}
+C {lab_pin.sym} 1220 2730 0 0 {name=lMKK1_s lab=VSS}
+C {lab_pin.sym} 1180 2700 0 0 {name=lMKK1_g lab=K}
+C {lab_pin.sym} 1220 2700 0 0 {name=lMKK1_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2700 0 0 {name=MKK2 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 2670 0 0 {name=lMKK2_d lab=P2}
+C {lab_pin.sym} 1520 2730 0 0 {name=lMKK2_s lab=VSS}
+C {lab_pin.sym} 1480 2700 0 0 {name=lMKK2_g lab=K}
+C {lab_pin.sym} 1520 2700 0 0 {name=lMKK2_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2700 0 0 {name=MKK3 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 2670 0 0 {name=lMKK3_d lab=P3}
+C {lab_pin.sym} 1820 2730 0 0 {name=lMKK3_s lab=VSS}
+C {lab_pin.sym} 1780 2700 0 0 {name=lMKK3_g lab=K}
+C {lab_pin.sym} 1820 2700 0 0 {name=lMKK3_b lab=VSS}
+T {MKK0-3 1.2/0.15: kill pull-downs: K ends a read's line at the trip in one stage (26 fF in about 40 ps), not through EN and the NAND3; with MKS open they fight nothing. Tied off (K at VSS) in the low predecoder.} 900 2800 0 0 0.2 0.2 {}
