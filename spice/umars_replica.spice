@@ -13,10 +13,6 @@
 * cells; RWL_FAR is its top end, back to the control (precharge waits for it, R7).
 * Wire estimates are the array's (tools/gen_array.py): per cell CW on a wordline
 * segment (here 4 um of metal1 along the column), CB on a bitline segment.
-* The precharge pair and the mux gate are the slice's own leaf cells, which the drawn slice
-* no longer brings along, so they are included here.
-.include build/xschem/umars_precharge.spice
-.include build/xschem/umars_colmux.spice
 .subckt umars_replica RWL RBL RWL_FAR PCH_B VDD VSS
 .param CW=0.47f RW=3.6 CB=0.60f
 * RWL along the four replica cells
