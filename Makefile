@@ -1,7 +1,7 @@
 # UMARS build. Everything under build/ is made from the sources here.
 #   make            netlist the leaf cells, synthesise the logic into SPICE, draw the slice
 #   make pattern    the main job: the pattern bench at typical, with its figures
-#   make test       the project's unit tests, then the whole sign-off run
+#   make test       the project's unit tests, then the whole sign-off run of both configurations
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -65,8 +65,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# At most five simulations at once: a whole-macro run takes 2.3 GB, the power-up bench's
+# two macros 4 GB, and more at once ran out of the machine's 24 GB.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 signoff: all
-	signoff run signoff/umars.toml
+	signoff run signoff/umars.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/slice.toml -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build
@@ -93,7 +97,7 @@ build/spice/umars_io.spice: build/logic/umars_io.v tools/v2spice.py
 crossings: all
 	@mkdir -p build/crossings
 	set -o pipefail; signoff sim crossings/umars_crossings.toml snm offset read --out build/crossings/signoff \
-	  -j 4 | tee build/crossings/signoff.txt
+	  -j 2 | tee build/crossings/signoff.txt
 	set -o pipefail; $(PYTHON) tools/kitlib_run.py snm ss 1.62 -40 build/crossings/kitlib_snm_ss \
 	  | tee build/crossings/kitlib_snm_ss.txt
 	set -o pipefail; $(PYTHON) tools/kitlib_run.py read ss 1.62 -40 build/crossings/kitlib_read_ss \

@@ -7,7 +7,8 @@ signoff simulates with the kit's combined models; the kit also ships
 libs.tech/ngspice/sky130.lib.spice, whose slow section has been seen to time the macro
 differently (review S9). This writes OUTDIR/run.sp: the library's SECTION, the supply and
 temperature, the leaf netlists from build/xschem, the kit's standard cells, then the deck
-benches/BENCH.sp with its relative includes made absolute; runs ngspice in OUTDIR; then
+benches/BENCH.sp with its relative includes made absolute (and links to spice/ and build/
+for the includes nested in them); runs ngspice in OUTDIR; then
 runs the post script on OUTDIR, if any. A failed simulation or post script is exit 1.
 It is a crossing run outside the sign-off (make crossings), not a sign-off check.
 """
@@ -69,6 +70,12 @@ def main(argv):
     out = Path(args.outdir)
     out.mkdir(parents=True, exist_ok=True)
     (out / "run.sp").write_text(deck_text(args.bench, args.section, args.vdd, args.temp, pdk_root))
+    # nested includes (umars_top.spice includes build/spice/...) are relative to the root:
+    # the run folder gets links to the two folders they name
+    for name in ("spice", "build"):
+        link = out / name
+        if not link.exists():
+            link.symlink_to(ROOT / name, target_is_directory=True)
     with open(out / "run.log", "w") as log:
         sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
     text = (out / "run.log").read_text(errors="replace")

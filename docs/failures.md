@@ -168,3 +168,64 @@ that showed them; all are schematic (no layout is drawn yet).
 34. **The generated pfet's nwell reaches 0.31 um past the diffusion** on the side without
     a gate contact, breaking nwell spacing at the select rows. Fix: the row is placed with
     that reach.
+35. **The symmetric devices read a 31.8 mV offset once extracted** (offset bench at tt,
+    nominal devices, extracted slice; the schematic reads -0.06 mV), and SAE to SA_done
+    320 ps against 263: the compact cut's wiring was lopsided, XL 5.49 fF against XR 4.76,
+    with 1.29 fF of SAE coupling on XL's lane alone. With every wiring capacitor removed
+    from the extracted netlist the offset was -0.06 mV again. The latch moves about 35-40 mV
+    per fF of SAE kick into DL or DLB. Fix: SAE brought down on both sides of the pair, NX
+    down the axis in metal3, DL/DLB lanes mirrored, the SAE track over the latch pfets'
+    mirrored straps; a stub on DLB's side first overshot (+3.36 mV) and was split by a
+    0.46 um gap. Offset +1.57 mV nominal, sigma 4.35 mV and mean +2.24 mV over 40 seeds,
+    SAE to SA_done 310 ps (offset bench at tt, extracted slice, `signoff sim`); pairs within
+    0.04 fF but SL/SR (0.69 fF apart, which moves the offset by 0.1 mV); wiring 100.3 fF.
+36. **Metal2 spacing and a cut SAE lane** while mirroring: the DL/DLB lanes ran into the
+    precharge's VDD drops, and a lane started 0.05 um short of its raised via stack (DRC and
+    LVS both caught it). Fix: lanes stepped out only below the VDD track, and started at
+    the stack.
+
+## Control and read loop, sized for energy
+37. **The detector tripped late**: with RBL falling 5-7 mV/ps and TRIP loaded by 23 fF,
+    TRIP rose only once RBL was near 0.5-0.6 V, though its dc threshold is 0.92 V (scratch
+    read runs at tt). Fix: a wide standard pfet 3.0/0.15 in the detector, the slow loads
+    moved to a buffered TRIPD; a low-threshold pfet held the threshold better but was 35 ps
+    slower.
+38. **The replica wordline led the real wordline's far end by 130-200 ps** once the dummy
+    row was gone (t_rep 15 ps with a plain four-inverter driver). Fix: each stage of RWL's
+    driver strong toward RWL's fall and weak toward its rise; RWL now rises within 25 ps of
+    the far end and ends fast, and lowest RBL went from -0.37 to -0.31 V.
+39. **A write's end missed S9 at ss**: DONE cleared 0.78 ns before the next edge after a
+    60%-duty write (scratch six-cycle read at ss), from RBL's slow restore through a
+    bitline-sized precharge, TRIP's fall and two more gates. Fix: RBL's own 1.2 um pull-up,
+    a stronger detector pull-down, DONE cleared from TRIP: 1.14 ns to spare.
+40. **A race in the done latch**: DONE was cleared by CLK low one to three gates before
+    ARDY fell, which could let a second access start in the same cycle. Fix: DONE cleared
+    only after ARDY falls.
+41. **A scratch deck stopped at ss on a kit delay cell's pfet** ("Pclm not positive"):
+    signoff's runs set ng_nomodcheck, the scratch decks did not. A scratch-deck fault only.
+42. **The drawn slice broke the replica**: the replica column instantiated the slice's
+    children (precharge, mux), which are simulated only inside the slice's extraction once
+    it is drawn, so the read bench stopped at netlist time ("unknown subckt"). Fix: those
+    loads on RBL are devices of the replica's own, of the same sizes.
+43. **A kill line alone gained about 22 ps, not 300.** A second RBL detector drives K into
+    the high predecoder (its line pull-ups cut off, its lines pulled low), so a read's
+    wordline ends two stages after the trip. RBL at 50% to the far end's fall went only
+    from 456 to 424 ps (scratch copy of the read deck, tt): both detectors switch only as
+    RBL nears 0.5 V, since RBL falls at about 4.5 mV/ps, and each later stage has an 80-120
+    ps edge (K into 16 fF, the line falling, the row driver's NAND, the 51 fF wordline
+    through a 2.0 um nfet). Partly mended: a stronger RWL rise (t_rep 212 to 143 ps), a
+    wider detector pull-up, nand2_4 before the SAE driver. Open: faster edges on the kill
+    path (a kill in the row driver's output stage, a lightly loaded skewed detector).
+44. **Eight replica cells cut t_rep by 3% only**, since RBL waits for RWL's slow rise, and
+    took the lowest RBL from -0.17 to -0.42 V through their gates' coupling at RWL's fall
+    (scratch runs at tt). Kept four; RWL's pull-up made stronger instead.
+
+## Read energy, third attempt
+45. **Read energy 4.46 pJ against 1.5** (pattern bench at tt, whole sign-off run, the
+    slice extracted). Third attempt: the slice's circuits sized for energy (4.81 pJ, item
+    22), the replica's dummy row and its copy of the decoder removed and the control's
+    delay cells cut (4.07 pJ, schematic slice, `signoff sim` at tt), then the slice drawn
+    (100 fF of wiring) and the kill line added (4.34 pJ in `signoff sim`, 4.46 in the whole
+    run). Unmet and listed in signoff/pending, with the table measured by group and its
+    analysis in docs/energy.md: the floors of the structure already add up to more than the
+    limit.

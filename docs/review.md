@@ -1,10 +1,13 @@
 # Design review: what answers each finding
 
 The plan of UMARS was reviewed by reading, before any circuit existed (findings R1-R16),
-and read again later (cases 1-6 of the second review). Each finding is listed here with
-the test or run that answers it in this project and its result at the typical corner
-(tt, 1.80 V, 27 C). Every figure is from a schematic simulation (no layout is drawn yet),
-and names its run: `signoff run` is the whole sign-off run (`make test`), whose per-run
+read again later (cases 1-6 of the second review), and the first circuit was reviewed once
+built (findings S1-S9). Each finding is listed here with the test or run that answers it in
+this project and its result. The tables of R1-R16 and of cases 1-6 give the first
+circuit's figures (schematic, before the slice was drawn); where the design has moved
+since, the S rows below give the present figures, from the whole sign-off run of the
+present tree (the slice extracted inside the schematic array, every other block
+schematic). Each figure names its run: `signoff run` is the whole sign-off run (`make test`), whose per-run
 logs are under build/signoff/umars/spec/BENCH/CORNER; `signoff sim` is one bench at one
 corner. A finding that nothing answers yet says so, and stands in signoff/pending.
 
@@ -39,3 +42,25 @@ corner. A finding that nothing answers yet says so, and stands in signoff/pendin
 | 4 Unselected-wordline and access checks at a constant address | Each timed read of the read bench follows an access at the complementary address holding the opposite data; wl_unsel_mv is taken over every cycle. | Fixed in the read bench: largest unselected wordline 5.6 mV at tt over every cycle (read bench, signoff run) |
 | 5 The pattern passes with half of the rows missing | The pattern's selects are chosen so that half of its reads turn Q over. The walk bench writes distinct words at addresses 0, 1, 2, 4, 8, 16 and 32 and reads them back (row walk, at tt). | Fixed: the walk bench reads back all seven words, 0 bits wrong at tt (signoff run); the pattern's Q turns over on half of its reads |
 | 6 The amplifier sees less than the bitline differential | The read bench prints the data-line differential at SAE (dvdl_mv) beside dvbl_mv. The margin formula and its 30 mV row at every corner need the model bench (signoff/pending: margin). | Printed: dV on the data lines 361 mV against 501 mV on the bitlines at tt, least 300 mV at ff (read bench, signoff run); the margin row is not built yet (signoff/pending: margin) |
+
+## Review of the first circuit (S1-S9)
+
+Figures from the whole sign-off run (`signoff run signoff/umars.toml`), every corner
+unless one is named; the rows on the slice are extracted, the rest schematic.
+
+| finding | what answers it | result |
+|---|---|---|
+| S1 the energy budget cannot be met line by line | The supply of umars_top is five pins, one a group of the energy table (VDD_IO, VDD_CTL, VDD_DEC, VDD_ARR, VDD_SL); the pattern bench prints read energy by group (rows energy_io, energy_ctl, energy_dec, energy_arr, energy_sl). Every block was sized for energy in turn: the sense amplifier's outputs and precharge, the replica (dummy row and its decoder copy removed, half height, four replica cells), the control (no delay cells moving on both CLK edges). docs/energy.md sets the measured groups beside the table's budgets and floors. | Not met: 4.46 pJ at tt (io 0.26, control 1.46, row decoder 0.62, array and replica 0.08, slices 2.04) against 1.5; three recorded attempts (docs/failures.md 17, 22, 45); open in signoff/pending with docs/energy.md as the analysis |
+| S2 the detector, not the replica, set dV_BL | C_RBL and C_BL measured by charge (16.2 fF a dummy column, 31.9 fF a bitline with its data line) before the replica was resized; the read bench prints t_rep and t_det (stretch rows). | dV_BL 262 mV at tt (221-349 over the corners), inside 80 everywhere and near the 150-250 window at tt; t_det 284 ps at tt against 100, t_rep 150 ps: the detector still sets more than half of dV_BL (signoff/pending: read-loop) |
+| S3 the wordline stayed on 790 ps | A kill line: a second detector on RBL pulls the high predecoder's lines low, so a read's wordline ends two stages after the trip; the read bench prints on-time and swing (stretch rows wl_on, swing_target). | On-time 578 ps and swing 0.81 V at tt, against 250 ps and 0.39 V: better than 790 ps and 1.23 V, not met (signoff/pending: read-loop; docs/failures.md 43) |
+| S4 the margin is on the data lines | The read bench prints dV_DL at SAE at every corner (row dvdl); the offset bench gives sigma and mean on the extracted slice. The margin row needs one command bench that runs both, planned with the model bench. | dV_DL least 126 mV at ff; sigma 4.35 mV, mean +2.24 mV over 40 seeds at tt; by hand 126 - 7.38 x 4.35 - 2.24 = 92 mV at ff, over 30; the row is not built (signoff/pending: margin) |
+| S5 a smaller sense amplifier trades offset for energy | Sigma first: the input pair kept at 4 x 2.0/0.5 a side; the outputs, the data-line precharge and the Q driver shrunk around it; a halved pair tried (8.65 mV over 18 seeds, dropped). The drawn slice made symmetric after its extraction read a 31.8 mV offset. | Sigma 4.35 mV, mean +2.24 mV over 40 seeds at tt, extracted (row offset, 8 mV); the amplifiers' energy is still above its line (docs/energy.md) |
+| S6 CI does not fit a 2-core machine | `.tran 20p {tstop} 0 200p` on the whole-macro decks, fewer devices; the README lists each bench's CPU-minutes; the Makefile runs at most five simulations at once. | About 120 CPU-minutes for the whole run (pattern about 12 a corner), under 180; on two cores about an hour |
+| S7 CLK to WLEN took 0.96 ns | The read bench prints CLK to WLEN (stretch row clk_wlen). The matched delay still waits for SEL from umars_io. | 0.84 ns at tt, 1.42 at ss, against 0.60 and 1.20: not met (signoff/pending: clk-to-wlen) |
+| S8 the project copied locked rows to hold them on the schematic | umars_slice is a listed cell, now with its layout: the locked rows pattern, access, dvbl and offset are judged on it; the *_schematic copies and their pending rows are gone. | The four rows met with the extracted slice at every corner (offset at tt over 40 seeds) |
+| S9 an access could be dropped at ss | The end of a write, precharge and DONE's clearing fit the low phase: RBL's own pull-up, a stronger detector pull-down, DONE cleared from the trip after ARDY falls. Row pch_after_write: precharge back 1 ns or more before the next edge after a 60%-duty write, every corner; the crossings run the slow corner on the kit's own ngspice library. | 1.90 ns at ss (2.09-2.76 elsewhere), 0 errors in every read, walk, pattern and power-up run; on the kit library's ss section 1.22 ns and 0 errors, access 3.56 ns (docs/crossings.md) |
+
+Lesser: the lowest RBL is -218 mV at tt and -278 mV at ss (target -200 mV; stretch row
+rbl_min; signoff/pending: read-loop). Files touched since open with their title or
+subcircuit; the older files' opening summaries are not all rewritten yet.
+

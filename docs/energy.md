@@ -1,0 +1,52 @@
+# Read energy, measured against the energy table
+
+The specification's limit is 1.5 pJ a read at tt, 1.8 V, 27 C. The macro reads at 4.46 pJ
+(pattern bench at tt, whole sign-off run `signoff run signoff/umars.toml`; the slice from
+its extracted layout, every other block schematic). Each supply pin of umars_top sums
+whole lines of the architecture's energy table, so the pattern bench prints the table by
+group; finer lines come from scratch runs with the blocks' supplies split further, named
+with each figure.
+
+| group (pin) | lines of the table | budget, fJ | floor, fJ | measured, fJ | first circuit, fJ |
+|---|---|---|---|---|---|
+| umars_io (VDD_IO) | input flops, select decode, data clock gate | 240 | about 250 | 257 | 260 |
+| control (VDD_CTL) | control logic; control lines and their drivers | 100 + 330 | about 450 | 1464 | 2560 with the decoder |
+| row decoder (VDD_DEC) | predecoders, row driver and wordline, replica wordline | 80 + 170 + 50 | about 290 | 622 | (with the control) |
+| array and replica (VDD_ARR) | replica column (the cells draw their read current from the bitlines) | 40 | about 35 | 78 | 120 |
+| slices (VDD_SL) | bitline restore, sense amplifiers, data lines, outputs and loads, write drivers | 180 + 300 + 40 + 110 | about 630 | 2036 | 1990 |
+| total | | 1640 | about 1650 | 4457 | 4930 |
+
+Finer, from scratch runs (not the sign-off run):
+- Control, first pass (split-supply scratch read at tt, schematic slice): logic 655-757 fJ,
+  lines and drivers 530-542 fJ. The logic is kit cells at about 6 fF a toggled node; the
+  done latch, the matched address delay (a flop, a latch and an XOR that move every
+  access) and the write tail make up most of it. Lines: SAE into about 65 fF, PCH_B 55 fF,
+  EQ_B 20 fF, WLEN 28 fF, WDEN 16 fF.
+- Row decoder, first pass (same run): predecoders 248-301 fJ, row driver and wordline
+  226-230, replica wordline 114; the kill line added since is about 62 fJ by its load
+  (19 fF, estimated).
+- One slice on a block bench at tt (schematic, 43 fF lumped bitlines): 578 fJ, of which
+  the latch core and done detector 318 (the input pair's reset 138), bitline and data-line
+  restore of four columns 125 at the first control's 1.24 V swing, outputs 46, and the
+  SAE, PCH_B and EQ_B lines 46, 23 and 13. The drawn slice adds 100 fF of wiring, about
+  half of it on nodes that swing fully on every read.
+
+Why 1.5 pJ is out of reach with this structure, line by line:
+- The floors of the table's own structure add up to about 1.65 pJ, over the limit before
+  any line is above its floor (architecture, energy budget).
+- The sense amplifiers' floor is set by the offset: sigma 6 mV needs about 4 um2 of input
+  pair a side, and each read charges and returns that gate charge (about 34 fF a side)
+  through the data lines and the bitlines (docs/failures.md 19). Halving the pair saved
+  about 106 fJ a slice and took sigma to 8.65 mV, over the 8 mV limit.
+- The bitline restore follows the swing: 459 fJ per volt for 16 pairs; at the measured
+  0.81 V swing it is about 370 fJ against 180 at the 0.39 V target. The swing follows the
+  loop from the replica's trip to the wordline's fall (docs/failures.md 15, 43).
+- The control is the largest group over its budget (1.46 pJ against 0.43): kit-cell logic
+  and drivers sized for the first slice's loads.
+
+What is left to try, each priced before it is built: control logic of the project's own
+transistors (about -600 fJ by the measured logic share), the wordline ended in the row
+driver's output stage (swing to 0.39 V: about -200 fJ of restore), the selected column's
+mux turned off as SAE rises (about -80 fJ a slice by a charge-sharing estimate), the
+control lines' drivers resized to the extracted loads. Together they would leave about
+3 pJ by these estimates, still twice the limit.
