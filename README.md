@@ -67,10 +67,11 @@ build/signoff/umars/spec/BENCH/CORNER. The rows on the slice (pattern, access, d
 offset) are **extracted**: the slice from its extracted layout (capacitance only) inside
 the schematic array. Every other block is **schematic** (leaf cells from their xschem
 schematics, the levels above from their SPICE, estimated wire loads, junction areas on
-every device). No figure is from the model yet. The power-up bench at ss was cut short in
-that run when the machine ran out of memory (signoff then ran six simulations at once, and
-the crossings two more); its figures at ss are from `signoff sim signoff/umars.toml powerup
---corner ss` on the same tree, and the Makefile now runs at most five at once.
+every device). No figure is from the model yet. The same tree's run in a clean clone through `.ci/run`
+(five simulations at once, 21 minutes for the macro on eight cores) gave the same
+figures; in the first of the two runs the power-up bench at ss was cut short when the
+machine ran out of memory (six simulations at once and two crossing runs beside them),
+which is why the Makefile now runs at most five, and the CI run gives its ss figures.
 
 | figure (bench) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
