@@ -471,6 +471,14 @@ def test_read_precharge_overlap(tmp_path):
     assert f["pch_overlap_ps"] == pytest.approx(1525 - 1300, abs=1e-3)
 
 
+def late_rbl(sig, k, late):
+    """RBL of read k falling `late` after its normal +600 ps, or never (late None)."""
+    s = schedule.cycle_start(k)
+    sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
+    if late is not None:
+        sig["rbl"].trapezoid(s + 600 * PS + late, 100 * PS, s + 1550 * PS, 50 * PS, -VDD)
+
+
 @pytest.mark.parametrize("first", [True, False])
 def test_read_loop_worst_in_either_order(tmp_path, first):
     # Two timed reads with a slower replica (RBL 100 and 300 ps later): t_rep least is
@@ -479,20 +487,15 @@ def test_read_loop_worst_in_either_order(tmp_path, first):
     a, b = (timed[0], timed[1]) if first else (timed[1], timed[0])
     sig, cycles, _ = read(tmp_path)
     for k, late in ((a, 100 * PS), (b, 300 * PS)):
-        s = schedule.cycle_start(k)
-        sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
-        sig["rbl"].trapezoid(s + 600 * PS + late, 100 * PS, s + 1550 * PS, 50 * PS, -VDD)
+        late_rbl(sig, k, late)
     result, f = read_run(tmp_path, sig, cycles)
     assert result.returncode == 0, result.stderr
     assert f["t_rep_ps"] == pytest.approx(125.0, abs=1e-3)
     assert f["t_det_ps"] == pytest.approx(575.0, abs=1e-3)
     # now the slow ones are the only timed reads' replica: both others trip late too
     for k in timed:
-        if k in (a, b):
-            continue
-        s = schedule.cycle_start(k)
-        sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
-        sig["rbl"].trapezoid(s + 700 * PS, 100 * PS, s + 1550 * PS, 50 * PS, -VDD)
+        if k not in (a, b):
+            late_rbl(sig, k, 100 * PS)
     result, f = read_run(tmp_path, sig, cycles)
     assert f["t_rep_ps"] == pytest.approx(225.0, abs=1e-3)
     assert f["t_det_ps"] == pytest.approx(475.0, abs=1e-3)
@@ -519,8 +522,7 @@ def test_read_rbl_undershoot_and_late_precharge(tmp_path):
 def test_read_rbl_that_never_falls_fails(tmp_path):
     k = timed_reads()[2]
     sig, cycles, _ = read(tmp_path)
-    s = schedule.cycle_start(k)
-    sig["rbl"].parts = [p for p in sig["rbl"].parts if p[0] != s + 600 * PS]
+    late_rbl(sig, k, None)
     result, f = read_run(tmp_path, sig, cycles)
     assert result.returncode == 1 and f"cycle {k}" in result.stderr and "RBL" in result.stderr
     assert not result.stdout

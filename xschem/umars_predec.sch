@@ -25,6 +25,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=A0}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {MA0P 0.84/0.15: input inverter: drives two NAND3 inputs (about 4 fF)} 60 -20 0 0 0.2 0.2 {}
+T {MA0N, MA1N 0.42/0.15: input inverters' pull-downs, half the pull-ups for an even edge} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA0N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=A0B}
@@ -65,6 +66,7 @@ C {lab_pin.sym} 920 370 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=l27 lab=A0B}
 C {lab_pin.sym} 920 400 0 0 {name=l28 lab=VDD}
 T {MK0PA 0.42/0.15: address pull-up, minimum: it only holds an unselected NK high} 960 380 0 0 0.2 0.2 {}
+T {MK0PB 0.42/0.15 as MK0PA; MK0NB 1.0/0.15 as MK0NA (the stack's other address device). Lines 1-3 (MK1*, MK2*, MK3*) repeat line 0's sizes and reasons} 960 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MK0PB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 430 0 0 {name=l29 lab=NK0}

@@ -4,8 +4,8 @@ Each block's shortest bench, run once outside CI at the corners that the specifi
 ranges allow beyond the five signed-off ones: snm for the bitcell, offset (nominal devices)
 for the slice, read for the whole macro (control, decoder, replica, array, slices). Made by
 `make crossings` (crossings/umars_crossings.toml through `signoff sim`, and
-tools/kitlib_run.py for the kit's own ngspice library), on the design of this commit's
-parent tree: the slice from its extracted layout inside the schematic array in the signoff
+tools/kitlib_run.py for the kit's own ngspice library), on the same design as the whole
+sign-off run in the README: the slice from its extracted layout inside the schematic array in the signoff
 runs; in the kit-library run the slice is its SPICE with estimated wire loads, since that
 run does not extract. Not a sign-off; every figure is from these runs.
 
