@@ -6,8 +6,8 @@
 // cycle in the kit's tt Liberty). There is no reset pin.
 //
 // TM is static (changed only in idle cycles) and touches no flop's clock-to-output path:
-// it gates WE before its flop, the select decode's last gate and the mask's AND, so that
-// a normal read pays for it neither in time nor in energy. In a stress cycle (TM and CS
+// it gates WE before its flop, the select decode's gates and the mask's AND, and it
+// never moves in normal use. In a stress cycle (TM and CS
 // at the CLK rise) WE_Q is forced high, so the control runs the write's sequence with no
 // write driver, every select is off (T8), the data flops take the row mask, and STS
 // starts the control's stress timer.
@@ -37,14 +37,26 @@ module umars_io (
     CS_Q  <= CS;
     WE_Q  <= WE | TM;
     AR    <= A[5:2];
-    col_q <= A[1:0];
   end
 
-  // one-hot column decode, all off in test mode
-  always_comb begin
-    for (int k = 0; k < 4; k++) SEL[k] = (col_q == 2'(k)) & ~TM;
-    SEL_B = ~SEL;
-  end
+  // column select flops with both outputs: the decode takes each literal straight from a
+  // flop, so TM's third input costs the select lines no inverter stage
+  logic [1:0] col_n;
+  logic       tm_n;
+  sky130_fd_sc_hd__dfxbp_2  u_col0 (.CLK(CLK), .D(A[0]), .Q(col_q[0]), .Q_N(col_n[0]));
+  sky130_fd_sc_hd__dfxbp_2  u_col1 (.CLK(CLK), .D(A[1]), .Q(col_q[1]), .Q_N(col_n[1]));
+
+  // one-hot column decode, all off in test mode; the _4 drives take the select lines
+  // (20 fF each) within the stock flow's output budget at the slow corner
+  sky130_fd_sc_hd__inv_1    u_tmn  (.A(TM), .Y(tm_n));
+  sky130_fd_sc_hd__and3_4   u_sel0 (.A(col_n[0]), .B(col_n[1]), .C(tm_n), .X(SEL[0]));
+  sky130_fd_sc_hd__and3_4   u_sel1 (.A(col_q[0]), .B(col_n[1]), .C(tm_n), .X(SEL[1]));
+  sky130_fd_sc_hd__and3_4   u_sel2 (.A(col_n[0]), .B(col_q[1]), .C(tm_n), .X(SEL[2]));
+  sky130_fd_sc_hd__and3_4   u_sel3 (.A(col_q[0]), .B(col_q[1]), .C(tm_n), .X(SEL[3]));
+  sky130_fd_sc_hd__nand3_4  u_slb0 (.A(col_n[0]), .B(col_n[1]), .C(tm_n), .Y(SEL_B[0]));
+  sky130_fd_sc_hd__nand3_4  u_slb1 (.A(col_q[0]), .B(col_n[1]), .C(tm_n), .Y(SEL_B[1]));
+  sky130_fd_sc_hd__nand3_4  u_slb2 (.A(col_n[0]), .B(col_q[1]), .C(tm_n), .Y(SEL_B[2]));
+  sky130_fd_sc_hd__nand3_4  u_slb3 (.A(col_q[0]), .B(col_q[1]), .C(tm_n), .Y(SEL_B[3]));
 
   // data clock gate: its latch is open while CLK is low
   sky130_fd_sc_hd__dlclkp_1 u_dclk_gate (

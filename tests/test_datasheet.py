@@ -58,6 +58,19 @@ def synthetic_read_dat(path):
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
 
 
+# Each run's own netlist, as signoff writes its head: the slice extracted in the benches of
+# the whole macro and in the offset bench, the bitcell's benches all schematic.
+CELLS_SPICE = {"pattern": ["tt", "ss"], "read": ["tt", "ss"], "walk": ["tt"], "powerup": ["tt"],
+               "offset": ["tt"], "snm": ["tt", "sf"]}
+
+
+def cells_spice(bench):
+    head = f"* The cells of bench {bench}\n"
+    if bench == "snm":
+        return head + ".subckt umars_bitcell BL BLB WL VDD VSS\n.ends\n"
+    return head + "* umars_slice, extracted by Magic\n.subckt umars_slice A B\n.ends\n"
+
+
 @pytest.fixture
 def run(tmp_path):
     """A copy of the case's runs, a synthetic read.dat and a copy of the datasheet."""
@@ -66,6 +79,11 @@ def run(tmp_path):
     shutil.copytree(CASE / "slice", tmp_path / "slice")
     (umars / "spec" / "read" / "tt").mkdir(parents=True)
     synthetic_read_dat(umars / "spec" / "read" / "tt" / "read.dat")
+    for bench, corners in CELLS_SPICE.items():
+        for corner in corners:
+            folder = umars / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text(cells_spice(bench))
     shutil.copy(ROOT / "docs" / "datasheet.md", tmp_path / "datasheet.md")
     return tmp_path
 
@@ -198,3 +216,19 @@ def test_where_and_report_figures():
     report["more"] = {"c.width_um": 11.0}
     with pytest.raises(ds.SheetError, match="more than one value"):
         ds.report_figure(report, "c.width_um", "r")
+
+
+def test_blocks_from_layout_read_from_each_runs_netlist(run):
+    assert ds.main(args(run)) == 0
+    text = (run / "datasheet.md").read_text()
+    rows = {line.split("|")[2].strip(): line for line in text.splitlines()
+            if line.startswith("| ") and line.count("|") > 10}
+    assert rows["access"].rstrip(" |").endswith("umars_slice")
+    assert rows["read_snm"].rstrip(" |").endswith("none (all schematic)")
+
+
+def test_a_run_without_its_netlist_fails(run, capsys):
+    (run / "umars" / "spec" / "walk" / "tt" / "cells.spice").unlink()
+    assert ds.main(args(run)) == 1
+    error = capsys.readouterr().err
+    assert "walk" in error and "cells.spice" in error

@@ -225,6 +225,9 @@ def energy_budget(path):
 
 # ---------------------------------------------------------------- the run
 
+LAYOUT_LINE = re.compile(r"^\*\s+(\S+), extracted by\b")
+
+
 class Run:
     """A sign-off run's figures, read by spec row or by bench figure."""
 
@@ -272,6 +275,28 @@ class Run:
         if len(found) != 1:
             raise SheetError(f"row {row} has {len(found)} values at {corner}, where one was expected")
         return found[0]["value"], found[0]["netlist"]
+
+    def layout_blocks(self, bench):
+        """The blocks that a bench's runs simulated from their extracted layout, as each run's
+        own netlist (spec/BENCH/CORNER/cells.spice) says ('* NAME, extracted by ...'), or
+        Missing. A run folder without its cells.spice is an error."""
+        folder = self.folder / "spec" / bench if self.folder else None
+        runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder and folder.is_dir() else []
+        if not runs:
+            if self.is_optional(bench):
+                self.missing.add(bench)
+                return Missing()
+            raise SheetError(f"the run has no folder of bench {bench} under {self.folder}/spec")
+        blocks = set()
+        for run in runs:
+            netlist = run / "cells.spice"
+            if not netlist.is_file():
+                raise SheetError(f"cannot tell what {run} simulated from layout: no {netlist}")
+            for line in netlist.read_text().splitlines():
+                found = LAYOUT_LINE.match(line)
+                if found:
+                    blocks.add(found.group(1))
+        return sorted(blocks)
 
     def figure(self, figure, corner):
         """A bench figure: through its spec row (nominal, no statistic) if it has one,
@@ -389,14 +414,23 @@ def corner_cells(run, row):
     return cells, netlists_of(kinds)
 
 
+def from_layout(run, row):
+    """The blocks that a row's bench simulated from layout, read from its runs' netlists."""
+    blocks = run.layout_blocks(run.spec(row)["figure"].split(".")[0])
+    if isinstance(blocks, Missing):
+        return NOT_IN_RUN
+    return ", ".join(blocks) if blocks else "none (all schematic)"
+
+
 def block_results(run):
     rows = []
     for row, label in RESULT_ROWS:
         cells, kinds = corner_cells(run, row)
-        rows.append([label, row, limit_text(run.spec(row)), *cells, kinds])
+        rows.append([label, row, limit_text(run.spec(row)), *cells, kinds, from_layout(run, row)])
     corner_head = [f"{c} ({fmt(run.vdd[c])} V, {fmt(next(x['temp'] for x in run.config['corner'] if x['name'] == c))} C)"
                    for c in run.corners]
-    return table(["figure", "row", "limit", *corner_head, "netlist"], rows)
+    return table(["figure", "row", "limit", *corner_head, "signoff's label", "from layout (the run's cells.spice)"],
+                 rows)
 
 
 def block_timing(run):

@@ -32,8 +32,9 @@ Subcircuit `umars_top` (spice/umars_top.spice), in its port order:
 | CLK | in | a rising edge starts an access; 10 ns period, high 40-60% of it |
 | CS | in | chip select, sampled at the CLK rise: 1 accesses the word, 0 is an idle cycle |
 | WE | in | write enable, sampled at the CLK rise: 1 writes, 0 reads |
+| TM | in | test mode, static: changed only in idle cycles, held at 0 in normal use; with TM = 1 a cycle with CS = 1 is a weak-cell stress cycle (see Weak-cell test mode) |
 | A0-A5 | in | word address, sampled at the CLK rise: A[5:2] the row, A[1:0] the column select |
-| D0-D3 | in | write data, sampled at the CLK rise |
+| D0-D3 | in | write data, sampled at the CLK rise; in a stress cycle the row mask |
 | Q0-Q3 | out | read data, each rated into 20 fF; holds until the next read's data |
 | VDD_IO | supply | the input flops and column decode (umars_io) |
 | VDD_CTL | supply | the self-timed control and its line drivers |
@@ -89,6 +90,66 @@ CLK low until then (the power-up figure below; the benches ramp the supply over 
 give the first CLK rise at 10 ns). Q is undefined from power-up until the first read of a
 word that has been written; a word that was never written reads as whatever its cells
 powered up holding.
+
+## Weak-cell test mode
+
+A weak cell, one whose noise margin is cut by mismatch or a resistive defect, passes march
+tests and can fail in the field. The test mode finds it with a programmable
+read-current-ratio stress on floating bitlines (after *CMOS SRAM Circuit Design and
+Parametric Test in Nano-Scaled Technologies*, chapter 5, "Programmable Read Current Ratio
+Technique with Floating Bit Lines", and the slides *Weak SRAM Cell Fault Model and a DFT
+Technique*, slides 29-38). A weak cell is modelled as a resistor R_weak between its two
+storage nodes.
+
+**Use.** Hold TM at 1 (change it only in an idle cycle, CS = 0). Write a background into
+the rows to be stressed with ordinary writes: in each column, k of the n stressed cells hold
+one value (the majority) and n - k the other. Give one stress cycle: CS = 1 at the CLK
+rise, A[5:2] a row of the group, D[3:0] the row mask (bit i = 1 lets A[2+i] take either
+value, so n = 2^(ones in D) rows: 1, 2, 4, 8 or 16). WE is ignored, Q holds, no write driver
+acts, no sense amplifier fires, every column select is off. Bring TM back to 0 in an idle
+cycle and read the words back with ordinary reads: a cell that changed is weak. Run each
+setting with the background and with its complement, over every group of n rows: one
+stress reaches only the minority cells of the rows it selects.
+
+**The stress cycle.** Precharge off; the selected wordlines rise together; in each column
+the k majority cells pull one line down and the n - k minority cells the other; the
+minority cells' high nodes face the faster-falling line and are stressed as by a weak
+write. After an internally timed window the wordlines fall (CLK fall is only the outer
+limit), and then precharge restores the bitlines, as after a write. The ratio k sets how
+low that line goes in the window, which is the programmed stress level.
+
+**Why the bitlines are not shorted (analysis before sizing).** Worked from the cells' read
+current I_read and the bitline capacitance C_BL of the model bench's fit (whole sign-off
+run; C_BL there includes the data line through the open mux, so the slopes below are lower
+bounds: in a stress every select is off and a bitline carries less):
+
+| corner | supply | I_read, uA | C_BL, fF | s = I_read / C_BL, V/ns a cell |
+|---|---|---|---|---|
+| tt | 1.80 | 32.8 | 42.3 | 0.78 |
+| ss | 1.62 | 27.3 | 42.0 | 0.65 |
+| ff | 1.98 | 35.8 | 42.6 | 0.84 |
+| sf | 1.62 | 21.2 | 41.6 | 0.51 |
+| fs | 1.62 | 28.3 | 43.1 | 0.66 |
+
+- Unshorted, while the access devices stay in saturation, BL(t) = VDD - k s t and
+  BLB(t) = VDD - (n - k) s t. The minority cells see the lowest level VDD - k s t_w at the
+  end of the window t_w: the level moves by s t_w for each step of k. For t_w = 0.3 ns that
+  is 0.20 V a step at ss and fs (0.65 and 0.66 V/ns), 0.23 V at tt.
+- Shorted at t_d after the wordlines rise, the pair takes the mean of the two lines,
+  VDD - n s t_d / 2, whatever k is; after the short every selected cell has one node pulling
+  the shared pair down and its high node on it too, so the pair falls at n s / 2 to a level
+  that is again the same for every k. The ratio acts only before the short, and a sweep over
+  k comes out flat unless k s t_d is a large part of the supply.
+- A short through the equaliser's PMOS alone opens when the pair nears its threshold: at ss
+  (1.62 V, -40 C) |Vtp| with body effect is about 0.9-1.0 V; with n = 8 and t_d = 0.1 ns the
+  pair is at 1.62 - 8 x 0.65 x 0.1 / 2 = 1.36 V after the short and falls at
+  8 x 0.65 / 2 = 2.6 V/ns, so it reaches 1.0 V in about 0.14 ns and the lines float apart
+  again; at fs the figures are the same within 2%. A transmission gate (an NMOS on a
+  test-only line) would keep the short closed, but the level would still not depend on k.
+
+So the stress is the unshorted one: no short and no test-only line, no device added on the
+bitlines or to the drawn slice, and one internally timed window. The pair's lowest levels
+and the window measured at each corner are the stress bench's figures below.
 
 ## Timing
 
