@@ -1,7 +1,8 @@
 // umars_model: timed real-number model of the UMARS macro, for the chip's simulations.
 //
 // The input logic is umars_io itself; the array, the replica-timed read and the output
-// are equations. The parameters are a corner's fit from block runs of the transistors
+// are equations; a stress cycle of the weak-cell test mode (TM) moves nothing, since the
+// model's cells are all good. The parameters are a corner's fit from block runs of the transistors
 // (benches/model_fit.py writes the file), read at time zero from +umars_params=FILE.
 // Units as in the parameter names: uA, fF, V, mV, ps.
 `timescale 1ps / 1fs
@@ -10,6 +11,7 @@ module umars_model (
     input  logic       CLK,
     input  logic       CS,
     input  logic       WE,
+    input  logic       TM,   // weak-cell test mode, static
     input  logic [5:0] A,
     input  logic [3:0] D,
     output logic [3:0] Q,
@@ -35,18 +37,22 @@ module umars_model (
   real t_rep_ps, dv_bl_mv, dv_dl_mv, margin_mv, t_access_ps;
 
   logic cs_q, we_q;
-  logic [3:0] ar, sel, sel_b, dq;
+  logic [3:0] ar, m, sel, sel_b, dq;
+  logic sts;
   logic mem[16][16];  // [row][column]; bit i of a word is column 4i + A[1:0]
 
   umars_io u_io (
       .CLK  (CLK),
       .CS   (CS),
       .WE   (WE),
+      .TM   (TM),
       .A    (A),
       .D    (D),
       .CS_Q (cs_q),
       .WE_Q (we_q),
       .AR   (ar),
+      .M    (m),
+      .STS  (sts),
       .SEL  (sel),
       .SEL_B(sel_b),
       .DQ   (dq)
@@ -123,10 +129,15 @@ module umars_model (
   endfunction
 
   // An access starts at CLK rise with CS; the flops' outputs are read once the
-  // wordline is up, t_clk2wl later.
+  // wordline is up, t_clk2wl later. TM is taken at the rise with the other inputs.
   always @(posedge CLK) begin
+    logic tm;
+    tm = TM;
     #(t_clk2wl_ps);
-    if (cs_q === 1'b1 && we_q === 1'b1) begin
+    if (cs_q === 1'b1 && tm === 1'b1) begin
+      // stress: rows {r : ((r ^ ar) & ~m) == 0} stressed, WE ignored; no cell is weak,
+      // so none flips, and Q holds
+    end else if (cs_q === 1'b1 && we_q === 1'b1) begin
       // write: every selected column of the row takes its slice's data bit
       for (int i = 0; i < 4; i++)
         for (int k = 0; k < 4; k++)
