@@ -2,7 +2,8 @@
 `timescale 1ps / 1fs
 
 // The start sequence, as the README and the datasheet state it:
-//   1. Supply up with CLK low and CS low; WE, A and D may be unknown.
+//   1. Supply up with CLK low, CS low and TM low (TM stays low outside test mode); WE, A
+//      and D may be unknown. M and STS, gated by TM, are known from here.
 //   2. A CLK rise with CS, WE and A known (an idle cycle will do): CS_Q, WE_Q, AR, SEL
 //      and SEL_B are known from that edge. CS, WE and A stay known at every rise.
 //   3. A write: DQ is known from its edge, since the data flops are clocked by writes alone.
@@ -15,12 +16,12 @@ module logic_reset_tb;
 
   localparam int T = 10000;  // clock period, ps
 
-  logic CLK = 1'b0, CS = 1'b0, WE = 1'bx;
+  logic CLK = 1'b0, CS = 1'b0, WE = 1'bx, TM = 1'b0;
   logic [5:0] A = 'x;
   logic [3:0] D = 'x;
   wire [3:0] Q;
 
-  umars_model dut (.CLK(CLK), .CS(CS), .WE(WE), .A(A), .D(D), .Q(Q), .VDD(1.8));
+  umars_model dut (.CLK(CLK), .CS(CS), .WE(WE), .TM(TM), .A(A), .D(D), .Q(Q), .VDD(1.8));
 
   always #(T / 2) CLK = ~CLK;
 
@@ -29,13 +30,13 @@ module logic_reset_tb;
     $fatal(1, "logic_reset_tb: timed out after 200 cycles");
   end
 
-  // outputs: CS_Q WE_Q AR[3:0] SEL[3:0] SEL_B[3:0] DQ[3:0] Q[3:0], 22 bits
-  localparam int N_OUT = 22;
+  // outputs: CS_Q WE_Q AR[3:0] SEL[3:0] SEL_B[3:0] DQ[3:0] M[3:0] STS Q[3:0], 27 bits
+  localparam int N_OUT = 27;
   logic [N_OUT-1:0] out_now, unknown_seen;
   logic [N_OUT-1:0] due = '0;  // bits that the sequence has made known so far
   int cycle = 0, checks = 0;
 
-  assign out_now = {Q, dut.dq, dut.sel_b, dut.sel, dut.ar, dut.we_q, dut.cs_q};
+  assign out_now = {Q, dut.sts, dut.m, dut.dq, dut.sel_b, dut.sel, dut.ar, dut.we_q, dut.cs_q};
 
   function automatic string bit_name(input int k);
     if (k == 0) return "CS_Q";
@@ -44,7 +45,9 @@ module logic_reset_tb;
     if (k < 10) return $sformatf("SEL[%0d]", k - 6);
     if (k < 14) return $sformatf("SEL_B[%0d]", k - 10);
     if (k < 18) return $sformatf("DQ[%0d]", k - 14);
-    return $sformatf("Q[%0d]", k - 18);
+    if (k < 22) return $sformatf("M[%0d]", k - 18);
+    if (k == 22) return "STS";
+    return $sformatf("Q[%0d]", k - 23);
   endfunction
 
   task automatic check(input string when);
@@ -76,18 +79,21 @@ module logic_reset_tb;
     #(T / 2 - 3000 - 100) check("before CLK falls");
   endtask
 
-  localparam logic [N_OUT-1:0] IO = 22'h003FFF;    // CS_Q WE_Q AR SEL SEL_B
-  localparam logic [N_OUT-1:0] DQ = 22'h03C000;
-  localparam logic [N_OUT-1:0] QB = 22'h3C0000;
+  localparam logic [N_OUT-1:0] IO = 27'h0003FFF;    // CS_Q WE_Q AR SEL SEL_B
+  localparam logic [N_OUT-1:0] DQ = 27'h003C000;
+  localparam logic [N_OUT-1:0] TMG = 27'h07C0000;   // M STS
+  localparam logic [N_OUT-1:0] QB = 27'h7800000;
   int n_start;
 
   initial begin
     unknown_seen = '0;
-    // step 1: supply up, CLK and CS low, the rest unknown; nothing is due yet
+    // step 1: supply up, CLK, CS and TM low, the rest unknown; M and STS are due
     #(T / 4);
     n_start = 0;
     for (int k = 0; k < N_OUT; k++) n_start += (out_now[k] === 1'bx);
     $display("unknown_before_sequence = %0d", n_start);
+    due = TMG;
+    check("after power-up");
     // step 2: an idle cycle with CS, WE and A known
     step(0, 0, 6'd0, 4'hx, IO, '0);
     // step 3: a write
