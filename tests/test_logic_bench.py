@@ -48,6 +48,7 @@ def test_clean_copy_passes(copy):
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0
     assert figures["addresses_covered"] == 64 and figures["selects_covered"] == 4
+    assert figures["masks_covered"] == 16 and figures["stress_cycles"] > 100
 
 
 def test_default_parameters_say_so(copy):
@@ -108,7 +109,7 @@ def test_reversed_select_fails_the_bench(copy):
 
 def test_data_flops_clocked_on_reads_are_caught(copy):
     # the clock gate opened by CS alone loads D, unknown on reads, into DQ
-    edit(copy / "rtl" / "umars_io.sv", ".GATE(CS & WE)", ".GATE(CS)")
+    edit(copy / "rtl" / "umars_io.sv", ".GATE(CS & (WE | TM))", ".GATE(CS)")
     result, figures = run(copy, PARAMS, str(copy / "out"))
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0 and figures["unknown_outputs"] > 0
@@ -120,3 +121,30 @@ def test_bit_placement_is_checked(copy):
     result, figures = run(copy, PARAMS, str(copy / "out"))
     assert figures["failures"] > 0
     assert "cell row 0 column" in result.stdout
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # the mask not gated by TM: M follows the written data in normal cycles
+    ("assign M = DQ & {4{TM}};", "assign M = DQ;", "M after the write A 0 D 1010 is 1010, expected 0000"),
+    # the selects left on in test mode: a stress cycle writes its row
+    ("(col_q == 2'(k)) & ~TM", "(col_q == 2'(k))", "expected 0000"),
+    # the data flops not clocked in a stress cycle: M holds the last write's data
+    (".GATE(CS & (WE | TM))", ".GATE(CS & WE)", "M after the stress"),
+    # STS from the CLK's high phase in any cycle
+    ("assign STS = dclk & TM;", "assign STS = dclk;", "STS rose to 1 in the cycle 1, write"),
+])
+def test_test_mode_slips_are_caught(copy, old, new, message):
+    edit(copy / "rtl" / "umars_io.sv", old, new)
+    result, figures = run(copy, PARAMS, str(copy / "out"))
+    assert result.returncode == 0, result.stderr
+    assert figures["failures"] > 0
+    assert message in result.stdout
+
+
+def test_stress_that_moves_the_model_is_caught(copy):
+    # a stress cycle that reads: Q moves, and its unknown word shows
+    edit(copy / "rtl" / "umars_model.sv", "if (cs_q === 1'b1 && tm === 1'b1) begin",
+         "if (cs_q === 1'b1 && tm === 1'b1) begin\n      Q <= 'x;")
+    result, figures = run(copy, PARAMS, str(copy / "out"))
+    assert figures["failures"] > 0
+    assert "Q moved to xxxx in the cycle" in result.stdout
