@@ -17,6 +17,28 @@ samples (seeds 1 to 40, one run each, a binary search to 1.9 mV steps, which add
 model in Icarus against a short transistor read of the whole macro (W0 R0 W1 R1 W0 R0 at
 the longest-path address, 40% duty).
 
+## Weak-cell test mode (TM)
+
+TM is the model's port after WE and goes straight to umars_io, so that the model's M, AR,
+STS, WE_Q and selects are the RTL's own. A stress cycle is a CLK rise with CS and TM high
+(TM taken at the rise with the other inputs): WE is ignored, the data flops take the row
+mask, and the rows {r : ((r ^ AR) & ~M) == 0}, 2^popcount(M) of them, are the ones
+stressed. The model's cells are all good, so a stress flips none: the memory and Q are left
+as they were. The stress's timing and bitline levels are not modelled; they are the
+transistor benches' to show. TM is static and changes only in idle cycles; an unknown TM at
+a CS rise makes WE_Q unknown, so a read gives an unknown Q and a write leaves the addressed
+cells unknown. The model bench and the March bench tie TM low.
+
+The logic bench (`benches/logic_tb.sv`) runs TM up and down in idle cycles, every mask at
+four addresses with WE low and high, stress cycles back to back and in random runs, and
+checks in each cycle WE_Q, M (DQ with TM, zero without), STS (only in a stress cycle, while
+CLK is high, low 0.2 ns after CLK falls), every select off with TM, the rows that AR and M
+select against the rows built from A and D, the whole array, and that Q moves only in a
+read; after TM falls it writes, reads, and reads back every word. With
+`bash benches/logic.sh` (model, rtl/params/umars_tt.params): 4610 cycles, 631 of them
+stress cycles, 1245962 checks, 0 failures; the reset test finds M and STS known from
+power-up with TM low, and 0 unknown outputs after the start sequence.
+
 ## Figures
 
 From the whole sign-off run of `.ci/run` in a clean clone (runs in
