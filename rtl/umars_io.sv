@@ -37,14 +37,12 @@ module umars_io (
     CS_Q  <= CS;
     WE_Q  <= WE | TM;
     AR    <= A[5:2];
+    col_q <= A[1:0];
   end
 
-  // column select flops with both outputs: the decode takes each literal straight from a
-  // flop, so TM's third input costs the select lines no inverter stage
   logic [1:0] col_n;
   logic       tm_n;
-  sky130_fd_sc_hd__dfxbp_2  u_col0 (.CLK(CLK), .D(A[0]), .Q(col_q[0]), .Q_N(col_n[0]));
-  sky130_fd_sc_hd__dfxbp_2  u_col1 (.CLK(CLK), .D(A[1]), .Q(col_q[1]), .Q_N(col_n[1]));
+  assign col_n = ~col_q;
 
   // one-hot column decode, all off in test mode; the _4 drives take the select lines
   // (20 fF each) within the stock flow's output budget at the slow corner

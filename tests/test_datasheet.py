@@ -219,7 +219,7 @@ def test_where_and_report_figures():
 
 
 def test_blocks_from_layout_read_from_each_runs_netlist(run):
-    assert ds.main(args(run)) == 0
+    assert ds.main(args(run, "--optional", "model logic flow")) == 0
     text = (run / "datasheet.md").read_text()
     rows = {line.split("|")[2].strip(): line for line in text.splitlines()
             if line.startswith("| ") and line.count("|") > 10}
@@ -229,6 +229,6 @@ def test_blocks_from_layout_read_from_each_runs_netlist(run):
 
 def test_a_run_without_its_netlist_fails(run, capsys):
     (run / "umars" / "spec" / "walk" / "tt" / "cells.spice").unlink()
-    assert ds.main(args(run)) == 1
+    assert ds.main(args(run, "--optional", "model logic flow")) == 1
     error = capsys.readouterr().err
     assert "walk" in error and "cells.spice" in error
