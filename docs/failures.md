@@ -274,3 +274,21 @@ that showed them; all are schematic (no layout is drawn yet).
     row, cycle, corner or seed dropped: the offset bench's search to 0.40 mV (9 halvings,
     was 12 to 0.05 mV), the model bench's offset search to 1.9 mV (6 halvings), the SNM
     butterflies swept in 3.6 mV steps of u (read SNM at tt unchanged to 0.01 mV).
+
+## Weak-cell test mode
+53. **The stock flow stopped at clock-tree synthesis on the first umars_io with TM.** STS,
+    the data clock's pulse gated by TM, was timed as an output, and its fall, which follows
+    CLK's fall, missed the 2.45 ns output budget by 4.37 ns at slow; repair_timing then
+    crashed on it (`[CRITICAL ODB-0445]`, build/flow/flow.log). Fix (flow/umars_io.sdc): TM
+    is a false path (a static pin), STS's fall and M are not timed as outputs; their timing
+    is the stress cycle's, shown on transistors by the stress bench.
+54. **TM's third input slowed the select lines past the flow's output budget.** Synthesis
+    made SEL_B of or3b_1 (1.18 ns into 20 fF at slow): setup slack -0.39 ns at slow against
+    +0.05 before (`make flow`, flow.txt). Kit gates written in the RTL, or3b_4 and nor3b_4,
+    still gave -0.32 ns: an OR3's falling output goes through its internal NOR3's three
+    series pfets. Fix (rtl/umars_io.sv): SEL of and3_4 and SEL_B of nand3_4, on the select
+    flops' outputs and their inverses and TM's inverse: +0.075 ns at slow. A version with
+    the kit's two-output flops (dfxbp) for the select met timing as well (+0.03 ns), but
+    the kit's unit-delay flop model then put SEL 1 ns after CLK in Icarus, later than the
+    model's t_clk2wl at ff (978 ps): 9642 failures of the logic bench with the ff
+    parameters; with inferred flops, 0.
