@@ -70,9 +70,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# At most five simulations at once: a whole-macro run takes 2.3 GB, the power-up bench's
-# two macros 4 GB, and more at once ran out of the machine's 24 GB.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
+# As many simulations at once as cores and memory allow: a whole-macro ngspice run holds
+# about 2.1 GB from its first seconds (the kit's models), so one is counted as 2.3 GB, and
+# 2 GB stay free for the rest; every bench runs one macro a run.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(awk '/^MemAvailable:/ {print int(($$2 / 1048576 - 2) / 2.3)}' /proc/meminfo); \
+                  j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
 signoff: all
 	signoff run signoff/umars.toml -j $(SIGNOFF_JOBS)
 	signoff run signoff/slice.toml -j $(SIGNOFF_JOBS)

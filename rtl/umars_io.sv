@@ -6,7 +6,7 @@
 // cycle in the kit's tt Liberty). There is no reset pin.
 //
 // TM is static (changed only in idle cycles) and touches no flop's clock-to-output path:
-// it gates WE before its flop, the select decode's gates and the mask's AND, and it
+// it gates WE before its flop, the select decode's high-bit literals and the mask's AND, and it
 // never moves in normal use. In a stress cycle (TM and CS
 // at the CLK rise) WE_Q is forced high, so the control runs the write's sequence with no
 // write driver, every select is off (T8), the data flops take the row mask, and STS
@@ -40,21 +40,23 @@ module umars_io (
     col_q <= A[1:0];
   end
 
-  logic [1:0] col_n;
-  logic       tm_n;
-  assign col_n = ~col_q;
-
-  // one-hot column decode, all off in test mode; the _4 drives take the select lines
-  // (20 fF each) within the stock flow's output budget at the slow corner
-  sky130_fd_sc_hd__inv_1    u_tmn  (.A(TM), .Y(tm_n));
-  sky130_fd_sc_hd__and3_4   u_sel0 (.A(col_n[0]), .B(col_n[1]), .C(tm_n), .X(SEL[0]));
-  sky130_fd_sc_hd__and3_4   u_sel1 (.A(col_q[0]), .B(col_n[1]), .C(tm_n), .X(SEL[1]));
-  sky130_fd_sc_hd__and3_4   u_sel2 (.A(col_n[0]), .B(col_q[1]), .C(tm_n), .X(SEL[2]));
-  sky130_fd_sc_hd__and3_4   u_sel3 (.A(col_q[0]), .B(col_q[1]), .C(tm_n), .X(SEL[3]));
-  sky130_fd_sc_hd__nand3_4  u_slb0 (.A(col_n[0]), .B(col_n[1]), .C(tm_n), .Y(SEL_B[0]));
-  sky130_fd_sc_hd__nand3_4  u_slb1 (.A(col_q[0]), .B(col_n[1]), .C(tm_n), .Y(SEL_B[1]));
-  sky130_fd_sc_hd__nand3_4  u_slb2 (.A(col_n[0]), .B(col_q[1]), .C(tm_n), .Y(SEL_B[2]));
-  sky130_fd_sc_hd__nand3_4  u_slb3 (.A(col_q[0]), .B(col_q[1]), .C(tm_n), .Y(SEL_B[3]));
+  // one-hot column decode, all off in test mode. TM joins the high bit's two literals, so
+  // that every select is still a 2-input gate of the flops' outputs; gates at the least
+  // size that meets the flow's output budget into the select lines' 20 fF, so that a
+  // column change costs no more than the plain decode did
+  logic [1:0] y;   // high bit's literals, both low in test mode
+  logic       x0;  // low bit's complement
+  sky130_fd_sc_hd__inv_1    u_x0   (.A(col_q[0]), .Y(x0));
+  sky130_fd_sc_hd__nor2_1   u_y0   (.A(col_q[1]), .B(TM), .Y(y[0]));
+  sky130_fd_sc_hd__and2b_1  u_y1   (.A_N(TM), .B(col_q[1]), .X(y[1]));
+  sky130_fd_sc_hd__and2_2   u_sel0 (.A(x0),       .B(y[0]), .X(SEL[0]));
+  sky130_fd_sc_hd__and2_2   u_sel1 (.A(col_q[0]), .B(y[0]), .X(SEL[1]));
+  sky130_fd_sc_hd__and2_2   u_sel2 (.A(x0),       .B(y[1]), .X(SEL[2]));
+  sky130_fd_sc_hd__and2_2   u_sel3 (.A(col_q[0]), .B(y[1]), .X(SEL[3]));
+  sky130_fd_sc_hd__nand2_1  u_slb0 (.A(x0),       .B(y[0]), .Y(SEL_B[0]));
+  sky130_fd_sc_hd__nand2_1  u_slb1 (.A(col_q[0]), .B(y[0]), .Y(SEL_B[1]));
+  sky130_fd_sc_hd__nand2_1  u_slb2 (.A(x0),       .B(y[1]), .Y(SEL_B[2]));
+  sky130_fd_sc_hd__nand2_1  u_slb3 (.A(col_q[0]), .B(y[1]), .Y(SEL_B[3]));
 
   // data clock gate: its latch is open while CLK is low
   sky130_fd_sc_hd__dlclkp_1 u_dclk_gate (

@@ -126,8 +126,8 @@ def test_bit_placement_is_checked(copy):
 @pytest.mark.parametrize("old, new, message", [
     # the mask not gated by TM: M follows the written data in normal cycles
     ("assign M = DQ & {4{TM}};", "assign M = DQ;", "M after the write A 0 D 1010 is 1010, expected 0000"),
-    # a select left on in test mode: TM's input of one decode gate tied high
-    (".C(tm_n), .X(SEL[1])", ".C(1'b1), .X(SEL[1])", "expected 0000"),
+    # selects left on in test mode: TM's input of one high-bit literal tied low
+    (".B(TM), .Y(y[0])", ".B(1'b0), .Y(y[0])", "expected 0000"),
     # the data flops not clocked in a stress cycle: M holds the last write's data
     (".GATE(CS & (WE | TM))", ".GATE(CS & WE)", "M after the stress"),
     # STS from the CLK's high phase in any cycle
