@@ -174,9 +174,9 @@ def cut_top(text):
             words[1] = "umars_top_cut"
             words.append("RBL_DET")
         elif words[0].lower() == "xctrl":
-            if words[4].upper() != "RBL":
-                raise MeasError(f"umars_top: the control's fourth pin is not RBL: {line}")
-            words[4] = "RBL_DET"
+            if words[6].upper() != "RBL":
+                raise MeasError(f"umars_top: the control's sixth pin is not RBL: {line}")
+            words[6] = "RBL_DET"
         elif words[0].lower() == ".ends":
             words = [".ends", "umars_top_cut"]
         out.append(" ".join(words))
@@ -466,7 +466,7 @@ vsl vdd_sl 0 PWL(0 0 0.2n 0 2.2n {vdd})
 * the detector's input: RBL as the replica would bring it, up with the supply, down at
 * the replica's slope from {t0 * 1e9:.3f} ns
 vrbl rbl_det 0 PWL(0 0 0.2n 0 2.2n {vdd} {t0:.4e} {vdd} {t1:.4e} 0)
-xtop clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 rbl_det umars_top_cut
+xtop clk cs we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 rbl_det umars_top_cut
 cq0 q0 0 20f
 cq1 q1 0 20f
 cq2 q2 0 20f

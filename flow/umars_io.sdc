@@ -28,3 +28,9 @@ set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
+
+# TM is a static pin, changed only in idle cycles: no path from it is timed
+set_false_path -from [get_ports TM]
+# STS is the data clock's pulse gated by TM: its rise, at the CLK rise, starts the
+# control's stress timer and is timed as an output; its fall follows CLK's fall by design
+set_false_path -fall_to [get_ports STS]

@@ -16,13 +16,15 @@
 * the array (tools/gen_array.py), and drives four umars_wldrv inputs.
 * Wire resistance (57 ohm for 64 um of metal2) is left out: with 25 fF it is 1.4 ps.
 
-.subckt umars_rowdec AR0 AR1 AR2 AR3 WLEN RWLEN K WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
+.subckt umars_rowdec AR0 AR1 AR2 AR3 M0 M1 M2 M3 TM WLEN RWLEN K WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
 + WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
 
 * predecoders; the kill K (umars_ctrl) acts on the high lines only: one line of the two
-* ends the wordline, and the high predecoder's line is the one that is on in a read
-xpl AR0 AR1 WLEN pl0 pl1 pl2 pl3 VSS VDD VSS umars_predec
-xph AR2 AR3 WLEN ph0 ph1 ph2 ph3 K VDD VSS umars_predec
+* ends the wordline, and the high predecoder's line is the one that is on in a read.
+* The row mask M (umars_io, zero outside test mode) acts in each predecoder's own stage:
+* M0, M1 on the low one's bits, M2, M3 on the high one's.
+xpl AR0 AR1 M0 M1 WLEN pl0 pl1 pl2 pl3 VSS VDD VSS umars_predec
+xph AR2 AR3 M2 M3 WLEN ph0 ph1 ph2 ph3 K VDD VSS umars_predec
 
 * predecoded lines' wire: 64 um of metal2 each
 cpl0 pl0 VSS 7.5f
@@ -55,10 +57,23 @@ xwd15 pl3 ph3 WL15 VDD VSS umars_wldrv
 * replica wordline driver: RWLEN to RWL, four inverters, each with its strong side on RWL's
 * fall: RWL ends fast at the trip (R12), so that RBL stops early, and rises slowly, so
 * that it rises about with a real wordline's far end.
-* r1: as the predecoder's NAND3; pull-up strong
+* r1: as the predecoder's NAND3, a NAND2 of RWLEN and TMB: no replica wordline in a
+* stress (TM high); pull-up strong
 xmr1p rr1 RWLEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
 + pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
-xmr1n rr1 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
+* two in series, each twice the old single pull-down, so that rr1 falls (RWL's rise) as
+* before; RWLEN's device next to rr1, TMB's next to VSS, so that rr1s stays at VSS
+xmr1n rr1 RWLEN rr1s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
++ pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
+xmr1t rr1s TMB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
++ pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
+* minimum: only holds rr1 high through a stress
+xmr1q rr1 TMB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+* TMB = !TM, static: minimum devices
+xmtp TMB TM VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
++ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+xmtn TMB TM VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
 + pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
 * r2: as the predecoder's line inverter; pull-down strong
 xmr2p rr2 rr1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'

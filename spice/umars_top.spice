@@ -11,15 +11,15 @@
 .include spice/umars_slice.spice
 .include build/spice/umars_io.spice
 
-.subckt umars_top CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
+.subckt umars_top CLK CS WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
 + VDD_IO VDD_CTL VDD_DEC VDD_ARR VDD_SL VSS
-xio CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3
+xio CLK CS WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3 M0 M1 M2 M3 STS
 + SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 VDD_IO VSS umars_io
 
-xctrl CLK CS_Q WE_Q RBL RWL_FAR SAD0 SAD1 SAD2 SAD3 WLEN RWLEN PCH_B EQ_B SAE WDEN KILL
+xctrl CLK CS_Q WE_Q TM STS RBL RWL_FAR SAD0 SAD1 SAD2 SAD3 WLEN RWLEN PCH_B EQ_B SAE WDEN KILL
 + VDD_CTL VSS umars_ctrl
 
-xrow AR0 AR1 AR2 AR3 WLEN RWLEN KILL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+xrow AR0 AR1 AR2 AR3 M0 M1 M2 M3 TM WLEN RWLEN KILL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 RWL VDD_DEC VSS umars_rowdec
 
 xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -65,6 +65,15 @@ car0 AR0 VSS 4.5f
 car1 AR1 VSS 4.5f
 car2 AR2 VSS 4.5f
 car3 AR3 VSS 4.5f
+* M[3:0] from the data flops' mask gates to the predecoders: about 30 um each, as AR.
+cm0 M0 VSS 4.5f
+cm1 M1 VSS 4.5f
+cm2 M2 VSS 4.5f
+cm3 M3 VSS 4.5f
+* STS from the data clock gate to umars_ctrl: about 20 um.
+csts STS VSS 3f
+* TM from its pin to umars_io, umars_ctrl and the row decoder: about 60 um; static.
+ctm TM VSS 9f
 * SEL and SEL_B from the column decode to the first slice: about 20 um each (their run
 * across the four slices is in umars_slice).
 csel0 SEL0 VSS 3f

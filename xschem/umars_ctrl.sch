@@ -7,6 +7,8 @@ E {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 30 0 0 {name=p2 lab=CS_Q}
 C {ipin.sym} -600 60 0 0 {name=p3 lab=WE_Q}
+C {ipin.sym} -600 540 0 0 {name=p19 lab=TM}
+C {ipin.sym} -600 570 0 0 {name=p20 lab=STS}
 C {ipin.sym} -600 90 0 0 {name=p4 lab=RBL}
 C {ipin.sym} -600 120 0 0 {name=p5 lab=RWL_FAR}
 C {ipin.sym} -600 150 0 0 {name=p6 lab=SAD0}
@@ -121,7 +123,7 @@ C {lab_pin.sym} 2640 1180 0 0 {name=l57 lab=ACTX}
 C {lab_pin.sym} 2640 1220 0 0 {name=l58 lab=TRIP}
 C {lab_pin.sym} 2760 1200 0 0 {name=l59 lab=RWLEN}
 T {xrwlen nor2_1: drives the replica wordline's first stage (about 1.5 fF) and 20 um of wire (3 fF)} 2800 1190 0 0 0.2 0.2 {}
-T {Write tail, switched on writes only: WT0 = !(ACT & WE_Q), WT1 one delay cell later; WDEN = !WT0 | !WT1 starts with WLEN and ends one delay cell (about twice the row decoder's fall) after CLK low ends ACT; TAILB = !WDEN keeps precharge off until then (R7)} 0 1420 0 0 0.25 0.25 {}
+T {Write tail, switched on writes only: WT0 = !(ACT & WE_Q), WT1 one delay cell later; WDEN = !WT0 | !WT1 starts with WLEN and ends one delay cell (about twice the row decoder's fall) after CLK low ends ACT; TAILB = WT0 & WT1 keeps precharge off until then (R7). A stress cycle runs as a write (WE_Q forced high) with WDEN held low by TM, its tail still timed by TAILB} 0 1420 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 0 1500 0 0 {name=xwt0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 1480 0 0 {name=l60 lab=ACT}
 C {lab_pin.sym} -60 1520 0 0 {name=l61 lab=WE_Q}
@@ -129,14 +131,17 @@ C {lab_pin.sym} 60 1500 0 0 {name=l62 lab=WT0}
 C {sky130_stdcells/dlygate4sd3_1.sym} 900 1500 0 0 {name=xwt1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 860 1500 0 0 {name=l63 lab=WT0}
 C {lab_pin.sym} 940 1500 0 0 {name=l64 lab=WT1}
-C {sky130_stdcells/nand2_2.sym} 1800 1500 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 1480 0 0 {name=l65 lab=WT0}
-C {lab_pin.sym} 1740 1520 0 0 {name=l66 lab=WT1}
-C {lab_pin.sym} 1860 1500 0 0 {name=l67 lab=WDEN}
-T {xwden nand2_2: drives four write drivers' enables (4 x 1.26 um, about 8 fF) and 50 um of wire (7.5 fF)} 1900 1490 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2700 1500 0 0 {name=xtl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2660 1500 0 0 {name=l68 lab=WDEN}
-C {lab_pin.sym} 2740 1500 0 0 {name=l69 lab=TAILB}
+C {sky130_stdcells/a21oi_2.sym} 1800 1500 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1720 1460 0 0 {name=l65 lab=WT0}
+C {lab_pin.sym} 1720 1500 0 0 {name=l66 lab=WT1}
+C {lab_pin.sym} 1720 1540 0 0 {name=l66t lab=TM}
+C {lab_pin.sym} 1880 1500 0 0 {name=l67 lab=WDEN}
+T {xwden a21oi_2: WDEN = (!WT0 | !WT1) & !TM: drives four write drivers' enables (4 x 1.26 um, about 8 fF) and 50 um of wire (7.5 fF); TM holds it low in a stress (no write driver). In the _2 size its series pull-up lifts WDEN about as the nand2_2 did} 1900 1490 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 2700 1500 0 0 {name=xtl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 1480 0 0 {name=l68 lab=WT0}
+C {lab_pin.sym} 2640 1520 0 0 {name=l68b lab=WT1}
+C {lab_pin.sym} 2760 1500 0 0 {name=l69 lab=TAILB}
+T {xtl and2_1: TAILB = WT0 & WT1, the tail apart from WDEN, so that it runs in a stress too; static high on a read} 2800 1490 0 0 0.2 0.2 {}
 T {End: END = TRIP & ((tail over & RWL's far end low & (write | all four SA_done)) | guard): precharge restarts only after RWL's far end is low and every latch has resolved (R7)} 0 1720 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 1800 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1800 0 0 {name=l70 lab=RWL_FAR}
@@ -245,9 +250,11 @@ C {lab_pin.sym} 1820 3330 0 0 {name=l136 lab=VSS}
 C {lab_pin.sym} 1780 3300 0 0 {name=l137 lab=G1}
 C {lab_pin.sym} 1820 3300 0 0 {name=l138 lab=VSS}
 T {MGC 1.0/1.0: gate capacitance on G1 (about 9 fF)} 1860 3280 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2660 3300 0 0 {name=l139 lab=G1}
-C {lab_pin.sym} 2740 3300 0 0 {name=l140 lab=GB}
+C {sky130_stdcells/nor2_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 3280 0 0 {name=l139 lab=G1}
+C {lab_pin.sym} 2640 3320 0 0 {name=l139s lab=STT}
+C {lab_pin.sym} 2760 3300 0 0 {name=l140 lab=GB}
+T {xg2 nor2_1: GB = !(G1 | STT): the stress timer resets ACT through the guard's input of R, a node static on every read and write, so that STT adds no gate to the reset's release after a write} 2800 3290 0 0 0.2 0.2 {}
 T {Kill: K = NOR(RBL, WE_Q), a second detector on RBL that ends a read's wordline in the high predecoder (umars_predec, MKS and MKK) one stage after the trip; writes keep their wordline to CLK low} 0 4850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MKPW W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd="'0.29/3.0'" nrs="'0.29/3.0'" sa=0 sb=0 sd=0}
@@ -275,3 +282,12 @@ C {lab_pin.sym} 1220 5030 0 0 {name=lMKNW_s lab=VSS}
 C {lab_pin.sym} 1180 5000 0 0 {name=lMKNW_g lab=WE_Q}
 C {lab_pin.sym} 1220 5000 0 0 {name=lMKNW_b lab=VSS}
 T {MKNR, MKNW 0.42/0.15: pull-downs at the least width: K falls as RBL is restored, or stays low on a write} 900 5060 0 0 0.2 0.2 {}
+T {Stress timer (weak-cell test mode): STS rises about a gate after CLK in a stress cycle and falls with CLK; STT, STS delayed, resets ACT through GB (xg2), so the wordlines end at a set time after they rise, and stays high until after CLK falls, when CLK low holds the reset as on a write: one wordline pulse a cycle. STS moves only in stress cycles, so a read pays nothing for it} 0 5300 0 0 0.25 0.25 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 5400 0 0 {name=xst1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 5400 0 0 {name=lst1a lab=STS}
+C {lab_pin.sym} 40 5400 0 0 {name=lst1x lab=STD}
+T {xst1 clkdlybuf4s50_1: the timer's bulk, about 0.4 ns at tt; not a dlygate4sd3_1, whose 0.42/0.5 pfets fall in a model bin that makes it faster at ss than at tt} 100 5390 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 900 5400 0 0 {name=xst2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 860 5400 0 0 {name=lst2a lab=STD}
+C {lab_pin.sym} 940 5400 0 0 {name=lst2x lab=STT}
+T {xst2 clkdlybuf4s25_1: the trim, about 0.2 ns at tt: with xst1 the far end of 16 wordlines is above VDD/2 for about 0.3 ns} 1000 5390 0 0 0.2 0.2 {}
