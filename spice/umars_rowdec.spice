@@ -5,10 +5,12 @@
 * once, so the wordline ends two stages after the trip (ph line, row driver's NAND2 and
 * inverter); WLEN falls behind it and resets the predecoders. Row r's umars_wldrv takes PA = pl(r mod 4) and PB = ph(r div 4).
 * The replica wordline RWL drives only the N_rep replica cells' gates (umars_replica), so
-* its driver is four inverters scaled to that load, as many stages as WLEN to a wordline
+* its driver is four stages scaled to that load, as many as WLEN to a wordline
 * (predecoder NAND3 and inverter, driver NAND2 and inverter), so that RWL rises and falls
 * about with a wordline's far end. A full dummy row would buy no tracking: a wordline's RC
-* is about 2 ps.
+* is about 2 ps. Its first stage is a NAND2 of RWLEN and TMB, so that a stress cycle
+* (TM high) has no replica wordline.
+* In a stress the row mask M0..M3 (umars_io, zero outside test mode) selects several rows.
 *
 * Loads on the predecoded lines, so that each stage sees what it would drive:
 * each pl and ph line runs along the 16 rows of the decoder, 64 um of metal2 in the
@@ -21,8 +23,8 @@
 
 * predecoders; the kill K (umars_ctrl) acts on the high lines only: one line of the two
 * ends the wordline, and the high predecoder's line is the one that is on in a read.
-* The row mask M (umars_io, zero outside test mode) acts in each predecoder's own stage:
-* M0, M1 on the low one's bits, M2, M3 on the high one's.
+* The row mask acts in each predecoder's own stage: M0, M1 on the low one's bits, M2, M3
+* on the high one's.
 xpl AR0 AR1 M0 M1 WLEN pl0 pl1 pl2 pl3 VSS VDD VSS umars_predec
 xph AR2 AR3 M2 M3 WLEN ph0 ph1 ph2 ph3 K VDD VSS umars_predec
 
@@ -61,12 +63,15 @@ xwd15 pl3 ph3 WL15 VDD VSS umars_wldrv
 * stress (TM high); pull-up strong
 xmr1p rr1 RWLEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
 + pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
-* two in series, each twice the old single pull-down, so that rr1 falls (RWL's rise) as
-* before; RWLEN's device next to rr1, TMB's next to VSS, so that rr1s stays at VSS
-xmr1n rr1 RWLEN rr1s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
-+ pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
-xmr1t rr1s TMB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
-+ pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
+* RWLEN's pull-down on rr1, a little wider than the single 0.42 it replaces, over a wide
+* static TMB device at VSS: rr1 falls (RWL's rise) as before, while RWLEN and rr1, which
+* swing on every read, carry little more than before; rr1s stays at VSS (scratch block
+* runs at tt: 0.84 over 0.84 cost 4.3 fJ a read, 0.6 over 2.0 cost 2.3 fJ, rise unchanged)
+xmr1n rr1 RWLEN rr1s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad='0.6*0.29' as='0.6*0.29'
++ pd='2*(0.6+0.29)' ps='2*(0.6+0.29)' nrd='0.29/0.6' nrs='0.29/0.6' sa=0 sb=0 sd=0 mult=1 m=1
+* static gate (TMB), so its width costs no energy
+xmr1t rr1s TMB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad='2.0*0.29' as='2.0*0.29'
++ pd='2*(2.0+0.29)' ps='2*(2.0+0.29)' nrd='0.29/2.0' nrs='0.29/2.0' sa=0 sb=0 sd=0 mult=1 m=1
 * minimum: only holds rr1 high through a stress
 xmr1q rr1 TMB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
 + pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1

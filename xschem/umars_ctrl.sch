@@ -250,11 +250,12 @@ C {lab_pin.sym} 1820 3330 0 0 {name=l136 lab=VSS}
 C {lab_pin.sym} 1780 3300 0 0 {name=l137 lab=G1}
 C {lab_pin.sym} 1820 3300 0 0 {name=l138 lab=VSS}
 T {MGC 1.0/1.0: gate capacitance on G1 (about 9 fF)} 1860 3280 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2640 3280 0 0 {name=l139 lab=G1}
-C {lab_pin.sym} 2640 3320 0 0 {name=l139s lab=STT}
-C {lab_pin.sym} 2760 3300 0 0 {name=l140 lab=GB}
-T {xg2 nor2_1: GB = !(G1 | STT): the stress timer resets ACT through the guard's input of R, a node static on every read and write, so that STT adds no gate to the reset's release after a write} 2800 3290 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21oi_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2620 3260 0 0 {name=l139t lab=TM}
+C {lab_pin.sym} 2620 3300 0 0 {name=l139s lab=WB}
+C {lab_pin.sym} 2620 3340 0 0 {name=l139 lab=G1}
+C {lab_pin.sym} 2780 3300 0 0 {name=l140 lab=GB}
+T {xg2 a21oi_1: GB = !(G1 | TM & WB): the stress window acts through the guard's input of R, a node static on every read and write (TM low), so that the test mode adds no gate to a read's start or end} 2800 3290 0 0 0.2 0.2 {}
 T {Kill: K = NOR(RBL, WE_Q), a second detector on RBL that ends a read's wordline in the high predecoder (umars_predec, MKS and MKK) one stage after the trip; writes keep their wordline to CLK low} 0 4850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MKPW W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd="'0.29/3.0'" nrs="'0.29/3.0'" sa=0 sb=0 sd=0}
@@ -282,12 +283,26 @@ C {lab_pin.sym} 1220 5030 0 0 {name=lMKNW_s lab=VSS}
 C {lab_pin.sym} 1180 5000 0 0 {name=lMKNW_g lab=WE_Q}
 C {lab_pin.sym} 1220 5000 0 0 {name=lMKNW_b lab=VSS}
 T {MKNR, MKNW 0.42/0.15: pull-downs at the least width: K falls as RBL is restored, or stays low on a write} 900 5060 0 0 0.2 0.2 {}
-T {Stress timer (weak-cell test mode): STS rises about a gate after CLK in a stress cycle and falls with CLK; STT, STS delayed, resets ACT through GB (xg2), so the wordlines end at a set time after they rise, and stays high until after CLK falls, when CLK low holds the reset as on a write: one wordline pulse a cycle. STS moves only in stress cycles, so a read pays nothing for it} 0 5300 0 0 0.25 0.25 {}
+T {Stress window (weak-cell test mode). STS rises about a gate after CLK in a stress cycle and falls with CLK; it moves only in stress cycles, so a read pays nothing for it. GB = !(G1 | TM & !(STS & !STT)) holds R, and so ACT, reset in test mode outside the window, which STS opens and STT, STS three delay cells on, closes. Opened through R, RB, SB and ACT, WLEN rises about 0.7 ns after STS at tt, well after the row mask M settles (M comes from the data flops behind the clock gate, about 0.2 ns after STS, and falls late when the mask narrows). From CLK low, CLK holds the reset as on a write: one wordline pulse a cycle, its width set by the cells, not by CLK} 0 5300 0 0 0.25 0.25 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 5400 0 0 {name=xst1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 5400 0 0 {name=lst1a lab=STS}
-C {lab_pin.sym} 40 5400 0 0 {name=lst1x lab=STD}
-T {xst1 clkdlybuf4s50_1: the timer's bulk, about 0.4 ns at tt; not a dlygate4sd3_1, whose 0.42/0.5 pfets fall in a model bin that makes it faster at ss than at tt} 100 5390 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s25_1.sym} 900 5400 0 0 {name=xst2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 860 5400 0 0 {name=lst2a lab=STD}
-C {lab_pin.sym} 940 5400 0 0 {name=lst2x lab=STT}
-T {xst2 clkdlybuf4s25_1: the trim, about 0.2 ns at tt: with xst1 the far end of 16 wordlines is above VDD/2 for about 0.3 ns} 1000 5390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 40 5400 0 0 {name=lst1x lab=STD1}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 900 5400 0 0 {name=xst2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 860 5400 0 0 {name=lst2a lab=STD1}
+C {lab_pin.sym} 940 5400 0 0 {name=lst2x lab=STD2}
+T {xst1, xst2 clkdlybuf4s50_1: the window's bulk, about 0.4 ns each at tt. None of the timer's cells is a dlygate4sd3_1, whose 0.42/0.5 pfets fall in a model bin that makes it faster at ss than at tt} 1000 5390 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 1800 5400 0 0 {name=xst3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1760 5400 0 0 {name=lst3a lab=STD2}
+C {lab_pin.sym} 1840 5400 0 0 {name=lst3x lab=STD3}
+C {sky130_stdcells/clkdlybuf4s15_1.sym} 2700 5400 0 0 {name=xst4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2660 5400 0 0 {name=lst4a lab=STD3}
+C {lab_pin.sym} 2740 5400 0 0 {name=lst4x lab=STT}
+T {xst3 clkdlybuf4s25_1, xst4 clkdlybuf4s15_1: the window's trim, about 0.2 and 0.13 ns at tt: STS to STT about 1.05 ns holds WLEN high about 0.78 ns, which holds the far end of 16 masked wordlines above VDD/2 for about 0.3 ns (their rise is slower and less even than a read's: four NAND3 stacks on one foot, the masked ones through a minimum nfet)} 1900 5390 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 5600 0 0 {name=xstb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 5600 0 0 {name=lstba lab=STT}
+C {lab_pin.sym} 40 5600 0 0 {name=lstbx lab=STTB}
+C {sky130_stdcells/nand2_1.sym} 900 5600 0 0 {name=xsw VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 840 5580 0 0 {name=lswa lab=STS}
+C {lab_pin.sym} 840 5620 0 0 {name=lswb lab=STTB}
+C {lab_pin.sym} 960 5600 0 0 {name=lswy lab=WB}
+T {xstb inv_1, xsw nand2_1: WB, low while the window is open; each drives one gate} 1000 5590 0 0 0.2 0.2 {}
