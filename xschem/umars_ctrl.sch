@@ -293,11 +293,8 @@ C {lab_pin.sym} 940 5400 0 0 {name=lst2x lab=STD2}
 T {xst1, xst2 clkdlybuf4s50_1: the window's bulk, about 0.4 ns each at tt. None of the timer's cells is a dlygate4sd3_1, whose 0.42/0.5 pfets fall in a model bin that makes it faster at ss than at tt} 1000 5390 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s25_1.sym} 1800 5400 0 0 {name=xst3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1760 5400 0 0 {name=lst3a lab=STD2}
-C {lab_pin.sym} 1840 5400 0 0 {name=lst3x lab=STD3}
-C {sky130_stdcells/clkdlybuf4s15_1.sym} 2700 5400 0 0 {name=xst4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2660 5400 0 0 {name=lst4a lab=STD3}
-C {lab_pin.sym} 2740 5400 0 0 {name=lst4x lab=STT}
-T {xst3 clkdlybuf4s25_1, xst4 clkdlybuf4s15_1: the window's trim, about 0.2 and 0.13 ns at tt: STS to STT about 1.05 ns holds WLEN high about 0.78 ns, which holds the far end of 16 masked wordlines above VDD/2 for about 0.3 ns (their rise is slower and less even than a read's: four NAND3 stacks on one foot, the masked ones through a minimum nfet)} 1900 5390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 5400 0 0 {name=lst3x lab=STT}
+T {xst3 clkdlybuf4s25_1: the window's trim, about 0.2 ns at tt: STS to STT about 0.93 ns holds WLEN high about 0.66 ns. The far end of the 16 wordlines of a full mask then stays above VDD/2 for 0.11 to 0.33 ns at tt and 0.37 to 0.65 ns at ss, 4 rows 0.23 to 0.43 and 0.38 to 0.65 ns (scratch whole-macro runs): their rise is slower and less even than a read's (four NAND3 stacks on one foot, the masked ones through a minimum nfet)} 1900 5390 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 5600 0 0 {name=xstb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 5600 0 0 {name=lstba lab=STT}
 C {lab_pin.sym} 40 5600 0 0 {name=lstbx lab=STTB}
