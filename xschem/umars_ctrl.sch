@@ -136,7 +136,7 @@ C {lab_pin.sym} 1720 1460 0 0 {name=l65 lab=WT0}
 C {lab_pin.sym} 1720 1500 0 0 {name=l66 lab=WT1}
 C {lab_pin.sym} 1720 1540 0 0 {name=l66t lab=TM}
 C {lab_pin.sym} 1880 1500 0 0 {name=l67 lab=WDEN}
-T {xwden a21oi_2: WDEN = (!WT0 | !WT1) & !TM: drives four write drivers' enables (4 x 1.26 um, about 8 fF) and 50 um of wire (7.5 fF); TM holds it low in a stress (no write driver). In the _2 size its series pull-up lifts WDEN about as the nand2_2 did} 1900 1490 0 0 0.2 0.2 {}
+T {xwden a21oi_2: WDEN = (!WT0 | !WT1) & !TM: drives four write drivers' enables (4 x 1.26 um, about 8 fF) and 50 um of wire (7.5 fF); TM holds it low in a stress (no write driver). Its series pull-up lifts WDEN 90 ps later than the nand2_2 did at tt (165 ps at ss, scratch read runs), still before the wordline's far end} 1900 1490 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 2700 1500 0 0 {name=xtl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2640 1480 0 0 {name=l68 lab=WT0}
 C {lab_pin.sym} 2640 1520 0 0 {name=l68b lab=WT1}
