@@ -2,11 +2,11 @@
 
     SIGNOFF_DIR=RUN SIGNOFF_VDD=1.8 python3 benches/powerup_post.py
 
-Two macros, xa and xb, start in forced control states (benches/powerup.sp) and run
-schedule.powerup_cycles(). Prints:
-  powerup_errors    bits of Q wrong at Q_SAMPLE of the read cycles, both macros
-  pch_on_ns         the later of the two macros' first fall of pch_b through VDD/2
-                    (precharge on), from time 0; it must come before the first CLK edge
+The macro xa starts in a forced control state (benches/powerup.sp, one state a run) and
+runs schedule.powerup_cycles(). Prints:
+  powerup_errors    bits of Q wrong at Q_SAMPLE of the read cycles
+  pch_on_ns         the first fall of pch_b through VDD/2 (precharge on), from time 0;
+                    it must come before the first CLK edge
 """
 
 import numpy as np
@@ -14,7 +14,7 @@ import numpy as np
 import schedule
 import umars_meas as m
 
-COPIES = ("a", "b")
+COPIES = ("a",)
 NEEDED = ["time", "clk"] + [f"q{c}{i}" for c in COPIES for i in range(schedule.BITS)] + [f"pch{c}" for c in COPIES]
 
 

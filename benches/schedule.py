@@ -89,6 +89,11 @@ def read_cycles():
     c = []
     for value in (1, 0, 1):
         d, o = value * 0xF, (1 - value) * 0xF
+        if value == 0:
+            # one idle cycle, so that the timed reads take both states of the control's
+            # toggling address-delay flop, with Q rising and with Q falling, whatever state
+            # it powers up in (its two edges differ by about 35 ps at tt)
+            c += [Cycle("N", COMPLEMENT, o, 0.4)]
         c += [Cycle("W", COMPLEMENT, o, 0.4), Cycle("W", LONGEST, d, 0.4),
               Cycle("R", COMPLEMENT, o, 0.4), Cycle("R", LONGEST, d, 0.4, timed=True)]
     # After the loop LONGEST holds 1111 and COMPLEMENT 0000; Q is 1111.

@@ -70,20 +70,18 @@ def test_race_needs_its_wordlines(tmp_path):
     assert result.returncode == 1 and "wl7" in result.stderr
 
 
-def powerup_signals(cycles, on_a=3 * NS, on_b=0.0, bad_bit=None):
-    """Two synthetic macros; pch_b of each falls at the given time (0: low from the start)."""
+def powerup_signals(cycles, on=3 * NS, bad_bit=None):
+    """One synthetic macro; its pch_b falls at the given time (0: low from the start)."""
     base = macro(cycles)
     sig = {"clk": base["clk"]}
-    for copy in ("a", "b"):
-        for i in range(4):
-            sig[f"q{copy}{i}"] = base[f"q{i}"]
+    for i in range(4):
+        sig[f"qa{i}"] = base[f"q{i}"]
     if bad_bit is not None:
-        sig[f"qb{bad_bit}"] = Signal()  # stuck at 0 V
-    for copy, on in (("a", on_a), ("b", on_b)):
-        pch = Signal()
-        if on > 0:
-            pch.trapezoid(0.0, 0.0, on - 50e-12, 100e-12, VDD)
-        sig[f"pch{copy}"] = pch
+        sig[f"qa{bad_bit}"] = Signal()  # stuck at 0 V
+    pch = Signal()
+    if on > 0:
+        pch.trapezoid(0.0, 0.0, on - 50e-12, 100e-12, VDD)
+    sig["pcha"] = pch
     return sig
 
 
@@ -96,17 +94,18 @@ def test_powerup_known_answers(tmp_path):
     assert f["pch_on_ns"] == pytest.approx(3.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("times", [(3 * NS, 5 * NS), (5 * NS, 3 * NS)])
-def test_powerup_takes_the_later_macro_in_either_order(tmp_path, times):
+@pytest.mark.parametrize("on", [0.0, 5 * NS])
+def test_powerup_precharge_time(tmp_path, on):
+    # on from the operating point reads 0; a fall at 5 ns reads 5 ns
     cycles = schedule.powerup_cycles()
-    write(tmp_path, "powerup.dat", powerup_signals(cycles, *times), cycles)
+    write(tmp_path, "powerup.dat", powerup_signals(cycles, on=on), cycles)
     result, f = run("powerup_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert f["pch_on_ns"] == pytest.approx(5.0, abs=1e-6)
+    assert f["pch_on_ns"] == pytest.approx(on * 1e9, abs=1e-6)
 
 
-def test_powerup_counts_a_wrong_bit_of_either_macro(tmp_path):
-    # Bit 1 of macro b stuck at 0: the read of 0xA has it wrong, the read of 0x5 right.
+def test_powerup_counts_a_wrong_bit(tmp_path):
+    # Bit 1 stuck at 0: the read of 0xA has it wrong, the read of 0x5 right.
     cycles = schedule.powerup_cycles()
     assert [c.data for c in cycles if c.op == "R"] == [0xA, 0x5]
     write(tmp_path, "powerup.dat", powerup_signals(cycles, bad_bit=1), cycles)
@@ -118,8 +117,7 @@ def test_powerup_counts_a_wrong_bit_of_either_macro(tmp_path):
 def test_powerup_precharge_never_on_fails(tmp_path):
     cycles = schedule.powerup_cycles()
     sig = powerup_signals(cycles)
-    stuck = Signal(VDD)
-    sig["pchb"] = stuck
+    sig["pcha"] = Signal(VDD)
     write(tmp_path, "powerup.dat", sig, cycles)
     result, _ = run("powerup_post.py", tmp_path)
     assert result.returncode == 1 and "never turned on" in result.stderr
@@ -127,6 +125,6 @@ def test_powerup_precharge_never_on_fails(tmp_path):
 
 def test_powerup_missing_column_fails(tmp_path):
     cycles = schedule.powerup_cycles()
-    write(tmp_path, "powerup.dat", powerup_signals(cycles), cycles, drop_columns=("qb3",))
+    write(tmp_path, "powerup.dat", powerup_signals(cycles), cycles, drop_columns=("qa3",))
     result, _ = run("powerup_post.py", tmp_path)
-    assert result.returncode == 1 and "qb3" in result.stderr
+    assert result.returncode == 1 and "qa3" in result.stderr
