@@ -19,13 +19,13 @@ against the specification's 1.5 (docs/energy.md).
 ## Block diagram
 
 ```
-             A[5:0] D[3:0] WE CS CLK
-                  |    |    |  |  |
-             +----v----v----v--v--v----+
-             | umars_io (logic, SV):    |--- AR[3:0] -------------+
+             A[5:0] D[3:0] WE CS TM CLK
+                  |    |    |  |  |  |
+             +----v----v----v--v--v--v-+
+             | umars_io (logic, SV):    |--- AR[3:0], M[3:0] -----+  (M: row mask)
              | input flops, col decode  |--- SEL[3:0], SEL_B[3:0] |--------+
              +--+-----------------+-----+--- DQ[3:0] --+          |        |
-                | CLK, WE_Q, CS_Q |                    |          |        |
+                | CLK, WE_Q, CS_Q, STS, TM             |          |        |
       +---------v-------+ WLEN, K +--------v------+    |          |        |
       | umars_ctrl      |-------->| umars_rowdec  |    |          |        |
       | self-timed      |         | predec + 16   |===WL[15:0]==>+--------v------+
@@ -42,7 +42,7 @@ against the specification's 1.5 (docs/energy.md).
          +<----------------------- SA_done[3:0], RWL_FAR --------+-------------+
 ```
 
-Ports of `umars_top` (spice/umars_top.spice): CLK, CS, WE, A[5:0], D[3:0] in; Q[3:0] out,
+Ports of `umars_top` (spice/umars_top.spice): CLK, CS, WE, TM, A[5:0], D[3:0] in; Q[3:0] out,
 each into 20 fF; the supply in five pins, one a group of the energy table (VDD_IO, VDD_CTL,
 VDD_DEC, VDD_ARR, VDD_SL), that the chip ties to one 1.62-1.98 V supply, and VSS. Bit i
 of a word is in slice i, column 4i + A[1:0], row A[5:2]. Inputs are sampled at the CLK
@@ -55,6 +55,18 @@ will do), after which CS, WE and A are known at every rise; a write, after which
 known; a read only of a word written since power-up, after which Q is known. K is the
 kill line: a second detector on the replica bitline pulls the high predecoder's lines low,
 so that a read's wordline ends two stages after the trip.
+
+**Weak-cell test mode.** TM is a static pin, changed only in idle cycles and held low in
+normal use. With TM high, a cycle with CS high is a stress cycle: D[3:0] is a row mask (bit
+i set lets A[2+i] take either value, so 1, 2, 4, 8 or 16 rows at once), WE is ignored, Q
+holds, every column select is off, and no write driver, sense amplifier, replica wordline or
+kill acts. Precharge goes off, the selected wordlines rise together for an internally timed
+window and fall, then the bitlines are restored as after a write. In each column the
+majority of the stressed cells pull one bitline down, and the minority cells, whose high
+node faces that line, are stressed as by a weak write: the ratio k of majority cells sets
+the stress level. Read back with ordinary reads, a cell that changed is weak. The bitlines
+are not shorted: the datasheet's test-mode section shows why (the ratio acts only on
+floating, unshorted lines), and gives the use and each corner's setting.
 
 ![the drawn slice](docs/umars_slice.png)
 
