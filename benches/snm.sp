@@ -1,5 +1,6 @@
 UMARS bitcell stability: read and hold SNM, read current, write margin (nominal devices)
-* Prints read_snm_mv, hold_snm_mv, iread_ua and write_margin_mv for umars_bitcell.
+* Prints read_snm_mv, hold_snm_mv, iread_ua and write_margin_mv for umars_bitcell, and the
+* weak cell's read_snm_weak_mv with r_weak_kohm.
 *
 * SNM by rotated axes (E. Seevinck, F. J. List, J. Lohstroh, "Static-noise margin analysis
 * of MOS SRAM cells", IEEE JSSC, 1987). Two copies of the cell each have one storage node
@@ -17,6 +18,8 @@ UMARS bitcell stability: read and hold SNM, read current, write margin (nominal 
 * outer two lobes, with a note. Fewer crossings (a lost lobe) or any other count fails.
 *
 * Read condition: WL, BL and BLB at VDD. Hold: WL at 0.
+* The weak cell of the stress bench is the bitcell with R_weak between Q and QB; its read
+* butterfly comes from a second pair of copies with that resistor in place.
 * iread_ua: the current a cell storing 0 on Q draws from BL held at VDD, WL at VDD.
 * write_margin_mv: a cell storing 1 (Q high), WL and BLB at VDD, BL swept down from VDD;
 * the BL voltage where Q falls through QB. Higher is easier to write.
@@ -49,6 +52,18 @@ vblw blw 0 {vdd}
 xw blw blb wl vdd vss umars_bitcell
 .nodeset v(xw.q)={vdd} v(xw.qb)=0
 
+* the weak cell, last in the deck so that the copies above keep their mismatch draws: R_weak
+* between Q and QB, chosen once by a sweep of this bench at tt so that the cell keeps half
+* its nominal read SNM (369.0 mV): 160 kohm left 179.2 mV, 164 left 183.9, 164.5 left
+* 184.5, 165 left 185.1, 180 left 200.7; 80 kohm only 5.6
+.param r_weak=164.5k
+xaw bl blb wl vdd vss umars_bitcell
+rwa xaw.q xaw.qb {r_weak}
+bqaw xaw.q 0 v = v(u) + v(xaw.qb)
+xbw bl blb wl vdd vss umars_bitcell
+rwb xbw.q xbw.qb {r_weak}
+bqbw xbw.qb 0 v = v(xbw.q) - v(u)
+
 .control
 set num_threads=1
 * Vectors live in the plot that made them; what later analyses need is kept in variables.
@@ -69,13 +84,18 @@ else
   print iread_ua
 end
 
-* ---- butterflies. mode 1: read (WL at VDD); mode 0: hold (WL at 0) ----
-foreach mode 1 0
-  let vwlset = $mode * $vdset
+* ---- butterflies. mode 1: read (WL at VDD); mode 0: hold (WL at 0); mode 2: the weak
+* cell's read ----
+foreach mode 1 0 2
+  let vwlset = ($mode gt 0) * $vdset
   alter vwl dc = $&vwlset
   * steps of 0.002 (3.6 mV of u at 1.8 V): the largest square is a smooth maximum of d
   dc vs -1.2 1.2 0.002
-  let d = v(xa.q) + v(xa.qb) - v(xb.q) - v(xb.qb)
+  if $mode = 2
+    let d = v(xaw.q) + v(xaw.qb) - v(xbw.q) - v(xbw.qb)
+  else
+    let d = v(xa.q) + v(xa.qb) - v(xb.q) - v(xb.qb)
+  end
   let n = length(d)
   let idx = vector(n)
   let pos = d gt 0
@@ -105,17 +125,33 @@ foreach mode 1 0
       if $mode = 1
         let read_snm_mv = snm_mv
         print read_snm_mv
-      else
+      end
+      if $mode = 0
         let hold_snm_mv = snm_mv
         print hold_snm_mv
+      end
+      if $mode = 2
+        let read_snm_weak_mv = snm_mv
+        print read_snm_weak_mv
+        let r_weak_kohm = @rwa[resistance] / 1000
+        print r_weak_kohm
       end
     else
       echo "snm.sp: an empty lobe (mode $mode): $&lobea $&lobeb V"
       set failed = 1
     end
   else
-    echo "snm.sp: the butterfly (mode $mode) does not have two lobes ($&nrise rising and $&nfall falling crossings, d > 0 at the start: $&pos0)"
-    set failed = 1
+    * one crossing, Q = QB: a weak cell that a read alone pulls to its middle, no SNM left
+    if $mode = 2 & pos0 = 0 & nrise = 1 & nfall = 0
+      echo "snm.sp: note: the weak cell's read butterfly has one stable point, Q = QB: no read SNM left"
+      let read_snm_weak_mv = 0
+      print read_snm_weak_mv
+      let r_weak_kohm = @rwa[resistance] / 1000
+      print r_weak_kohm
+    else
+      echo "snm.sp: the butterfly (mode $mode) does not have two lobes ($&nrise rising and $&nfall falling crossings, d > 0 at the start: $&pos0)"
+      set failed = 1
+    end
   end
 end
 alter vwl dc = $vdset
