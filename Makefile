@@ -146,3 +146,12 @@ DATASHEET_OPTIONAL ?= model logic flow
 datasheet:
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --slice-run $(DATASHEET_SLICE_RUN) \
 	  --optional "$(DATASHEET_OPTIONAL)" $(DATASHEET_ARGS)
+
+# The weak-cell stress sweep, outside CI: the detection threshold (R_weak and the read SNM
+# that it leaves) against the ratio k and the rows n at every corner, by the stress bench's
+# sweep mode (about 14 whole-macro runs of 1-2 minutes a corner), written to
+# docs/stress_sweep.md. SWEEP_JOBS corners at once, each one simulation at a time.
+SWEEP_JOBS ?= 2
+.PHONY: sweep
+sweep: all
+	$(PYTHON) tools/stress_sweep.py --jobs $(SWEEP_JOBS) --out build/sweep --doc docs/stress_sweep.md
