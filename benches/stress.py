@@ -500,6 +500,10 @@ def settings(argv):
         raise MeasError(f"the supply {args.vdd!r} is not a number") from None
     if not 0.5 < args.vdd < 5:
         raise MeasError(f"the supply {args.vdd} V is out of any sense")
+    try:
+        args.temp = float(args.temp) if args.temp is not None else None
+    except ValueError:
+        raise MeasError(f"the temperature {args.temp!r} is not a number") from None
     if args.corner not in SETTINGS:
         raise MeasError(f"no stress setting for corner {args.corner!r}; SETTINGS has {', '.join(SETTINGS)}")
     return args

@@ -331,7 +331,8 @@ def test_sweep_verdict_and_table_text():
     row = {"n": 4, "k": 3, "threshold_ohm": 100e3, "above_ohm": 120e3, "monotonic": True}
     other = dict(row, k=2, threshold_ohm=60e3, above_ohm=70e3)
     assert w.verdict([row, other])[0] == "moves"
-    assert w.verdict([row, dict(row, k=2)])[0] == "flat"
+    flat = w.verdict([dict(row, read_snm_weak_mv=0.0), dict(row, k=2, read_snm_weak_mv=0.0)])
+    assert flat[0] == "flat" and "no read SNM" in flat[1]
     assert w.verdict([row, dict(other, threshold_ohm=None)])[0] == "flat"
     assert w.verdict([row, dict(other, monotonic=False)])[0] == "erratic"
     assert w.threshold_text(dict(row, threshold_ohm=None), 40e3, 2e6).startswith("below 40")

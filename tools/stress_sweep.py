@@ -72,14 +72,25 @@ def threshold_text(row, grid_low, grid_high):
 def verdict(rows):
     """How the threshold moves with k at one corner: 'moves', 'flat' or 'erratic', with why."""
     found = [r for r in rows if r["threshold_ohm"] is not None and r["above_ohm"] is not None]
+    outside = [r for r in rows if r not in found]
     erratic = [r for r in rows if not r["monotonic"]]
     if erratic:
-        return "erratic", "R_weak flips out of order in " + ", ".join(f"n = {r['n']}, k = {r['k']}" for r in erratic)
-    if len({round(r["threshold_ohm"] / 1e3) for r in found}) >= 2:
-        return "moves", "the threshold lies inside the grid at " + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in found)
-    return "flat", ("the threshold leaves the grid at every setting but " +
-                    (", ".join(f"k = {r['k']} (n = {r['n']})" for r in found) or "none") +
-                    ": the stress flips every weak cell or none")
+        return "erratic", "R_weak flips out of order at " + ", ".join(f"n = {r['n']}, k = {r['k']}" for r in erratic)
+    values = [r["threshold_ohm"] for r in found]
+    if len(values) >= 2 and max(values) > 1.1 * min(values):
+        return "moves", "the threshold goes from " + ", ".join(
+            f"{r['threshold_ohm'] / 1e3:.0f} kohm at k = {r['k']} (n = {r['n']})" for r in found)
+    why = []
+    if found:
+        snm = [r.get("read_snm_weak_mv") for r in found]
+        why.append(f"the threshold is {min(values) / 1e3:.0f}-{max(values) / 1e3:.0f} kohm at "
+                   + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in found))
+        if all(v is not None and v <= 0 for v in snm):
+            why.append("a weak cell at the threshold has no read SNM left, so only cells that a read alone "
+                       "flips are detected: the stress itself adds nothing")
+    if outside:
+        why.append("outside the grid at " + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in outside))
+    return "flat", "; ".join(why) or "no setting"
 
 
 def render(out, corners, statuses):
@@ -102,7 +113,7 @@ def render(out, corners, statuses):
             lines += [f"## {corner}", "", f"No result: the run failed or did not run (exit {statuses.get(corner, 'none')};"
                       f" see {Path(out) / (corner + '.txt')}).", ""]
             continue
-        lines += [f"## {corner}: {data['vdd']:g} V, {data['temp']:g} C", "",
+        lines += [f"## {corner}: {float(data['vdd']):g} V, {float(data['temp']):g} C", "",
                   f"Nominal read SNM {data['read_snm_mv']:.1f} mV; the bench's weak cell, R_weak "
                   f"{data['r_weak_ohm'] / 1e3:.1f} kohm, keeps {data['read_snm_weak_mv']:.1f} mV.", "",
                   "| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | "
