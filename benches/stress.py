@@ -86,8 +86,8 @@ class Setting:
 
 
 # The setting at each corner: chosen on the array and checked on the macro (docs/stress_sweep.md).
-SETTINGS = {"tt": Setting(4, 3), "ss": Setting(4, 3), "ff": Setting(4, 3), "sf": Setting(4, 3),
-            "fs": Setting(4, 3)}
+SETTINGS = {"tt": Setting(8, 7), "ss": Setting(8, 7), "ff": Setting(8, 7), "sf": Setting(8, 7),
+            "fs": Setting(8, 7)}
 
 
 @dataclass(frozen=True)
@@ -533,8 +533,7 @@ def run_stress(folder, header, vdd, setting, cells, values, tag, title):
 # flipped; a second run splits the bracket in 16 more (four halvings in one run); the snm
 # bench at the corner gives the read SNM that the threshold leaves.
 
-SWEEP_SETTINGS = (Setting(2, 1), Setting(4, 2), Setting(4, 3), Setting(8, 6), Setting(8, 7), Setting(16, 12),
-                  Setting(16, 14))
+SWEEP_SETTINGS = (Setting(2, 1), Setting(4, 3), Setting(8, 6), Setting(8, 7), Setting(16, 14))
 SWEEP_GRID = tuple(float(r) for r in np.geomspace(40e3, 2e6, COLS))   # ohm, 30% apart
 
 
