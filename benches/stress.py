@@ -86,7 +86,7 @@ class Setting:
 
 
 # The setting at each corner: chosen on the array and checked on the macro (docs/stress_sweep.md).
-SETTINGS = {"tt": Setting(8, 7), "ss": Setting(8, 7), "ff": Setting(8, 7), "sf": Setting(8, 7),
+SETTINGS = {"tt": Setting(8, 7), "ss": Setting(2, 1), "ff": Setting(8, 7), "sf": Setting(8, 7),
             "fs": Setting(8, 7)}
 
 

@@ -328,9 +328,12 @@ def test_threshold_when_none_or_all_flip_and_when_out_of_order():
 def test_sweep_verdict_and_table_text():
     sys.path.insert(0, str(ROOT / "tools"))
     import stress_sweep as w
-    row = {"n": 4, "k": 3, "threshold_ohm": 100e3, "above_ohm": 120e3, "monotonic": True}
-    other = dict(row, k=2, threshold_ohm=60e3, above_ohm=70e3)
+    row = {"n": 4, "k": 3, "threshold_ohm": 100e3, "above_ohm": 120e3, "monotonic": True, "read_snm_weak_mv": 80.0}
+    other = dict(row, k=2, threshold_ohm=60e3, above_ohm=70e3, read_snm_weak_mv=20.0)
     assert w.verdict([row, other])[0] == "moves"
+    assert w.verdict([other, row])[0] == "moves"
+    assert w.verdict([dict(row, k=1), other])[0] == "erratic"
+    assert w.verdict([dict(row, read_snm_weak_mv=0.0), dict(other, read_snm_weak_mv=0.0)])[0] == "flat"
     flat = w.verdict([dict(row, read_snm_weak_mv=0.0), dict(row, k=2, read_snm_weak_mv=0.0)])
     assert flat[0] == "flat" and "no read SNM" in flat[1]
     assert w.verdict([row, dict(other, threshold_ohm=None)])[0] == "flat"

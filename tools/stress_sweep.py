@@ -8,7 +8,8 @@ For each corner, runs the stress bench (benches/stress.py) in its sweep mode thr
 `signoff sim signoff/umars.toml stress --corner C --samples 0` with STRESS_SWEEP set, N
 corners at once (make sweep SWEEP_JOBS=N); each corner runs one whole-macro simulation at a
 time. Each run leaves sweep.json in its run folder; this script then writes the doc's
-tables from them. A corner whose run failed is listed as failed, with its log.
+tables from them. A corner that left none is listed as failed, with its log; signoff sim's
+own exit code says nothing here, since the sweep prints none of the bench's row figures.
 """
 
 import argparse
@@ -70,26 +71,30 @@ def threshold_text(row, grid_low, grid_high):
 
 
 def verdict(rows):
-    """How the threshold moves with k at one corner: 'moves', 'flat' or 'erratic', with why."""
+    """How the threshold moves with k at one corner: 'moves', 'flat' or 'erratic', with why.
+    A threshold that leaves no read SNM anywhere is flat: only cells that a read alone flips
+    are caught, so the stress adds nothing."""
     found = [r for r in rows if r["threshold_ohm"] is not None and r["above_ohm"] is not None]
     outside = [r for r in rows if r not in found]
     erratic = [r for r in rows if not r["monotonic"]]
     if erratic:
         return "erratic", "R_weak flips out of order at " + ", ".join(f"n = {r['n']}, k = {r['k']}" for r in erratic)
     values = [r["threshold_ohm"] for r in found]
-    if len(values) >= 2 and max(values) > 1.1 * min(values):
-        return "moves", "the threshold goes from " + ", ".join(
-            f"{r['threshold_ohm'] / 1e3:.0f} kohm at k = {r['k']} (n = {r['n']})" for r in found)
-    why = []
-    if found:
-        snm = [r.get("read_snm_weak_mv") for r in found]
-        why.append(f"the threshold is {min(values) / 1e3:.0f}-{max(values) / 1e3:.0f} kohm at "
-                   + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in found))
-        if all(v is not None and v <= 0 for v in snm):
-            why.append("a weak cell at the threshold has no read SNM left, so only cells that a read alone "
-                       "flips are detected: the stress itself adds nothing")
+    listed = ", ".join(f"{r['threshold_ohm'] / 1e3:.0f} kohm at k = {r['k']} (n = {r['n']})" for r in found)
+    why = [f"the threshold is {listed}"] if found else []
     if outside:
         why.append("outside the grid at " + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in outside))
+    snm = [r.get("read_snm_weak_mv") for r in found]
+    if found and all(v is not None and v <= 0 for v in snm):
+        why.append("a weak cell at the threshold has no read SNM left at any setting, so only cells that a "
+                   "read alone flips are caught: the stress adds nothing")
+        return "flat", "; ".join(why)
+    if len(values) >= 2 and max(values) > 1.1 * min(values):
+        by_k = [r["threshold_ohm"] for r in sorted(found, key=lambda r: (r["k"], r["n"]))]
+        if any(b < 0.95 * a for a, b in zip(by_k, by_k[1:])):
+            why.append("not in the order of k")
+            return "erratic", "; ".join(why)
+        return "moves", "; ".join(why)
     return "flat", "; ".join(why) or "no setting"
 
 
@@ -147,7 +152,12 @@ def main(argv=None):
     statuses = {} if args.render_only else run_corners(corners, args.jobs, args.out)
     Path(args.doc).write_text(render(args.out, corners, statuses))
     print(f"stress_sweep: wrote {args.doc}")
-    return 1 if any(rc != 0 for rc in statuses.values()) else 0
+    # signoff sim exits 1 here whatever happens, since the sweep prints none of the rows'
+    # figures: a corner has failed when it left no sweep.json
+    missing = [c for c in corners if load(args.out, c)[0] is None]
+    if missing:
+        print(f"stress_sweep: no result at {', '.join(missing)}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
