@@ -86,12 +86,11 @@ class Setting:
 
 
 # The setting at each corner: the strongest stress that flipped no good cell in this bench's
-# runs on the macro. At tt, ff and sf, n = 8, k = 7 (the stress window is 0.5 ns or less);
-# at ss and fs, where the window is about 0.9 ns, n = 4, k = 3: at ss n = 8, k = 7 flipped
-# every minority cell of both groups and n = 2, k = 1 flipped no weak cell. The thresholds
-# against n and k are in docs/stress_sweep.md (make sweep).
+# runs on the macro and in the sweep: n = 8, k = 7, but at ss, where the wordlines are up
+# about 0.9 ns, n = 4, k = 3 (n = 8, k = 7 flipped every minority cell of both groups; n = 2,
+# k = 1 flipped no weak cell). The thresholds against n and k are in docs/stress_sweep.md.
 SETTINGS = {"tt": Setting(8, 7), "ss": Setting(4, 3), "ff": Setting(8, 7), "sf": Setting(8, 7),
-            "fs": Setting(4, 3)}
+            "fs": Setting(8, 7)}
 
 
 @dataclass(frozen=True)

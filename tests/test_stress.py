@@ -333,6 +333,7 @@ def test_sweep_verdict_and_table_text():
     assert w.verdict([row, other])[0] == "moves"
     assert w.verdict([other, row])[0] == "moves"
     assert w.verdict([dict(row, k=1), other])[0] == "erratic"
+    assert w.verdict([dict(row, n=8, k=7), dict(other, n=4, k=3), dict(row, n=16, k=14, threshold_ohm=90e3)])[0] == "moves"
     assert w.verdict([dict(row, read_snm_weak_mv=0.0), dict(other, read_snm_weak_mv=0.0)])[0] == "flat"
     flat = w.verdict([dict(row, read_snm_weak_mv=0.0), dict(row, k=2, read_snm_weak_mv=0.0)])
     assert flat[0] == "flat" and "no read SNM" in flat[1]

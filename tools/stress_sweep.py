@@ -90,9 +90,14 @@ def verdict(rows):
                    "read alone flips are caught: the stress adds nothing")
         return "flat", "; ".join(why)
     if len(values) >= 2 and max(values) > 1.1 * min(values):
-        by_k = [r["threshold_ohm"] for r in sorted(found, key=lambda r: (r["k"], r["n"]))]
-        if any(b < 0.95 * a for a, b in zip(by_k, by_k[1:])):
-            why.append("not in the order of k")
+        # k is compared at one n: n sets how many wordlines rise, and so the window itself
+        out_of_order = []
+        for n in sorted({r["n"] for r in found}):
+            by_k = sorted((r for r in found if r["n"] == n), key=lambda r: r["k"])
+            out_of_order += [f"k = {b['k']} below k = {a['k']} at n = {n}" for a, b in zip(by_k, by_k[1:])
+                             if b["threshold_ohm"] < 0.95 * a["threshold_ohm"]]
+        if out_of_order:
+            why.append("not in the order of k: " + ", ".join(out_of_order))
             return "erratic", "; ".join(why)
         return "moves", "; ".join(why)
     return "flat", "; ".join(why) or "no setting"
