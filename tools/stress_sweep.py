@@ -116,14 +116,26 @@ def render(out, corners, statuses):
              "flips with every smaller one flipped (a weaker cell has a smaller R_weak); the read SNM is",
              "the snm bench's at that R_weak at the corner. Good cells flipped counts the other cells of",
              "the array, with weak cells beside them in every column. The line levels are those of",
-             "columns 0 and 1 during the stress: the majority's line and the minority's, lowest.", ""]
+             "columns 0 and 1 during the stress: the majority's line and the minority's, lowest.", "",
+             "How to read a corner. The stress is the unshorted one: the majority's line falls at k times",
+             "a cell's read slope until the window ends, and a minority cell flips only if that line stays",
+             "below its write trip (the BL at which it flips, benches/snm.sp's write margin) long enough",
+             "before the wordlines fall. A weak cell's trip is higher than a good cell's, so a larger k",
+             "reaches it earlier and leaves it longer below it: the threshold rises with k. Where the",
+             "window ends before the line has spent that time below the weak cell's trip at every k, only",
+             "cells that a read alone flips (no read SNM left) are caught, whatever k: the corner is flat,",
+             "and its cause is the window's length against the line's fall, read from the last three",
+             "columns. n = 16 raises sixteen wordlines more slowly than eight, so its window is shorter;",
+             "k is compared at one n.", ""]
     for corner in corners:
         data, path = load(out, corner)
         if data is None:
             lines += [f"## {corner}", "", f"No result: the run failed or did not run (exit {statuses.get(corner, 'none')};"
                       f" see {Path(out) / (corner + '.txt')}).", ""]
             continue
+        made = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(path.stat().st_mtime))
         lines += [f"## {corner}: {float(data['vdd']):g} V, {float(data['temp']):g} C", "",
+                  f"Run: {path.parent} ({made}).", "",
                   f"Nominal read SNM {data['read_snm_mv']:.1f} mV; the bench's weak cell, R_weak "
                   f"{data['r_weak_ohm'] / 1e3:.1f} kohm, keeps {data['read_snm_weak_mv']:.1f} mV.", "",
                   "| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | "
