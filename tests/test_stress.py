@@ -337,7 +337,10 @@ def test_sweep_verdict_and_table_text():
     assert w.verdict([dict(row, read_snm_weak_mv=0.0), dict(other, read_snm_weak_mv=0.0)])[0] == "flat"
     flat = w.verdict([dict(row, read_snm_weak_mv=0.0), dict(row, k=2, read_snm_weak_mv=0.0)])
     assert flat[0] == "flat" and "no read SNM" in flat[1]
-    assert w.verdict([row, dict(other, threshold_ohm=None)])[0] == "flat"
+    assert w.verdict([row, dict(other, threshold_ohm=None)])[0] == "moves"
+    assert w.verdict([dict(other, read_snm_weak_mv=0.0), dict(row, above_ohm=None)])[0] == "moves"
+    assert w.verdict([dict(row, above_ohm=None), dict(other, above_ohm=None)])[0] == "flat"
+    assert w.verdict([dict(row, above_ohm=None), dict(other, k=7, read_snm_weak_mv=0.0)])[0] == "erratic"
     assert w.verdict([row, dict(other, monotonic=False)])[0] == "erratic"
     assert w.threshold_text(dict(row, threshold_ohm=None), 40e3, 2e6).startswith("below 40")
     assert w.threshold_text(dict(row, above_ohm=None), 40e3, 2e6).startswith("above 2000")

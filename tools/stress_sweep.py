@@ -70,32 +70,43 @@ def threshold_text(row, grid_low, grid_high):
     return text
 
 
+def level(row):
+    """A setting's threshold for comparing: 0 where none flipped, infinite where all did."""
+    if row["threshold_ohm"] is None:
+        return 0.0
+    return float("inf") if row["above_ohm"] is None else row["threshold_ohm"]
+
+
 def verdict(rows):
     """How the threshold moves with k at one corner: 'moves', 'flat' or 'erratic', with why.
-    A threshold that leaves no read SNM anywhere is flat: only cells that a read alone flips
+    Thresholds that leave no read SNM everywhere are flat: only cells that a read alone flips
     are caught, so the stress adds nothing."""
-    found = [r for r in rows if r["threshold_ohm"] is not None and r["above_ohm"] is not None]
-    outside = [r for r in rows if r not in found]
     erratic = [r for r in rows if not r["monotonic"]]
     if erratic:
         return "erratic", "R_weak flips out of order at " + ", ".join(f"n = {r['n']}, k = {r['k']}" for r in erratic)
-    values = [r["threshold_ohm"] for r in found]
-    listed = ", ".join(f"{r['threshold_ohm'] / 1e3:.0f} kohm at k = {r['k']} (n = {r['n']})" for r in found)
-    why = [f"the threshold is {listed}"] if found else []
-    if outside:
-        why.append("outside the grid at " + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in outside))
-    snm = [r.get("read_snm_weak_mv") for r in found]
-    if found and all(v is not None and v <= 0 for v in snm):
+    why = []
+    found = [r for r in rows if 0 < level(r) < float("inf")]
+    if found:
+        why.append("the threshold is " + ", ".join(
+            f"{r['threshold_ohm'] / 1e3:.0f} kohm at k = {r['k']} (n = {r['n']})" for r in found))
+    above = [r for r in rows if level(r) == float("inf")]
+    below = [r for r in rows if level(r) == 0]
+    if above:
+        why.append("above the grid (every weak cell flipped) at " + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in above))
+    if below:
+        why.append("below the grid (none flipped) at " + ", ".join(f"k = {r['k']} (n = {r['n']})" for r in below))
+    if not above and found and all(r.get("read_snm_weak_mv") is not None and r["read_snm_weak_mv"] <= 0 for r in found):
         why.append("a weak cell at the threshold has no read SNM left at any setting, so only cells that a "
                    "read alone flips are caught: the stress adds nothing")
         return "flat", "; ".join(why)
+    values = [level(r) for r in rows]
     if len(values) >= 2 and max(values) > 1.1 * min(values):
         # k is compared at one n: n sets how many wordlines rise, and so the window itself
         out_of_order = []
-        for n in sorted({r["n"] for r in found}):
-            by_k = sorted((r for r in found if r["n"] == n), key=lambda r: r["k"])
+        for n in sorted({r["n"] for r in rows}):
+            by_k = sorted((r for r in rows if r["n"] == n), key=lambda r: r["k"])
             out_of_order += [f"k = {b['k']} below k = {a['k']} at n = {n}" for a, b in zip(by_k, by_k[1:])
-                             if b["threshold_ohm"] < 0.95 * a["threshold_ohm"]]
+                             if level(b) < 0.95 * level(a)]
         if out_of_order:
             why.append("not in the order of k: " + ", ".join(out_of_order))
             return "erratic", "; ".join(why)
