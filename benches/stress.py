@@ -363,16 +363,15 @@ def cell_states(log_text, vdd):
 
 def flips(states, values, weak):
     """(weak cells flipped, as a set; good cells flipped, a count). A cell left between its
-    states counts as flipped, so that no undecided good cell passes."""
+    states counts against the design either way: a good one as flipped, a weak one as not."""
     if set(states) != set(values):
         raise MeasError("the states and the background do not cover the same cells")
     weak_flipped, good = set(), 0
     for cell, value in values.items():
-        flipped = states[cell] != value
         if cell in weak:
-            if flipped:
+            if states[cell] == 1 - value:
                 weak_flipped.add(cell)
-        elif flipped:
+        elif states[cell] != value:
             good += 1
     return weak_flipped, good
 

@@ -160,11 +160,11 @@ def test_the_case_file_dump():
     assert good == 1
 
 
-def test_an_undecided_good_cell_counts_as_flipped():
+def test_an_undecided_good_cell_counts_as_flipped_and_an_undecided_weak_cell_not():
     values = background_values()
-    states = s.cell_states(dump(values, middle={(10, 10)}), VDD)
-    assert states[(10, 10)] is None
-    assert s.flips(states, values, set())[1] == 1
+    states = s.cell_states(dump(values, middle={(10, 10), (3, s.COL_A)}), VDD)
+    assert states[(10, 10)] is None and states[(3, s.COL_A)] is None
+    assert s.flips(states, values, {(3, s.COL_A)}) == (set(), 1)
 
 
 def test_a_missing_or_garbled_measure_fails():
