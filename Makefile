@@ -149,8 +149,9 @@ datasheet:
 
 # The weak-cell stress sweep, outside CI: the detection threshold (R_weak and the read SNM
 # that it leaves) against the ratio k and the rows n at every corner, by the stress bench's
-# sweep mode (about 14 whole-macro runs of 1-2 minutes a corner), written to
-# docs/stress_sweep.md. SWEEP_JOBS corners at once, each one simulation at a time.
+# sweep mode (ten whole-macro runs of about a minute a corner: the five corners took 60
+# minutes with SWEEP_JOBS=1), written to docs/stress_sweep.md. SWEEP_JOBS corners at once,
+# each one simulation at a time.
 SWEEP_JOBS ?= 2
 .PHONY: sweep
 sweep: all
