@@ -532,8 +532,9 @@ def run_stress(folder, header, vdd, setting, cells, values, tag, title):
 # set: at the corner, for each setting of SWEEP_SETTINGS, a weak cell in every column of the
 # first minority row of the first group, each with its own R_weak from SWEEP_GRID, one
 # stress; the threshold is the largest R_weak that still flips, with every smaller one
-# flipped; a second run splits the bracket in 16 more (four halvings in one run); the snm
-# bench at the corner gives the read SNM that the threshold leaves.
+# flipped, above those left between their states (so low an R_weak that Q = QB holds); a
+# second run splits the bracket in 16 more (four halvings in one run); the snm bench at the
+# corner gives the read SNM that the threshold leaves.
 
 SWEEP_SETTINGS = (Setting(2, 1), Setting(4, 3), Setting(8, 6), Setting(8, 7), Setting(16, 14))
 SWEEP_GRID = tuple(float(r) for r in np.geomspace(40e3, 2e6, COLS))   # ohm, 30% apart
@@ -564,6 +565,7 @@ def sweep_run(folder, header, vdd, setting, grid, tag):
                                           [0, 1], tag))
     states = cell_states(log_text, vdd)
     flipped, good = flips(states, values, set(weak))
+    middle = [r for cell, r in weak.items() if states[cell] is None]
     wave = m.read_wave(str(Path(folder) / f"stress_{tag}.dat"),
                        ["clk"] + [f"wlf_{r}" for r in range(ROWS)] + ["bl0", "blb0", "bl1", "blb1"])
     wave.columns.update({f"wl{r}": wave.col(f"wlf_{r}") for r in range(ROWS)})
@@ -571,7 +573,8 @@ def sweep_run(folder, header, vdd, setting, grid, tag):
     on, _, _ = stress_figures(wave, cyc, windows, setting, vdd)
     low, high = pair_levels(wave, cyc, windows, setting, cells, values)
     return [(r, (row, c) in flipped) for c, r in enumerate(grid)], {
-        "good_flipped": good, "wl_on_ps": on * 1e12, "pair_low_mv": low * 1e3, "pair_high_mv": high * 1e3}
+        "good_flipped": good, "wl_on_ps": on * 1e12, "pair_low_mv": low * 1e3, "pair_high_mv": high * 1e3,
+        "middle_ohm": sorted(middle)}
 
 
 def snm_at(folder, header, netlist, ohms):
@@ -605,15 +608,21 @@ def sweep(args):
         setting.check()
         tag = f"n{setting.n}_k{setting.k}"
         coarse, figures = sweep_run(folder, header, args.vdd, setting, SWEEP_GRID, tag)
-        low, high, monotonic = threshold(coarse)
+        middle = figures.pop("middle_ohm")
+        # a weak cell left between its states (R_weak so low that Q = QB holds) is not a flip;
+        # the threshold is taken above them
+        low, high, monotonic = threshold([x for x in coarse if x[0] not in middle])
         fine = []
         if low is not None and high is not None and monotonic:
             grid = tuple(float(r) for r in np.geomspace(low, high, COLS + 2)[1:-1])
-            fine, _ = sweep_run(folder, header, args.vdd, setting, grid, tag + "_fine")
+            fine, more = sweep_run(folder, header, args.vdd, setting, grid, tag + "_fine")
+            middle += more["middle_ohm"]
+            fine = [x for x in fine if x[0] not in more["middle_ohm"]]
             low2, high2, _ = threshold(fine + [(low, True), (high, False)])
             low, high = low2, high2
         snm = snm_at(folder, header, args.netlist, low) if low is not None else None
-        rows.append({"n": setting.n, "k": setting.k, "coarse": coarse, "fine": fine, "threshold_ohm": low,
+        rows.append({"n": setting.n, "k": setting.k, "coarse": coarse, "fine": fine, "middle_ohm": sorted(middle),
+                     "threshold_ohm": low,
                      "above_ohm": high, "monotonic": monotonic, "read_snm_mv": snm[0] if snm else None,
                      "read_snm_weak_mv": snm[1] if snm else None, **figures})
     nominal = snm_at(folder, header, args.netlist, r_weak((ROOT / "benches" / "snm.sp").read_text()))

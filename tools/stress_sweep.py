@@ -124,7 +124,9 @@ def render(out, corners, statuses):
              "stress of the first group of rows with a weak cell in every column of its first minority",
              "row, each with its own R_weak (16 values from 40 kohm to 2 Mohm, 30% apart), then a second",
              "run with 16 values inside the bracket found. The threshold is the largest R_weak that still",
-             "flips with every smaller one flipped (a weaker cell has a smaller R_weak); the read SNM is",
+             "flips with every smaller one flipped (a weaker cell has a smaller R_weak), above those left",
+             "between their states (Q = QB, a third stable point that so low an R_weak makes, which a",
+             "read resolves either way: not a detection); the read SNM is",
              "the snm bench's at that R_weak at the corner. Good cells flipped counts the other cells of",
              "the array, with weak cells beside them in every column; where n - k is 1 the minority row",
              "holds only weak cells, so no good cell of the most stressed kind is there to flip (the",
@@ -151,18 +153,25 @@ def render(out, corners, statuses):
                   f"Run: {path.parent} ({made}).", "",
                   f"Nominal read SNM {data['read_snm_mv']:.1f} mV; the bench's weak cell, R_weak "
                   f"{data['r_weak_ohm'] / 1e3:.1f} kohm, keeps {data['read_snm_weak_mv']:.1f} mV.", "",
-                  "| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | "
-                  "wordline on, ps | majority's line, mV | minority's line, mV |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "| n | k | left between states, R_weak up to, kohm | threshold R_weak, kohm | read SNM left, mV | "
+                  "% of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         grid = [r for r, _ in data["settings"][0]["coarse"]]
         for row in data["settings"]:
             snm = row["read_snm_weak_mv"]
             share = "-" if snm is None else f"{100 * snm / data['read_snm_mv']:.0f}"
-            lines.append(f"| {row['n']} | {row['k']} | {threshold_text(row, min(grid), max(grid))} | "
+            if "middle_ohm" not in row:
+                middle = "not told apart"
+            else:
+                middle = f"{max(row['middle_ohm']) / 1e3:.0f}" if row["middle_ohm"] else "none"
+            lines.append(f"| {row['n']} | {row['k']} | {middle} | {threshold_text(row, min(grid), max(grid))} | "
                          f"{'-' if snm is None else f'{snm:.1f}'} | {share} | {row['good_flipped']} | "
                          f"{row['wl_on_ps']:.0f} | {row['pair_low_mv']:.0f} | {row['pair_high_mv']:.0f} |")
         kind, why = verdict(data["settings"])
         lines += ["", f"With k: **{kind}**; {why}.", ""]
+        if any("middle_ohm" not in row for row in data["settings"]):
+            lines += ["This corner's run predates the sweep's telling apart of a weak cell left between its",
+                      "states (Q = QB) from one flipped: its thresholds count both as flipped.", ""]
     return "\n".join(lines) + "\n"
 
 
