@@ -61,6 +61,8 @@ def kohm(value):
 
 def threshold_text(row, grid_low, grid_high):
     if row["threshold_ohm"] is None:
+        if row.get("middle_ohm"):
+            return "none flipped above them"
         return f"below {grid_low / 1e3:.0f} (none flipped)"
     if row["above_ohm"] is None:
         return f"above {grid_high / 1e3:.0f} (all flipped)"
