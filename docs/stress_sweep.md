@@ -9,7 +9,9 @@ At each corner and setting (n rows a stress, k of them the majority of each colu
 stress of the first group of rows with a weak cell in every column of its first minority
 row, each with its own R_weak (16 values from 40 kohm to 2 Mohm, 30% apart), then a second
 run with 16 values inside the bracket found. The threshold is the largest R_weak that still
-flips with every smaller one flipped (a weaker cell has a smaller R_weak); the read SNM is
+flips with every smaller one flipped (a weaker cell has a smaller R_weak), above those left
+between their states (Q = QB, a third stable point that so low an R_weak makes, which a
+read resolves either way: not a detection); the read SNM is
 the snm bench's at that R_weak at the corner. Good cells flipped counts the other cells of
 the array, with weak cells beside them in every column; where n - k is 1 the minority row
 holds only weak cells, so no good cell of the most stressed kind is there to flip (the
@@ -29,35 +31,35 @@ k is compared at one n.
 
 ## tt: 1.8 V, 27 C
 
-Run: build/sweep/tt/spec/stress/tt (2026-12-24 03:46 UTC).
+Run: build/sweep/tt/spec/stress/tt (2026-12-24 04:43 UTC).
 
 Nominal read SNM 369.0 mV; the bench's weak cell, R_weak 164.5 kohm, keeps 184.5 mV.
 
-| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
-|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 50 to 51 | 0.0 | 0 | 0 | 592 | 899 | 1554 |
-| 4 | 3 | 50 to 51 | 0.0 | 0 | 0 | 523 | 149 | 1525 |
-| 8 | 6 | 54 to 55 | 0.0 | 0 | 0 | 521 | -309 | 1304 |
-| 8 | 7 | 50 to 51 | 0.0 | 0 | 0 | 505 | -359 | 1484 |
-| 16 | 14 | 57 to 58 | 0.0 | 0 | 0 | 480 | -509 | 1421 |
+| n | k | left between states, R_weak up to, kohm | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 1 | 40 | none flipped above them | - | - | 0 | 592 | 899 | 1554 |
+| 4 | 3 | 40 | none flipped above them | - | - | 0 | 523 | 149 | 1525 |
+| 8 | 6 | 40 | 54 to 55 | 0.0 | 0 | 0 | 521 | -309 | 1304 |
+| 8 | 7 | 40 | none flipped above them | - | - | 0 | 505 | -359 | 1484 |
+| 16 | 14 | 40 | 57 to 58 | 0.0 | 0 | 0 | 480 | -509 | 1421 |
 
-With k: **flat**; the threshold is 50 kohm at k = 1 (n = 2), 50 kohm at k = 3 (n = 4), 54 kohm at k = 6 (n = 8), 50 kohm at k = 7 (n = 8), 57 kohm at k = 14 (n = 16); a weak cell at the threshold has no read SNM left at any setting, so only cells that a read alone flips are caught: the stress adds nothing.
+With k: **flat**; the threshold is 54 kohm at k = 6 (n = 8), 57 kohm at k = 14 (n = 16); below the grid (none flipped) at k = 1 (n = 2), k = 3 (n = 4), k = 7 (n = 8); a weak cell at the threshold has no read SNM left at any setting, so only cells that a read alone flips are caught: the stress adds nothing.
 
 ## ss: 1.62 V, -40 C
 
-Run: build/sweep/ss/spec/stress/ss (2026-12-24 04:21 UTC).
+Run: build/sweep/ss/spec/stress/ss (2026-12-24 04:51 UTC).
 
 Nominal read SNM 345.2 mV; the bench's weak cell, R_weak 164.5 kohm, keeps 0.0 mV.
 
-| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
-|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 128 to 130 | 0.0 | 0 | 0 | 1015 | 430 | 1442 |
-| 4 | 3 | 188 to 191 | 0.0 | 0 | 0 | 871 | -134 | 1410 |
-| 8 | 6 | above 2000 (all flipped) | 264.4 | 77 | 16 | 893 | -366 | 1110 |
-| 8 | 7 | above 2000 (all flipped) | 264.4 | 77 | 0 | 893 | -404 | 1400 |
-| 16 | 14 | above 2000 (all flipped) | 264.4 | 77 | 0 | 763 | -514 | 1264 |
+| n | k | left between states, R_weak up to, kohm | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 1 | 114 | none flipped above them | - | - | 0 | 1015 | 430 | 1442 |
+| 4 | 3 | 147 | none flipped above them | - | - | 0 | 871 | -134 | 1410 |
+| 8 | 6 | 87 | above 2000 (all flipped) | 264.4 | 77 | 16 | 893 | -366 | 1110 |
+| 8 | 7 | 87 | above 2000 (all flipped) | 264.4 | 77 | 0 | 893 | -404 | 1400 |
+| 16 | 14 | 87 | above 2000 (all flipped) | 264.4 | 77 | 0 | 763 | -514 | 1264 |
 
-With k: **moves**; the threshold is 128 kohm at k = 1 (n = 2), 188 kohm at k = 3 (n = 4); above the grid (every weak cell flipped) at k = 6 (n = 8), k = 7 (n = 8), k = 14 (n = 16).
+With k: **moves**; above the grid (every weak cell flipped) at k = 6 (n = 8), k = 7 (n = 8), k = 14 (n = 16); below the grid (none flipped) at k = 1 (n = 2), k = 3 (n = 4).
 
 ## ff: 1.98 V, 125 C
 
@@ -65,45 +67,36 @@ Run: build/sweep/ff/spec/stress/ff (2026-12-24 04:27 UTC).
 
 Nominal read SNM 380.3 mV; the bench's weak cell, R_weak 164.5 kohm, keeps 271.2 mV.
 
-| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
-|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | below 40 (none flipped) | - | - | 0 | 467 | 1211 | 1630 |
-| 4 | 3 | below 40 (none flipped) | - | - | 0 | 413 | 363 | 1647 |
-| 8 | 6 | below 40 (none flipped) | - | - | 0 | 399 | -233 | 1415 |
-| 8 | 7 | below 40 (none flipped) | - | - | 0 | 387 | -306 | 1581 |
-| 16 | 14 | below 40 (none flipped) | - | - | 0 | 330 | -475 | 1533 |
+| n | k | left between states, R_weak up to, kohm | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 1 | not told apart | below 40 (none flipped) | - | - | 0 | 467 | 1211 | 1630 |
+| 4 | 3 | not told apart | below 40 (none flipped) | - | - | 0 | 413 | 363 | 1647 |
+| 8 | 6 | not told apart | below 40 (none flipped) | - | - | 0 | 399 | -233 | 1415 |
+| 8 | 7 | not told apart | below 40 (none flipped) | - | - | 0 | 387 | -306 | 1581 |
+| 16 | 14 | not told apart | below 40 (none flipped) | - | - | 0 | 330 | -475 | 1533 |
 
 With k: **flat**; below the grid (none flipped) at k = 1 (n = 2), k = 3 (n = 4), k = 6 (n = 8), k = 7 (n = 8), k = 14 (n = 16).
 
-## sf: 1.62 V, 125 C
+This corner's run predates the sweep's telling apart of a weak cell left between its
+states (Q = QB) from one flipped: its thresholds count both as flipped.
 
-Run: build/sweep/sf/spec/stress/sf (2026-12-24 03:59 UTC).
+## sf
 
-Nominal read SNM 300.2 mV; the bench's weak cell, R_weak 164.5 kohm, keeps 104.7 mV.
-
-| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
-|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 65 to 66 | 0.0 | 0 | 0 | 722 | 854 | 1468 |
-| 4 | 3 | 65 to 66 | 0.0 | 0 | 0 | 660 | 114 | 1397 |
-| 8 | 6 | 66 to 67 | 0.0 | 0 | 0 | 630 | -253 | 1245 |
-| 8 | 7 | 73 to 74 | 0.0 | 0 | 0 | 641 | -318 | 1363 |
-| 16 | 14 | 73 to 74 | 0.0 | 0 | 0 | 569 | -446 | 1315 |
-
-With k: **flat**; the threshold is 65 kohm at k = 1 (n = 2), 65 kohm at k = 3 (n = 4), 66 kohm at k = 6 (n = 8), 73 kohm at k = 7 (n = 8), 73 kohm at k = 14 (n = 16); a weak cell at the threshold has no read SNM left at any setting, so only cells that a read alone flips are caught: the stress adds nothing.
+No result: the run failed or did not run (exit none; see build/sweep/sf.txt).
 
 ## fs: 1.62 V, -40 C
 
-Run: build/sweep/fs/spec/stress/fs (2026-12-24 04:11 UTC).
+Run: build/sweep/fs/spec/stress/fs (2026-12-24 04:46 UTC).
 
 Nominal read SNM 391.2 mV; the bench's weak cell, R_weak 164.5 kohm, keeps 90.0 mV.
 
-| n | k | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
-|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 81 to 82 | 0.0 | 0 | 0 | 748 | 708 | 1472 |
-| 4 | 3 | 85 to 86 | 0.0 | 0 | 0 | 706 | -28 | 1399 |
-| 8 | 6 | 112 to 114 | 1.0 | 0 | 0 | 668 | -321 | 1256 |
-| 8 | 7 | 145 to 147 | 63.3 | 16 | 0 | 692 | -379 | 1355 |
-| 16 | 14 | 130 to 132 | 38.8 | 10 | 0 | 633 | -510 | 1303 |
+| n | k | left between states, R_weak up to, kohm | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 1 | 67 | none flipped above them | - | - | 0 | 748 | 708 | 1472 |
+| 4 | 3 | 67 | none flipped above them | - | - | 0 | 706 | -28 | 1399 |
+| 8 | 6 | 87 | none flipped above them | - | - | 0 | 668 | -321 | 1256 |
+| 8 | 7 | 67 | 145 to 147 | 63.3 | 16 | 0 | 692 | -379 | 1355 |
+| 16 | 14 | 114 | none flipped above them | - | - | 0 | 633 | -510 | 1303 |
 
-With k: **moves**; the threshold is 81 kohm at k = 1 (n = 2), 85 kohm at k = 3 (n = 4), 112 kohm at k = 6 (n = 8), 145 kohm at k = 7 (n = 8), 130 kohm at k = 14 (n = 16).
+With k: **moves**; the threshold is 145 kohm at k = 7 (n = 8); below the grid (none flipped) at k = 1 (n = 2), k = 3 (n = 4), k = 6 (n = 8), k = 14 (n = 16).
 
