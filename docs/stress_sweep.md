@@ -80,9 +80,21 @@ With k: **flat**; below the grid (none flipped) at k = 1 (n = 2), k = 3 (n = 4),
 This corner's run predates the sweep's telling apart of a weak cell left between its
 states (Q = QB) from one flipped: its thresholds count both as flipped.
 
-## sf
+## sf: 1.62 V, 125 C
 
-No result: the run failed or did not run (exit none; see build/sweep/sf.txt).
+Run: build/sweep/sf/spec/stress/sf (2026-12-24 04:57 UTC).
+
+Nominal read SNM 300.2 mV; the bench's weak cell, R_weak 164.5 kohm, keeps 104.7 mV.
+
+| n | k | left between states, R_weak up to, kohm | threshold R_weak, kohm | read SNM left, mV | % of nominal | good cells flipped | wordline on, ps | majority's line, mV | minority's line, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 1 | 52 | none flipped above them | - | - | 0 | 722 | 854 | 1468 |
+| 4 | 3 | 52 | none flipped above them | - | - | 0 | 660 | 114 | 1397 |
+| 8 | 6 | 52 | none flipped above them | - | - | 0 | 630 | -253 | 1245 |
+| 8 | 7 | 52 | 73 to 74 | 0.0 | 0 | 0 | 641 | -318 | 1363 |
+| 16 | 14 | 52 | 73 to 74 | 0.0 | 0 | 0 | 569 | -446 | 1315 |
+
+With k: **flat**; the threshold is 73 kohm at k = 7 (n = 8), 73 kohm at k = 14 (n = 16); below the grid (none flipped) at k = 1 (n = 2), k = 3 (n = 4), k = 6 (n = 8); a weak cell at the threshold has no read SNM left at any setting, so only cells that a read alone flips are caught: the stress adds nothing.
 
 ## fs: 1.62 V, -40 C
 
