@@ -148,3 +148,13 @@ DATASHEET_OPTIONAL ?= model logic flow
 datasheet:
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --slice-run $(DATASHEET_SLICE_RUN) \
 	  --optional "$(DATASHEET_OPTIONAL)" $(DATASHEET_ARGS)
+
+# The weak-cell stress sweep, outside CI: the detection threshold (R_weak and the read SNM
+# that it leaves) against the ratio k and the rows n at every corner, by the stress bench's
+# sweep mode (ten whole-macro runs of about a minute a corner: the five corners took 60
+# minutes with SWEEP_JOBS=1), written to docs/stress_sweep.md. SWEEP_JOBS corners at once,
+# each one simulation at a time.
+SWEEP_JOBS ?= 2
+.PHONY: sweep
+sweep: all
+	$(PYTHON) tools/stress_sweep.py --jobs $(SWEEP_JOBS) --out build/sweep --doc docs/stress_sweep.md
