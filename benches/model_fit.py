@@ -381,7 +381,7 @@ wrdata dc_rbl.dat irbl
     body = f"""* the control idle (CLK, CS_Q, WE_Q low), its RBL input falling slowly from VDD
 vdd vdd 0 PWL(0 0 1n {vdd})
 vrbl rbl 0 PWL(0 0 1n {vdd} 3n {vdd} {3e-9 + t_fall:.4e} 0)
-xd 0 0 0 rbl 0 0 0 0 0 d_wlen d_rwlen d_pch d_eq d_sae d_wden d_k vdd 0 umars_ctrl
+xd 0 0 0 0 0 rbl 0 0 0 0 0 d_wlen d_rwlen d_pch d_eq d_sae d_wden d_k vdd 0 umars_ctrl
 .tran 20p {3e-9 + t_fall:.4e} 0 100p
 .control
 set wr_singlescale
@@ -417,7 +417,7 @@ vb bl15 0 pwl(0 {vdd} 0.5n {vdd} 2.5n {vdd - 2 * DV_BL_FIT})
 * umars_top puts on RBL, the control's detector
 xrep 0 rbl rwlf vdd vdd 0 umars_replica
 {wires}
-xd 0 0 0 rbl 0 0 0 0 0 d_wlen d_rwlen d_pch d_eq d_sae d_wden d_k vdd 0 umars_ctrl
+xd 0 0 0 0 0 rbl 0 0 0 0 0 d_wlen d_rwlen d_pch d_eq d_sae d_wden d_k vdd 0 umars_ctrl
 vr rbl 0 pwl(0 {vdd} 0.5n {vdd} 2.5n 0)
 .tran 2p 2.6n 0 10p
 .control

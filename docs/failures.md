@@ -292,3 +292,38 @@ that showed them; all are schematic (no layout is drawn yet).
     the kit's unit-delay flop model then put SEL 1 ns after CLK in Icarus, later than the
     model's t_clk2wl at ff (978 ps): 9642 failures of the logic bench with the ff
     parameters; with inferred flops, 0.
+55. **The first stress barely lifted the wordlines.** One delay cell (dlygate4sd3_1, about
+    0.42 ns) ended the access latch before the masked lines had risen (scratch whole-macro
+    stress deck at tt). Fix: a longer timer of clkdlybuf cells.
+56. **dlygate4sd3_1 is faster at ss than at tt** (316 against 403 ps): its 0.42/0.5 hvt
+    pfets fall in a model bin of the kit's ss corner with negative Dsub and Pclm. Fix: no
+    dlygate4sd3 in the stress timer (the write tail's xwt1 still uses one; its slack is
+    measured by pch_after_write at every corner).
+57. **The row mask reached the predecoders only 62 ps before WLEN at tt,** out of the gated
+    data flops, so a narrowing mask could leave an unselected row rising. Fix: the stress
+    window opens from STS through the access latch's guard input, about 0.7 ns after STS,
+    while M settles about 0.2 ns after it.
+58. **A 0.84 ns stress window at ss flipped a written word and drove the bitlines to
+    -0.52 V** (scratch whole-macro stress deck). Fix: the timer one cell shorter (ss window
+    at most 0.65 ns for a full mask); the undershoot when the wordlines fall remains
+    (-0.3 to -0.5 V, stress bench: no cell flips from it).
+59. **The replica wordline's TM gate as two 0.84 nfets cost 4.3 fJ a read** (block bench at
+    tt). Fix: RWLEN's nfet 0.6 over a static 2.0 nfet on TMB: 2.3 fJ, RWL's rise unchanged.
+60. **The mask's parallel nfets in every predecoder stack cost 13.3 fJ a read** (block bench
+    at tt): four junctions on the shared foot and two on each middle node swing in every
+    read. Not fixed in the macro: a tree of the address devices with the mask as pass
+    devices between the lines' nodes prices at 3.5 fJ for the mask and 12.4 fJ less than the
+    predecoder before the mask (block bench at tt), but its masked lines rise slower in a
+    stress (four lines of one predecoder at 0.77 V after 1 ns at ss); it is recorded in
+    docs/energy.md as a step of the fourth energy attempt.
+61. **The half-SNM weak cell is not detected at tt, ff, sf or fs** (stress bench, signoff sim
+    at each corner): the majority's line crosses the weak cell's write trip (699 mV at tt,
+    541 for a good cell) only about 190 ps before the wordlines fall, and the wordlines of
+    a group rise up to 174 ps apart, the weak cells' rows last. A timer one cell longer with
+    n = 16, k = 14 (scratch) detected both at ss and none elsewhere. On the array alone with
+    0.5 ns wordline pulses the threshold moves with k at tt (n = 16, k = 14: 270-450 kohm)
+    with no good cell flipped. Not fixed: the window must track the cells rather than the
+    delay cells; open in signoff/pending.
+62. **At ss the weak cell chosen at tt has no read SNM** (its butterfly has one stable point,
+    Q = QB): the snm bench prints 0 with a note. A stress leaves it between its states, and
+    the ordinary read resolves it back; the sweep tells such a cell apart from a flipped one.
