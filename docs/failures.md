@@ -320,7 +320,7 @@ that showed them; all are schematic (no layout is drawn yet).
     at each corner): the majority's line crosses the weak cell's write trip (699 mV at tt,
     541 for a good cell) only about 190 ps before the wordlines fall, and the wordlines of
     a group rise up to 174 ps apart, the weak cells' rows last. A timer one cell longer with
-    n = 16, k = 14 (scratch) detected both at ss and none elsewhere. On the array alone with
+    n = 16, k = 14 (n = 4, k = 3 at ss; scratch) detected both at ss and none elsewhere. On the array alone with
     0.5 ns wordline pulses the threshold moves with k at tt (n = 16, k = 14: 270-450 kohm)
     with no good cell flipped. Not fixed: the window must track the cells rather than the
     delay cells; open in signoff/pending.
