@@ -51,3 +51,29 @@ driver's output stage (swing to 0.39 V: about -200 fJ of restore), the selected 
 mux turned off as SAE rises (about -80 fJ a slice by a charge-sharing estimate), the
 control lines' drivers resized to the extracted loads. Together they would leave about
 3 pJ by these estimates, still twice the limit.
+
+## The test mode's cost on a read
+
+Measured before and after the test mode on the same bench, one run each (`signoff sim
+signoff/umars.toml pattern --corner tt`; before: the tree of commit 60ca989), the slice
+extracted, every other block schematic:
+
+| group | before, fJ | after, fJ | change, fJ | what moved |
+|---|---|---|---|---|
+| umars_io | 398.2 | 399.9 | +1.7 | the select decode with TM on the high bit's literals, the flow's new placement |
+| control | 1466.8 | 1466.8 | 0.0 | the stress timer and the window gate are static on a read |
+| row decoder | 617.0 | 636.8 | +19.8 | the mask's parallel nfets in every predecoder stack (13.3 fJ on a block bench), the replica wordline's TM gate (2.3) |
+| array and replica | 78.4 | 78.6 | +0.2 | |
+| slices | 2042.4 | 2027.5 | -14.9 | no device of the test mode; the select lines' sharper edges from umars_io's new decode, and a start state of the control's toggle flop that the two runs may not share (a run from the other state moved this group by 7 fJ less, circuits' scratch runs) |
+| total | 4602.8 | 4609.6 | +6.8 | |
+
+Priced for the fourth attempt, not built: umars_predec with its address devices as a tree
+(lines 0 and 1 share their A1B device, lines 2 and 3 their A1 device) and the row mask as
+three 0.42/0.15 pass devices between the lines' nodes and between the tree's middle nodes.
+On a block bench at tt over the pattern's row order, both predecoders with their address
+drivers: 296.9 fJ before the mask, 310.0 with the mask as built, 284.4 with the tree and
+its pass devices (the mask itself 3.5 fJ), and the predecoded line rises 2 ps sooner than
+before the mask at tt and ss. It is not in the macro: its masked lines rise slower in a
+stress (four lines of one predecoder reach 0.77 V after 1 ns at ss, against 1.31 V as
+built), which the stress window would have to absorb, and the race bench has not been run
+on it.
