@@ -378,6 +378,12 @@ RESULT_ROWS = [
     ("idle_wordline", "wordline pulses in idle cycles (CS low)"),
     ("idle_q", "Q bits that change in idle cycles"),
     ("pch_after_write", "precharge on before the next CLK rise after a 60%-duty write, ns"),
+    ("stress_weak_detected", "test mode: weak cells detected (flipped and read back), of 2"),
+    ("stress_no_false_flip", "test mode: good cells flipped by the stress"),
+    ("stress_no_false_flip_mismatch", "test mode: good cells flipped by the stress, 3 seeds"),
+    ("stress_pair_low", "test mode: lowest level of the majority's line in the stress, mV"),
+    ("stress_pair_high", "test mode: lowest level of the minority's line in the stress, mV"),
+    ("stress_wl_on", "test mode: stress wordline far end above VDD/2, longest, ps"),
 ]
 
 TIMING_ROWS = [

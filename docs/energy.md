@@ -65,7 +65,7 @@ extracted, every other block schematic:
 | row decoder | 617.0 | 636.8 | +19.8 | the mask's parallel nfets in every predecoder stack (13.3 fJ on a block bench), the replica wordline's TM gate (2.3) |
 | array and replica | 78.4 | 78.6 | +0.2 | |
 | slices | 2042.4 | 2027.5 | -14.9 | no device of the test mode; the select lines' sharper edges from umars_io's new decode, and a start state of the control's toggle flop that the two runs may not share (a run from the other state moved this group by 7 fJ less, circuits' scratch runs) |
-| total | 4602.8 | 4609.6 | +6.8 | |
+| all groups | 4602.8 | 4609.6 | +6.8 | |
 
 Priced for the fourth attempt, not built: umars_predec with its address devices as a tree
 (lines 0 and 1 share their A1B device, lines 2 and 3 their A1 device) and the row mask as
