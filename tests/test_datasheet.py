@@ -170,8 +170,9 @@ def test_missing_required_figure(run, capsys):
 
 
 def test_optional_figure_needs_to_be_told(run, capsys):
-    """The model's figures are missing from the case: without --optional that is an error."""
-    assert ds.main(args(run)) == 1
+    """The model's figures are missing from the case: without --optional that is an error.
+    (The case has no stress bench either; it is told, so that the model's error shows.)"""
+    assert ds.main(args(run, "--optional", "stress")) == 1
     error = capsys.readouterr().err
     assert "model.access_error_pct" in error and "model_agreement" in error
 
