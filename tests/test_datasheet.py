@@ -233,3 +233,15 @@ def test_a_run_without_its_netlist_fails(run, capsys):
     assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
     error = capsys.readouterr().err
     assert "walk" in error and "cells.spice" in error
+
+
+@pytest.mark.parametrize("where, expected", [("tt state=0", ("tt", None, None)),
+                                             ("ss state=1", ("ss", None, None)),
+                                             ("sf, 3sigma of 40 samples", ("sf", "3sigma", 40))])
+def test_where_of_a_row_run_at_conditions(where, expected):
+    assert ds.parse_where(where) == expected
+
+
+def test_where_garbled_fails():
+    with pytest.raises(ds.SheetError):
+        ds.parse_where("tt state")

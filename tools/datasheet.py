@@ -85,10 +85,15 @@ def load_config(path, root=ROOT):
 
 
 def parse_where(where):
-    """'sf, 3sigma of 40 samples' -> ('sf', '3sigma', 40); 'tt' -> ('tt', None, None)."""
+    """'sf, 3sigma of 40 samples' -> ('sf', '3sigma', 40); 'tt' -> ('tt', None, None); a row
+    run at conditions, 'tt state=0', -> ('tt', None, None): its values at a corner are all
+    the conditions' values there."""
     parts = [p.strip() for p in where.split(",")]
     if len(parts) == 1 and parts[0]:
-        return parts[0], None, None
+        corner, *conditions = parts[0].split()
+        if not all(re.fullmatch(r"\w+=\S+", c) for c in conditions):
+            raise SheetError(f"cannot read the 'where' field {where!r}")
+        return corner, None, None
     match = re.fullmatch(r"(\S+) of (\d+) samples", parts[1]) if len(parts) == 2 else None
     if not match:
         raise SheetError(f"cannot read the 'where' field {where!r}")
