@@ -237,6 +237,9 @@ def test_a_run_without_its_netlist_fails(run, capsys):
 
 @pytest.mark.parametrize("where, expected", [("tt state=0", ("tt", None, None)),
                                              ("ss state=1", ("ss", None, None)),
+                                             ("ff sample 1", ("ff", None, None)),
+                                             ("the bounding box of umars_slice",
+                                              ("the bounding box of umars_slice", None, None)),
                                              ("sf, 3sigma of 40 samples", ("sf", "3sigma", 40))])
 def test_where_of_a_row_run_at_conditions(where, expected):
     assert ds.parse_where(where) == expected

@@ -86,12 +86,14 @@ def load_config(path, root=ROOT):
 
 def parse_where(where):
     """'sf, 3sigma of 40 samples' -> ('sf', '3sigma', 40); 'tt' -> ('tt', None, None); a row
-    run at conditions, 'tt state=0', -> ('tt', None, None): its values at a corner are all
-    the conditions' values there."""
+    run at conditions or one sample of a row that every sample must hold, 'tt state=0' or
+    'ff sample 1', -> the corner alone: its values at a corner are all of those."""
     parts = [p.strip() for p in where.split(",")]
+    if len(parts) == 1 and re.fullmatch(r"the .+ of \S+", parts[0]):
+        return parts[0], None, None     # a layout figure: 'the bounding box of umars_slice'
     if len(parts) == 1 and parts[0]:
-        corner, *conditions = parts[0].split()
-        if not all(re.fullmatch(r"\w+=\S+", c) for c in conditions):
+        corner, rest = (parts[0].split(None, 1) + [""])[:2]
+        if not re.fullmatch(r"(\s*(\w+=\S+|sample \d+))*", rest):
             raise SheetError(f"cannot read the 'where' field {where!r}")
         return corner, None, None
     match = re.fullmatch(r"(\S+) of (\d+) samples", parts[1]) if len(parts) == 2 else None

@@ -13,8 +13,9 @@ project's sign-off command with the slice simulated from its extracted layout. T
 (umars_io) goes through the stock OpenROAD flow and its final netlist is the one in the
 macro's SPICE; a timed real-number model (rtl/umars_model.sv) is fitted from block runs
 at each corner; the datasheet is docs/datasheet.md. What is not met or not built is
-listed, with its figure, in `signoff/pending`: first of all the read energy, 4.60 pJ
-against the specification's 1.5 (docs/energy.md).
+listed, with its figure, in `signoff/pending`: first of all the read energy, 4.61 pJ
+against the specification's 1.5 (docs/energy.md), and the weak-cell test mode's detection of
+a half-SNM weak cell, which the mode is built for and does not achieve yet.
 
 ## Block diagram
 
@@ -81,49 +82,56 @@ two select lines caught by LVS.
 
 ## Results
 
-From the whole sign-off run of `.ci/run` in a clean clone (`make test`: `signoff run
-signoff/umars.toml`, then `signoff/slice.toml`), runs under build/signoff/umars/spec/BENCH/CORNER.
+From the whole sign-off run of `.ci/run` in a clean clone of commit 096fe9d (`make test`:
+`signoff run signoff/umars.toml`, then `signoff/slice.toml`), runs under
+build/signoff/umars/spec/BENCH/CORNER.
 The rows on the slice (pattern, access, dV_BL, offset) and every whole-macro figure are
 with the slice **extracted**: the slice from its extracted layout (capacitance only)
 inside the schematic array. The rest is **schematic** (leaf cells from their xschem
 schematics, the levels above from their SPICE, umars_io as the stock flow's netlist of kit
 cells, estimated wire loads, junction areas on every device). Model figures are marked
-**model**. The macro's configuration ends SIGNOFF OPEN, its one failed row being the read
-energy, listed in signoff/pending; the slice's ends SIGNOFF PASS.
+**model**. The macro's configuration ends SIGNOFF OPEN, its two failed rows being the read
+energy and the test mode's weak-cell detection, both listed in signoff/pending; the slice's
+ends SIGNOFF PASS. The datasheet's results table names, for each row, the blocks that its
+bench simulated from layout, read from each run's netlist.
 
 | figure (bench) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | pattern: bits wrong, 16 rows and 4 selects covered (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q at 50%, 20 fF, worst timed read, ns (read) | 4.0 (stretch 2.5 at tt) | 2.05 | 3.37 | 1.61 | 2.57 | 2.55 |
-| dV_BL at the sense enable, least, mV (read) | 80 or more | 267 | 352 | 218 | 215 | 262 |
-| dV_DL at the sense enable, least, mV (read) | | 160 | 230 | 123 | 133 | 177 |
+| read access, CLK to Q at 50%, 20 fF, worst timed read, both states of the control's toggle flop, ns (read) | 4.0 (stretch 2.5 at tt) | 2.08 | 3.34 | 1.62 | 2.57 | 2.50 |
+| dV_BL at the sense enable, least, mV (read) | 80 or more | 264 | 332 | 217 | 216 | 255 |
+| dV_DL at the sense enable, least, mV (read) | | 157 | 209 | 123 | 132 | 162 |
 | sense-amplifier offset, 40 fixed seeds, mV (offset) | sigma 8 or less | sigma 4.34, mean +2.23 | | | | |
-| sensing margin, dV_DL - 6 x 1.23 sigma - abs(mean), 40 seeds a corner, mV (model) | 30 or more | 128 | 199 | 84 | 98 | 132 |
-| model's read access against the transistors', % (model) | 10 or less at tt | 2.4 | 6.9 | 0.2 | 3.9 | 4.2 |
+| sensing margin, dV_DL - 6 x 1.23 sigma - abs(mean), 40 seeds a corner, mV (model) | 30 or more | 127 | 184 | 83 | 99 | 146 |
+| model's read access against the transistors', % (model) | 10 or less at tt | 4.2 | 5.4 | 0.4 | 3.9 | 4.9 |
 | read SNM, nominal devices, mV (snm) | 120 or more | 369 | 345 | 380 | 300 | 391 |
 | read SNM with mismatch, 40 seeds, mean less 3 sigma; less 4 sigma, mV (snm; snm_seeds) | above 0 | | | | 275.7; 269.7 (sigma 5.93) | |
 | write margin, BL at which a stored 1 flips, mV (snm) | 300 or more | 541 | 541 | 461 | 502 | 443 |
 | write margin with mismatch, 40 seeds, mean less 3 sigma, mV (snm) | 300 or more | | | | | 407 |
-| read energy a read, pJ (pattern) | 1.5 or less at tt | **4.60: unmet** | | | | |
-| ... umars_io / control / row decoder / array and replica / slices | | 0.40 / 1.47 / 0.62 / 0.08 / 2.04 | | | | |
+| read energy a read, pJ (pattern) | 1.5 or less at tt | **4.61: unmet** | | | | |
+| ... umars_io / control / row decoder / array and replica / slices | | 0.40 / 1.47 / 0.64 / 0.08 / 2.03 | | | | |
 | wordline pulses in a cycle, most (pattern) | 1 | 1 | 1 | 1 | 1 | 1 |
-| unselected wordline, largest, mV (read) | 162 | 4.2 | 2.1 | 8.2 | 5.0 | 3.5 |
-| unselected wordline with mismatch, every address bit flipping, 3 seeds, largest, mV (race) | 162 | | | 8.2 | 5.3 | 3.5 |
+| unselected wordline, largest, mV (read) | 162 | 4.2 | 2.1 | 8.3 | 5.0 | 3.4 |
+| unselected wordline with mismatch, every address bit flipping, 3 seeds, largest, mV (race) | 162 | | | 8.5 | 5.2 | 3.5 |
 | race: bits wrong, 3 seeds (race) | 0 | | | 0 | 0 | 0 |
 | precharge-wordline overlap, ps (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read errors; wordline pulses and Q changes in idle cycles (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | walk: bits wrong at addresses 0, 1, 2, 4, 8, 16, 32 (walk) | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-up from two forced states: bits wrong; precharge on, ns (powerup) | 0; 9 | 0; 1.32 | 0; 1.79 | 0; 0.28 | 0; 0.41 | 0; 0.40 |
-| precharge back before the next edge after a 60%-duty write, ns (read) | 1.0 or more | 2.47 | 1.90 | 2.76 | 2.08 | 2.17 |
-| CLK to WLEN, ns (read) | target 0.60 at tt | 0.84 | 1.43 | 0.65 | 1.03 | 1.02 |
-| wordline far end to RBL at 50%, t_rep, least, ps (read) | target t_det or more | 157 | 197 | 150 | 206 | 153 |
-| RBL to SAE at 50%, t_det, worst, ps (read) | target 100 at tt | 285 | 470 | 196 | 340 | 348 |
-| wordline far-end on-time, worst, ps (read) | target 250 at tt | 590 | 853 | 461 | 719 | 704 |
-| bitline swing when the wordline turns off, mV (read) | target 390 at tt | 827 | 976 | 716 | 679 | 815 |
-| lowest RBL, mV (read) | target -200 or higher | -221 | -278 | -56 | -140 | -245 |
+| power-up from two forced states, one run each: bits wrong; precharge on, ns (powerup) | 0; 9 | 0; 0.33 | 0; 0.52 | 0; 0.28 | 0; 0.41 | 0; 1.56 |
+| precharge back before the next edge after a 60%-duty write, ns (read) | 1.0 or more | 2.51 | 1.92 | 2.80 | 2.13 | 2.19 |
+| CLK to WLEN, ns (read) | target 0.60 at tt | 0.83 | 1.42 | 0.65 | 1.02 | 1.02 |
+| wordline far end to RBL at 50%, t_rep, least, ps (read) | target t_det or more | 148 | 168 | 142 | 205 | 143 |
+| RBL to SAE at 50%, t_det, worst, ps (read) | target 100 at tt | 285 | 470 | 195 | 344 | 343 |
+| wordline far-end on-time, worst, ps (read) | target 250 at tt | 589 | 834 | 463 | 725 | 691 |
+| bitline swing when the wordline turns off, mV (read) | target 390 at tt | 828 | 950 | 720 | 686 | 795 |
+| lowest RBL, mV (read) | target -200 or higher | -229 | -285 | -68 | -150 | -251 |
 | SAE to SA_done, 100 mV in, nominal, ps (offset) | | 310 | 438 | 263 | 395 | 383 |
 | logic: failed checks; unknown outputs after the start sequence (logic) | 0; 0 | 0; 0 | | | | |
-| stock flow: violations; worst setup and hold slack at slow and fast, 5% derate, ns (flow) | 0; 0 or more | 0; 0.05 and 0.27 | | | | |
+| test mode: weak cells detected, of 2 (stress) | 2 | **0: unmet** | **0** | **0** | **0** | **0** |
+| test mode: good cells flipped; with 3 mismatch seeds (stress) | 0; 0 | 0 | 0 | 0 | 0; 0 | 0; 0 |
+| test mode: setting n, k; wordline far end up, longest, ps (stress) | | 8, 7; 391 | 4, 3; 742 | 8, 7; 305 | 8, 7; 553 | 8, 7; 528 |
+| test mode: lowest levels of the weak cell's pair in the stress, majority's and minority's line, mV (stress) | | -219, 1493 | -21, 1317 | -76, 1620 | -268, 1338 | -300, 1356 |
+| stock flow: violations; worst setup and hold slack at slow and fast, 5% derate, ns (flow) | 0; 0 or more | 0; 0.11 and 0.26 | | | | |
 
 The model's error budget at each corner (I_read, C_BL, C_RBL, N_rep, V_trip, t_rep,
 t_det, dV_BL, dV_DL, the offset's sigma and mean, the margin) is in docs/datasheet.md and
@@ -136,21 +144,24 @@ Planted faults, each a patch that the sign-off applies to a copy (tests/faults/)
 caught: a bitcell access device at the kit's minimum length (read_snm), the replica's
 devices at the kit's default length (margin, docs/model.md), two select lines crossed in
 the slice's layout (LVS, signoff/slice.toml), the column decode's select order reversed
-(logic_bench).
+(logic_bench), the stress window's closing input left on VDD so that a stress runs to the
+CLK fall (stress_no_false_flip: 60 good cells flipped at tt in a scratch run).
 
-CPU-minutes of that run, by bench (wall time of each one-thread run, five at once on eight
-cores, summed): pattern 65 (14.2 at most a corner), read 22, model 20 (about 4 a corner),
-planted faults 17 (most of it the model bench again at every corner for the replica
-fault), walk 14, offset 13 (40 seeds and five nominal runs), powerup 12, race 9, snm 3,
-snm_seeds 2, logic and flow under 0.1 (the flow itself is built by `make`, about 1.3),
-the slice's configuration under 1. In all, `.ci/run` took 181 CPU-minutes of user and
-system time (53 minutes on eight cores), of which the build and the unit tests take about
-2.3 (measured apart in a clean clone): about 179 CPU-minutes for the sign-off run, at the
-edge of the 180 allowed. The pattern bench went from 28 CPU-minutes a corner to about 12
-(its own CPU time; 14 of wall time with five at once) by a larger largest step
-(`.tran 20p {tstop} 0 200p`, docs/failures.md 18) and fewer devices (the replica's dummy
-row and its copy of the decoder removed); the offset and SNM searches were made no finer
-than their figures need (docs/failures.md 52). No row, cycle, corner or seed was dropped.
+CPU-minutes of that run, by bench (wall time of each one-thread run, eight at once on eight
+cores, summed from the run folders' file times): pattern 72 (about 14.4 a corner), stress 45
+(two whole-macro runs a corner and a sample: five corners and 3 seeds at sf and fs), read 30,
+model 21 (about 4 a corner), walk 17, offset 16 (40 seeds and five nominal runs), powerup 11
+(one macro a run, two forced states a corner), race 11, snm 6, snm_seeds 3, logic and flow
+under 0.1 (the flow itself is built by `make`, about 1). The planted faults took 13.2 minutes
+of wall time after the rows (790 s in report.json; the stress and replica faults rerun their
+benches at every corner). In all, `.ci/run` took 47.0 minutes on eight cores and 277
+CPU-minutes of user and system time (`time bash .ci/run` in a clean clone of commit 096fe9d
+with an empty HOME): the sign-off's rows 31.0 minutes, its faults 13.2, the build and unit
+tests about 3. That is over the 30 minutes that the specification aims at (signoff/pending:
+ci-time). Every whole-macro run now holds one macro, about 2.1 GB, so the Makefile runs as
+many at once as cores and memory allow (`SIGNOFF_JOBS`, eight here); benches are listed in
+signoff/umars.toml longest first. The pattern bench's step and device counts are as in
+docs/failures.md 18 and 52. No row, cycle, corner or seed was dropped.
 
 ## Using it
 
@@ -168,6 +179,7 @@ sign-off command `signoff`, which judges what the project builds and is not part
     make model-params  # the model's parameter files, rtl/params/umars_CORNER.params, from the model bench
     make march         # outside CI: March C- over all 256 bits on the model (docs/march.txt)
     make datasheet     # outside CI: docs/datasheet.md's tables and plots from the last whole run (needs matplotlib)
+    make sweep         # outside CI: the test mode's detection threshold against k and n (docs/stress_sweep.md)
 
 `make` alone builds everything from source into `build/`: the leaf netlists from the
 xschem schematics, umars_io through the stock flow for sky130hd (flow/umars_io.sh, slow
@@ -191,7 +203,7 @@ drives X where the read's margin is below zero (docs/model.md).
 | synth/, flow/ | the project's own Yosys script (kept to compare); the stock flow's configuration, constraints and script for umars_io, and its figures' reader |
 | layout/ | umars_slice.tcl (the slice, drawn by Magic's device generators), umars_slice_png.py (its picture) |
 | tools/ | v2spice.py (gate netlist to SPICE), gen_array.py (the array), kitlib_run.py (a deck on the kit's own ngspice library, for the crossings), datasheet.py (the datasheet's tables and plots) |
-| benches/ | the ngspice decks (pattern, read, race, snm, offset, walk, powerup, slice_read), their schedule and measurement scripts; the command benches model_fit.py (the model's fit and error budget), snm_seeds.py (R13's four sigma), logic.sh with logic_tb.sv and logic_reset_tb.sv, march.sh |
+| benches/ | the ngspice decks (pattern, read, race, snm, offset, walk, powerup, slice_read), their schedule and measurement scripts; the command benches model_fit.py (the model's fit and error budget), snm_seeds.py (R13's four sigma), stress.py (the test mode's stress with two weak cells in a copy of the array), logic.sh with logic_tb.sv and logic_reset_tb.sv, march.sh |
 | signoff/ | umars.toml (the macro), slice.toml (the drawn slice, kind analog), umars.limits.toml (the locked limits, an equal copy), pending |
 | crossings/ | the configuration of the crossings' corners |
 | tests/ | unit tests of every script the benches use; own inputs in tests/cases/; planted faults in tests/faults/ |

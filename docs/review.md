@@ -74,7 +74,7 @@ other block schematic.
 | finding | what answers it | result |
 |---|---|---|
 | S10 the sense amplifier's kickback makes most of the selected pair's swing | Not built yet: it goes with the fourth, structural attempt at read energy (the selected column's mux opened as SAE rises, or an amplifier with isolated inputs), and with it the read bench's swing of the selected and an unselected pair apart. | open: signoff/pending, energy-fourth-attempt |
-| S11 CI runs 43 minutes against 30 | Every bench runs one macro a run (the power-up bench's two forced states are two runs of one macro, rows at state 0 and 1), so that a run holds about 2.1 GB; the Makefile runs as many at once as cores and memory allow (eight on this machine); the README lists each bench's CPU-minutes and `.ci/run`'s wall time in a clean clone. | @CI@ |
+| S11 CI runs 43 minutes against 30 | Every bench runs one macro a run (the power-up bench's two forced states are two runs of one macro, rows at state 0 and 1), so that a run holds about 2.1 GB; the Makefile runs as many at once as cores and memory allow (eight on this machine); the README lists each bench's CPU-minutes and `.ci/run`'s wall time in a clean clone. | Not met: `.ci/run` in a clean clone of 096fe9d took 47.0 minutes and 277 CPU-minutes with eight simulations at once (rows 31.0 minutes, planted faults 13.2), the stress bench adding about 45 CPU-minutes; signoff/pending: ci-time |
 | S12 600 lines of own code do what the flow writes | Not built yet: the flow's own netlister (`write_cdl` with the kit's CDL masters) in place of tools/v2spice.py. | open: signoff/pending, flow-netlister |
 | S13 the bitlines and data lines rise above the supply after each read | Not built yet: the same charge as S10, with the fourth energy attempt; the read bench's highest bitline comes with it. | open: signoff/pending, energy-fourth-attempt |
 | S14 the datasheet calls extracted figures schematic | tools/datasheet.py reads each bench's run netlist (spec/BENCH/CORNER/cells.spice) and names, in a column of the results table, the blocks that the bench simulated from their extracted layout; a run folder without its netlist is an error (tests/test_datasheet.py). signoff's own label stays beside it, and a 'tool:' row records it. | fixed: the results table names umars_slice from layout for pattern, read, offset, walk, power-up and the other whole-macro benches; signoff/pending: values-label |
@@ -83,11 +83,11 @@ other block schematic.
 
 | finding | what answers it | result |
 |---|---|---|
-| T1 a PMOS short opens before the stress settles | The datasheet's test-mode section works out the pair's levels from the cells' currents at ss and fs before sizing: shorted, the pair takes the mean of its lines whatever the ratio, and a PMOS short opens about 0.14 ns after closing at ss with n = 8; so there is no short at all, and the stress is the unshorted one. The stress bench prints the lowest level of both lines of a weak cell's column during the stress at every corner (stress_pair_low, stress_pair_high). | @T1@ |
-| T2 a short that holds erases the ratio | No short; the wordlines' end is timed internally: STS (umars_io's data-clock pulse in a stress cycle) opens the window through the access latch's guard input, and STT, three kit delay cells later, closes it; CLK fall is only the outer limit. The sweep (make sweep, docs/stress_sweep.md) tabulates the detection threshold against k and n at every corner. | @T2@ |
-| T3 one stress reaches an eighth to a quarter of the places | The stress bench runs each corner's setting with the background and with its complement (two runs, by initial conditions), over the row groups that hold its two weak cells, which store opposite values; both must flip and read back flipped, and no good cell may flip. | @T3@ |
-| T4 CI cannot reach 30 minutes as planned | As S11. | @CI@ |
+| T1 a PMOS short opens before the stress settles | The datasheet's test-mode section works out the pair's levels from the cells' currents at ss and fs before sizing: shorted, the pair takes the mean of its lines whatever the ratio, and a PMOS short opens about 0.14 ns after closing at ss with n = 8; so there is no short at all, and the stress is the unshorted one. The stress bench prints the lowest level of both lines of a weak cell's column during the stress at every corner (stress_pair_low, stress_pair_high). | whole sign-off run: the majority's line of a weak cell's column falls to -300 to -21 mV and the minority's stays at 1317 to 1620 mV over the corners (stress bench); a PMOS short would have opened |
+| T2 a short that holds erases the ratio | No short; the wordlines' end is timed internally: STS (umars_io's data-clock pulse in a stress cycle) opens the window through the access latch's guard input, and STT, three kit delay cells later, closes it; CLK fall is only the outer limit. The sweep (make sweep, docs/stress_sweep.md) tabulates the detection threshold against k and n at every corner. | window measured, longest wordline far-end on-time 305 ps (ff) to 742 ps (ss) in the whole run; the sweep moves with k at ss and fs and is flat at tt and sf (no threshold above the cells a read alone flips), recorded with its cause in docs/stress_sweep.md |
+| T3 one stress reaches an eighth to a quarter of the places | The stress bench runs each corner's setting with the background and with its complement (two runs, by initial conditions), over the row groups that hold its two weak cells, which store opposite values; both must flip and read back flipped, and no good cell may flip. | whole sign-off run: no good cell flips at any corner, nor with 3 seeds at sf and fs; neither weak cell is detected at any corner (signoff/pending: umars:spec:stress_weak_detected; docs/failures.md 61) |
+| T4 CI cannot reach 30 minutes as planned | As S11. | Not met: `.ci/run` in a clean clone of 096fe9d took 47.0 minutes and 277 CPU-minutes with eight simulations at once (rows 31.0 minutes, planted faults 13.2), the stress bench adding about 45 CPU-minutes; signoff/pending: ci-time |
 | T5 a kill device in every row driver costs more than it saves | Not built yet: with the fourth energy attempt, every kill change priced with K's own load. | open: signoff/pending, energy-fourth-attempt |
-| T6 the address rails would slow every read | The mask acts in the predecoders' own stage (umars_predec), on the mask lines M = DQ & TM, which never move in normal use; umars_io's address path is as before; TM enters the select decode only on the high bit's literals, so every select is still a 2-input gate. Measured before and after on the same benches: read access at tt and ss (read bench, both states of the control's toggle flop), read energy at tt (pattern bench). | @T6@ |
+| T6 the address rails would slow every read | The mask acts in the predecoders' own stage (umars_predec), on the mask lines M = DQ & TM, which never move in normal use; umars_io's address path is as before; TM enters the select decode only on the high bit's literals, so every select is still a 2-input gate. Measured before and after on the same benches: read access at tt and ss (read bench, both states of the control's toggle flop), read energy at tt (pattern bench). | read energy at tt 4.6028 -> 4.6096 pJ (+6.8 fJ; pattern bench, signoff sim on 60ca989 against the whole run); access at tt 2.0922 -> 2.0751 ns and at ss 3.3604 -> 3.3381 ns, 17 and 22 ps sooner, not within 10 ps (signoff/pending: test-mode-read-path); the stock flow's worst setup slack 0.11 ns at slow (0.05 before) |
 | T7 the weak cell must sit in the same array view | benches/stress.py copies the array netlist the run uses and puts R_weak between two cells' storage nodes in the copy; nothing in the product switches it. | answered on the schematic array; the drawn array comes next |
 | T8 a select still on in a stress | Every select is off while TM is high (umars_io's decode; the logic bench checks SEL and SEL_B in every stress cycle, and a slip that leaves one on is caught in its tests); the stress bench's columns all carry the same load. | logic bench: 0 failures over 631 stress cycles (benches/logic.sh at tt, model) |
