@@ -53,6 +53,7 @@ import gen_stimuli  # noqa: E402
 import schedule  # noqa: E402
 import umars_meas as m  # noqa: E402
 from umars_meas import MeasError  # noqa: E402
+from model_fit import subckts  # noqa: E402  (the netlist reader the model bench uses)
 
 ROWS = COLS = 16
 SIM_TIMEOUT = 1800    # s, for any one ngspice run
@@ -194,26 +195,6 @@ def stim_text(cyc):
 
 
 # ---------------------------------------------------------------- netlists
-
-def subckts(text):
-    """{name: text of .subckt ... .ends} of a SPICE file, names in lower case."""
-    found, name, lines = {}, None, []
-    for line in text.splitlines():
-        words = line.split()
-        key = words[0].lower() if words else ""
-        if key == ".subckt":
-            if name is not None:
-                raise MeasError(f".subckt {words[1]} inside .subckt {name}")
-            name, lines = words[1].lower(), []
-        if name is not None:
-            lines.append(line)
-            if key == ".ends":
-                found[name] = "\n".join(lines) + "\n"
-                name = None
-    if name is not None:
-        raise MeasError(f".subckt {name} has no .ends")
-    return found
-
 
 def r_weak(snm_deck_text):
     """R_weak in ohms, from the snm bench's '.param r_weak=VALUE'."""
