@@ -131,7 +131,7 @@ march:
 # The results are written up in docs/crossings.md.
 crossings: all
 	@mkdir -p build/crossings
-	set -o pipefail; signoff sim crossings/umars_crossings.toml snm offset read --out build/crossings/signoff \
+	set -o pipefail; signoff sim crossings/umars_crossings.toml snm offset read stress --out build/crossings/signoff \
 	  -j 2 | tee build/crossings/signoff.txt
 	set -o pipefail; $(PYTHON) tools/kitlib_run.py snm ss 1.62 -40 build/crossings/kitlib_snm_ss \
 	  | tee build/crossings/kitlib_snm_ss.txt

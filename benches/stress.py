@@ -468,7 +468,14 @@ def settings(argv):
     for name in ("dir", "header", "netlist", "vdd", "temp", "corner"):
         parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    parser.add_argument("--by-process", action="store_true",
+                        help="take the setting of the corner's process (SIGNOFF_PROCESS), for the crossings' corners")
     args = parser.parse_args(argv)
+    if args.by_process:
+        process = os.environ.get("SIGNOFF_PROCESS")
+        if process not in SETTINGS:
+            raise MeasError(f"--by-process: no stress setting for process {process!r}; SETTINGS has {', '.join(SETTINGS)}")
+        args.corner = process
     for name in ("dir", "header", "netlist", "vdd", "corner"):
         if not getattr(args, name):
             raise MeasError(f"no {name}: give --{name} or set SIGNOFF_{name.upper()}")
