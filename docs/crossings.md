@@ -35,3 +35,22 @@ What the runs show:
   error; its access is 3.56 ns (3.38 with signoff's ss models), and precharge is back
   1.22 ns before the next edge after a 60%-duty write (1.90 with signoff's models). The
   1 ns bar holds on both model sets, but with a thinner margin on the kit library's.
+
+## With the test mode
+
+The read bench and the stress bench at the four crossings, on the tree with the test mode
+(`signoff sim crossings/umars_crossings.toml stress read --out build/crossings/tm -j 4`;
+the slice extracted, every other block schematic; the stress bench at its process's
+setting, `--by-process`):
+
+| crossing | access, ns | dV_BL, mV | read errors | pch after write, ns | stress: weak detected; good flipped | stress: majority's line lowest, mV; window, ps |
+|---|---|---|---|---|---|---|
+| ss_cold | 3.338 | 332 | 0 | 1.92 | 0; 0 | -21; 742 |
+| ff_hot_low | 2.170 | 173 | 0 | 2.38 | 0; 0 | -169; 433 |
+| ss_rc_low | 3.338 | 332 | 0 | 1.92 | 0; 0 | -21; 742 |
+| ff_rc_high | 1.625 | 217 | 0 | 2.80 | 0; 0 | -76; 305 |
+
+Every read row holds; ff_hot_low is still the least dV_BL (173 mV). The stress flips no good
+cell at any crossing and, as at the signed-off corners, finds neither weak cell
+(signoff/pending: umars:spec:stress_weak_detected). The kit library's slow corner was not
+rerun with the test mode.
