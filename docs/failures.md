@@ -327,3 +327,26 @@ that showed them; all are schematic (no layout is drawn yet).
 62. **At ss the weak cell chosen at tt has no read SNM** (its butterfly has one stable point,
     Q = QB): the snm bench prints 0 with a note. A stress leaves it between its states, and
     the ordinary read resolves it back; the sweep tells such a cell apart from a flipped one.
+63. **The first test mode was taken out** (review U1): its timed ratio stress could not be
+    programmed. At k = 7 the majority's line falls at about 5.5 V/ns at tt, through the whole
+    band between a good cell's write trip and the weak cell's in about 30 ps, so the level
+    that the minority cells saw was set by when the delay-timed window ended, not by k; the
+    whole sign-off run detected 0 of 2 weak cells at every corner and its sweep was flat at
+    tt, sf and ff. The row mask, STS, the stress window and its timer, the mask devices in
+    the predecoders, and TM in umars_io and umars_ctrl went with it; each block is back in
+    its form of commit 60ca989, and the weak write acts in the write drivers alone.
+64. **The weak write does not settle to a DC level within a write's window.** The plan had
+    the line settle in under 1 ns, so that only the ladder's step would set the outcome.
+    On one column (the bitcell, precharge, mux and umars_wdrv netlists, 16 cells on the
+    line, 30 fF on each bitline and 10 fF on each data line, nominal devices; the step as
+    one long-channel NMOS of W 0.42 um and length L behind the driver's series device), the
+    lengths that flip the half-SNM weak cell and hold a good one, with the wordline up
+    4 ns, 5 ns and 40 ns, are: tt 1.36-1.85, 1.59-2.33, 2.0-4.0 um; ss 1.26-4.66,
+    1.71-8.6 and over, 4.66 and over; ff 0.58-1.0, 0.58-1.08, 0.63-1.08; sf 1.47-1.85,
+    1.85-2.52, 3.7 and over; fs 0.74-1.17, 0.93-1.59, 1.17-4.3. The line falls from VDD on a
+    current of a few tens of uA and the cell then flips slowly near its trip, so a window
+    a nanosecond longer moves the band by about a third in L (at ss and sf far more), and a
+    few hundred ps by under a tenth. Not a fault of the ladder: the outcome is a function
+    of the step and of CLK's high time, and both are part of the test condition. The steps
+    (L 0.57 to 2.31 um, about 1.22 apart) put at least one step inside the band at every
+    corner for a fixed window, and the stress bench runs the weak writes at 60% duty.
