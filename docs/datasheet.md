@@ -32,9 +32,10 @@ Subcircuit `umars_top` (spice/umars_top.spice), in its port order:
 | CLK | in | a rising edge starts an access; 10 ns period, high 40-60% of it |
 | CS | in | chip select, sampled at the CLK rise: 1 accesses the word, 0 is an idle cycle |
 | WE | in | write enable, sampled at the CLK rise: 1 writes, 0 reads |
-| TM | in | test mode, static: changed only in idle cycles, held at 0 in normal use; with TM = 1 a cycle with CS = 1 is a weak-cell stress cycle (see Weak-cell test mode) |
+| TM | in | test mode, held at 0 in normal use; sampled at the CLK rise of a write with D: with TM = 1 that write is a weak write (see Weak-cell test mode); reads and idle cycles ignore it |
+| TS0-TS2 | in | weak-write step, sampled with TM: 0 the weakest of the ladder's eight steps, 7 the strongest |
 | A0-A5 | in | word address, sampled at the CLK rise: A[5:2] the row, A[1:0] the column select |
-| D0-D3 | in | write data, sampled at the CLK rise; in a stress cycle the row mask |
+| D0-D3 | in | write data, sampled at the CLK rise of a write, a weak write too |
 | Q0-Q3 | out | read data, each rated into 20 fF; holds until the next read's data |
 | VDD_IO | supply | the input flops and column decode (umars_io) |
 | VDD_CTL | supply | the self-timed control and its line drivers |
@@ -94,77 +95,75 @@ powered up holding.
 ## Weak-cell test mode
 
 A weak cell, one whose noise margin is cut by mismatch or a resistive defect, passes march
-tests and can fail in the field. The test mode finds it with a programmable
-read-current-ratio stress on floating bitlines (after *CMOS SRAM Circuit Design and
-Parametric Test in Nano-Scaled Technologies*, chapter 5, "Programmable Read Current Ratio
-Technique with Floating Bit Lines", and the slides *Weak SRAM Cell Fault Model and a DFT
-Technique*, slides 29-38). A weak cell is modelled as a resistor R_weak between its two
-storage nodes.
+tests and can fail in the field. The test mode finds it with a programmable weak write
+(after *CMOS SRAM Circuit Design and Parametric Test in Nano-Scaled Technologies*, chapter 5,
+"Programmable Weak Write Test Mode", and the slides *Weak SRAM Cell Fault Model and a DFT
+Technique*: a bitline held at a test level flips a weak cell and not a good one). A weak
+cell is modelled as a resistor R_weak between its two storage nodes.
 
-**Use.** Hold TM at 1 (change it only in an idle cycle, CS = 0). Write a background into
-the rows to be stressed with ordinary writes: in each column, k of the n stressed cells hold
-one value (the majority) and n - k the other. Give one stress cycle: CS = 1 at the CLK
-rise, A[5:2] a row of the group, D[3:0] the row mask (bit i = 1 lets A[2+i] take either
-value, so n = 2^(ones in D) rows: 1, 2, 4, 8 or 16). WE is ignored, Q holds, no write driver
-acts, no sense amplifier fires, every column select is off. Bring TM back to 0 in an idle
-cycle and read the words back with ordinary reads: a cell that changed is weak. Run each
-setting with the background and with its complement, over every group of n rows: one
-stress reaches only the minority cells of the rows it selects.
+**Use.** Write a background into the words with ordinary writes. Then write the complement
+into each word with TM = 1 and TS[2:0] the step (CS = 1, WE = 1, D the complement, CLK high
+60% of the period): that write is a weak write. Read the words back with ordinary
+reads (TM and TS act only on writes; reads ignore them). A bit that took the complement is
+weak; a good cell keeps the background. Then the same with the complement as background,
+so that every cell is tried holding 0 and holding 1.
 
-**The stress cycle.** Precharge off; the selected wordlines rise together; in each column
-the k majority cells pull one line down and the n - k minority cells the other; the
-minority cells' high nodes face the faster-falling line and are stressed as by a weak
-write. After an internally timed window the wordlines fall (CLK fall is only the outer
-limit), and then precharge restores the bitlines, as after a write. The ratio k sets how
-low that line goes in the window, which is the programmed stress level.
+**The weak write.** TM and TS are sampled at the CLK rise with D, by the data flops whose
+clock runs only in writes, so a read costs nothing more and a pin left floating until the
+first write cannot make a weak write. With TM = 1 a write runs as any write (wordline from
+WLEN until after the CLK fall, precharge off, one column selected); only the write driver of
+each slice differs: its strong pull-down stays off, one step of an eight-step ladder of
+long-channel NMOS (TS = 0 the weakest, L 2.31 um; TS = 7 the strongest, L 0.57 um; all W
+0.42 um, about 1.22 apart) pulls DL (D = 0) or DLB (D = 1) through one series NMOS, and a
+PMOS holds the other data line at VDD. Through the mux, the selected cell's high node
+faces a bitline pulled by the step against the cell's own pull-up and access device. A
+weak write with TM = 0 is impossible by construction: the ladder's series devices are
+gated by TM's flop and WDEN together. After power-up no weak write is pending: TM's flop is
+loaded at the first write, before that write's WDEN.
 
-**Why the bitlines are not shorted (analysis before sizing).** Worked from the cells' read
-current I_read and the bitline capacitance C_BL of the model bench's fit (whole sign-off
-run; C_BL there includes the data line through the open mux, so the slopes below are lower
-bounds: in a stress every select is off and a bitline carries less):
+**Analysis of the level.** With the cell holding 1 on BL and the wordline at VDD, the access
+device (0.42/1.0, source on BL) is in saturation and the step (gate at VDD, drain a few
+hundred mV) in its linear region, so the line settles where
 
-| corner | supply | I_read, uA | C_BL, fF | s = I_read / C_BL, V/ns a cell |
-|---|---|---|---|---|
-| tt | 1.80 | 32.8 | 42.3 | 0.78 |
-| ss | 1.62 | 27.3 | 42.0 | 0.65 |
-| ff | 1.98 | 35.8 | 42.6 | 0.84 |
-| sf | 1.62 | 21.2 | 41.6 | 0.51 |
-| fs | 1.62 | 28.3 | 43.1 | 0.66 |
+    (k'/2)(W/L_acc)(VDD - V - V_tn,acc)^2 = k'(W/L_s)((VDD - V_tn)V - V^2/2)
 
-- Unshorted, while the access devices stay in saturation, BL(t) = VDD - k s t and
-  BLB(t) = VDD - (n - k) s t. The minority cells see the lowest level VDD - k s t_w at the
-  end of the window t_w: the level moves by s t_w for each step of k. For t_w = 0.3 ns that
-  is 0.20 V a step at ss and fs (0.65 and 0.66 V/ns), 0.23 V at tt.
-- Shorted at t_d after the wordlines rise, the pair takes the mean of the two lines,
-  VDD - n s t_d / 2, whatever k is; after the short every selected cell has one node pulling
-  the shared pair down and its high node on it too, so the pair falls at n s / 2 to a level
-  that is again the same for every k. The ratio acts only before the short, and a sweep over
-  k comes out flat unless k s t_d is a large part of the supply.
-- A short through the equaliser's PMOS alone opens when the pair nears its threshold: at ss
-  (1.62 V, -40 C) |Vtp| with body effect is about 0.9-1.0 V; with n = 8 and t_d = 0.1 ns the
-  pair is at 1.62 - 8 x 0.65 x 0.1 / 2 = 1.36 V after the short and falls at
-  8 x 0.65 / 2 = 2.6 V/ns, so it reaches 1.0 V in about 0.14 ns and the lines float apart
-  again; at fs the figures are the same within 2%. A transmission gate (an NMOS on a
-  test-only line) would keep the short closed, but the level would still not depend on k.
+(the pull-up PMOS only tops up the high node). For a level V the step's length is
+L_s = 2 L_acc ((VDD - V_tn)V - V^2/2) / (VDD - V - V_tn,acc)^2: at tt (V_tn about 0.45 V,
+0.55 V for the access device with its source at 0.5 V) a level of 0.5 V needs L_s about
+2.0 um, before the series device and the mux, which lower the level a little. A good cell
+holds while V stays above its write trip, a weak cell flips when V falls below its own;
+the trips with the other line held as in a weak write (one bitcell, the bitline forced and
+swept down, DC, nominal devices):
 
-So the stress is the unshorted one: no short and no test-only line, no device added on the
-bitlines or to the drawn slice, and one internally timed window. The pair's lowest levels
-and the window measured at each corner are the stress bench's figures below.
+| corner | good cell's trip, mV | half-SNM weak cell's trip, mV | held line's level in a weak write, mV |
+|---|---|---|---|
+| tt | 485 | 629 | 1360 |
+| ss | 485 | none: the weak cell has one stable state at ss (failures 62) | 750 |
+| ff | 367 | 493 | 1670 |
+| sf | 585 | 757 | 910 |
+| fs | 311 | 467 | 1390 |
 
-**Settings and what they find.** The stress bench (benches/stress.py, a command bench of the
-sign-off) runs each corner's setting with a background and its complement on the whole
-macro, with two weak cells of opposite values put into its own copy of the array: R_weak =
-164.5 kohm between the storage nodes, which leaves the cell half its read SNM at tt (184.5
-against 369.0 mV, snm bench at tt). Settings: n = 8, k = 7 at tt, ff, sf and fs; n = 4, k = 3
-at ss, where the window is longest. In the whole sign-off run of `.ci/run` in a clean clone
-(schematic array, slice extracted; the results table above) no good cell flips at any
-corner, nor with 3 mismatch seeds at sf and fs, but neither weak cell is detected at any
-corner: the majority's line falls to about 0 V and crosses the weak cell's write trip only
-about 0.2 ns before the wordlines fall, and a group's wordlines rise up to 0.17 ns apart.
-The window ends by delay cells, which do not track the cells' discharge; the detection
-thresholds against k and n at every corner are in docs/stress_sweep.md (flat at tt and sf,
-moving with k at ss and fs). The mode is built and safe for good cells, and does not yet
-find a half-SNM weak cell: signoff/pending holds the row.
+The held line reaches VDD only where the mux's PMOS conducts well: at 1.62 V and -40 C
+(ss) it sits near 0.75 V, which helps the cell hold its state and so weakens the stress.
+
+**The level is not reached within a write (failures 64).** The line falls from VDD on a few
+tens of uA and a cell near its trip flips slowly, so in a 4-5 ns window the outcome depends
+on the window as well as the step. On one column (the bitcell, precharge, mux and
+umars_wdrv netlists, 16 cells on the line, nominal devices), the lengths that detect the
+half-SNM weak cell and hold a good one:
+
+| corner | wordline up 4 ns | 5 ns | 40 ns (settled) |
+|---|---|---|---|
+| tt | 1.36-1.85 um | 1.59-2.33 | 2.0-4.0 |
+| ss | 1.26-4.66 | 1.71 and over | 4.66 and over |
+| ff | 0.58-1.0 | 0.58-1.08 | 0.63-1.08 |
+| sf | 1.47-1.85 | 1.85-2.52 | 3.7 and over |
+| fs | 0.74-1.17 | 0.93-1.59 | 1.17-4.3 |
+
+A few hundred ps of window move a band by under a tenth in L, less than the steps' 1.22, so
+each corner has a step inside its band; a weak write is therefore specified with CLK high
+60% of the period, and the steps by test condition below come from the stress bench on the
+whole macro at that duty.
 
 ## Timing
 
