@@ -98,8 +98,9 @@ model-params-%: all
 # umars_io through the stock flow (OpenROAD-flow-scripts, sky130hd) by flow/umars_io.sh,
 # then the flow's final netlist as a SPICE subcircuit of kit cells, with the port order
 # that the macro's top level uses. The clock tree's dummy loads keep their outputs open.
-UMARS_IO_PORTS := CLK CS WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3 \
-                  M0 M1 M2 M3 STS SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 VDD VSS
+UMARS_IO_PORTS := CLK CS WE TM TS0 TS1 TS2 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CS_Q WE_Q AR0 AR1 AR2 AR3 \
+                  SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 DQ0 DQ1 DQ2 DQ3 TM_Q \
+                  TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 VDD VSS
 FLOW_RUN := build/flow
 FLOW_NETLIST := $(FLOW_RUN)/results/sky130hd/umars_io/base/6_final.v
 

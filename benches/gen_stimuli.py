@@ -5,11 +5,11 @@
     python3 benches/gen_stimuli.py read build/stim/read_stim.spice
     (likewise walk, powerup and race)
 
-The file holds one PWL source a pin (CLK, CS, WE, TM, A0-A5, D0-D3) with edges of
+The file holds one PWL source a pin (CLK, CS, WE, TM, TS0-TS2, A0-A5, D0-D3) with edges of
 schedule.EDGE, each behind a series resistor of RSRC: a real source impedance, as a
 pad or a driving cell would give. Levels are {vdd}, so the corner sets them. Every input
-is low through the supply ramp; CLK stays low until the first cycle. TM (the test mode)
-is held low throughout.
+is low through the supply ramp; CLK stays low until the first cycle. TM and TS (the
+weak-write test mode) are held low throughout.
 """
 
 import argparse
@@ -29,6 +29,7 @@ SCHEDULES = {"pattern": schedule.pattern_cycles, "read": schedule.read_cycles,
 def levels(cycles):
     """{pin: [(time, level)]}: the level each input takes from each time on."""
     pins = {"CLK": [(0.0, 0)], "CS": [(0.0, 0)], "WE": [(0.0, 0)], "TM": [(0.0, 0)]}
+    pins |= {f"TS{b}": [(0.0, 0)] for b in range(3)}
     pins |= {f"A{b}": [(0.0, 0)] for b in range(6)} | {f"D{b}": [(0.0, 0)] for b in range(4)}
     setup = schedule.cycle_start(0) - (1 - schedule.INPUT_AT) * schedule.PERIOD
     for index, cycle in enumerate(cycles):

@@ -15,7 +15,7 @@ module march_tb;
   logic [3:0] D = '0;
   wire [3:0] Q;
 
-  umars_model dut (.CLK(CLK), .CS(CS), .WE(WE), .TM(1'b0), .A(A), .D(D), .Q(Q), .VDD(1.8));
+  umars_model dut (.CLK(CLK), .CS(CS), .WE(WE), .TM(1'b0), .TS(3'b000), .A(A), .D(D), .Q(Q), .VDD(1.8));
 
   always #(T / 2) CLK = ~CLK;
 

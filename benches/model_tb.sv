@@ -17,7 +17,7 @@ module model_tb;
   wire [3:0] Q;
   real vdd;
 
-  umars_model dut (.CLK(CLK), .CS(CS), .WE(WE), .TM(1'b0), .A(A), .D(D), .Q(Q), .VDD(vdd));
+  umars_model dut (.CLK(CLK), .CS(CS), .WE(WE), .TM(1'b0), .TS(3'b000), .A(A), .D(D), .Q(Q), .VDD(vdd));
 
   string ops[$];
   int addrs[$], datas[$];

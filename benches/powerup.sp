@@ -18,7 +18,7 @@ vctl vdd_ctl 0 {vdd}
 vdec vdd_dec 0 {vdd}
 varr vdd_arr 0 {vdd}
 vsl vdd_sl 0 {vdd}
-xa clk cs we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 qa0 qa1 qa2 qa3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top
+xa clk cs we tm ts0 ts1 ts2 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 qa0 qa1 qa2 qa3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top
 cqa0 qa0 0 20f
 cqa1 qa1 0 20f
 cqa2 qa2 0 20f

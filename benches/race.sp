@@ -11,7 +11,7 @@ vctl vdd_ctl 0 PWL(0 0 0.2n 0 2.2n {vdd})
 vdec vdd_dec 0 PWL(0 0 0.2n 0 2.2n {vdd})
 varr vdd_arr 0 PWL(0 0 0.2n 0 2.2n {vdd})
 vsl vdd_sl 0 PWL(0 0 0.2n 0 2.2n {vdd})
-xtop clk cs we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top
+xtop clk cs we tm ts0 ts1 ts2 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top
 cq0 q0 0 20f
 cq1 q1 0 20f
 cq2 q2 0 20f

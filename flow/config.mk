@@ -16,7 +16,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-# 22 cells, 309 um2: a 49 x 49 um core holds them at low density, with one met4 and
+# 39 cells, 587 um2: a 49 x 49 um core holds them at low density, with one met4 and
 # one met5 strap of each supply; inputs enter at the bottom, outputs leave at the top
 export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5.52 5.44 54.74 54.4
@@ -39,5 +39,8 @@ export EQUIVALENCE_CHECK = 0
 # the flops clocked every cycle share no path; no dummy load, which would only add
 # clock energy every cycle; clkbuf_2 throughout, since each buffer drives a handful of
 # flops (umars_io's share of a read's energy: 0.55 pJ with the stock clkbuf_8, 0.40);
-# clusters as large as the block (22 flops in a 49 um core)
-export CTS_ARGS = -sink_clustering_enable -no_insertion_delay -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 -sink_clustering_size 30 -sink_clustering_max_diameter 100
+# clusters as large as the block (nine sinks in a 49 um core). The tree is built on CLK
+# alone: the clock gate (dlclkp_2) drives its 13 write-gated flops itself, where a tree
+# under it (a root and two leaves) put DQ, TM_Q and TW 0.16 ns past the output budget at
+# slow; the gated branch moves on writes only
+export CTS_ARGS = -clk_nets CLK -sink_clustering_enable -no_insertion_delay -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 -sink_clustering_size 30 -sink_clustering_max_diameter 100

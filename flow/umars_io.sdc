@@ -22,18 +22,21 @@ set_output_delay -min 0.0 -clock clk [all_outputs]
 
 # SEL and SEL_B reach the select gates of four slices across 48 um
 set_load 0.02 [all_outputs]
+# TM_Q and TW[s] go to the four write drivers (50 um of wire, 7.5 fF); TW[s] also takes
+# step s's long-channel gate in each (0.42 x 2.31 um, 6.3 fF, at step 0; 0.42 x 0.57 um,
+# 1.6 fF, at step 7). They are launched at a write's CLK rise, as DQ, and held until the
+# next write: static on reads.
+set_load 0.033 [get_ports {TW[0]}]
+set_load 0.028 [get_ports {TW[1]}]
+set_load 0.025 [get_ports {TW[2]}]
+set_load 0.022 [get_ports {TW[3]}]
+set_load 0.019 [get_ports {TW[4]}]
+set_load 0.017 [get_ports {TW[5]}]
+set_load 0.016 [get_ports {TW[6]}]
+set_load 0.014 [get_ports {TW[7]}]
 
 # 5% derate, early and late, on cells and nets
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
-
-# TM is a static pin, changed only in idle cycles: no path from it is timed
-set_false_path -from [get_ports TM]
-# STS is the data clock's pulse gated by TM: its rise, at the CLK rise, starts the
-# control's stress timer and is timed as an output; its fall follows CLK's fall by design
-set_false_path -fall_to [get_ports STS]
-# M is DQ & TM: zero in normal use; in a stress cycle its arrival before the wordlines
-# rise is the stress bench's to show on transistors, not a read's path
-set_false_path -to [get_ports {M[*]}]

@@ -1,76 +1,74 @@
 // umars_io: the input logic of the UMARS macro.
 //
-// CS, WE and A[5:0] go through 8 flops clocked every cycle. D[3:0] goes through 4 flops
-// whose clock the kit's integrated clock gate passes only in write and stress cycles,
-// so that a read clocks just the 8 flops it needs (dfxtp_1 takes about 40 fJ of clock a
-// cycle in the kit's tt Liberty). There is no reset pin.
+// Every input is sampled at the CLK rising edge. CS, WE and A[5:0] go through 8 flops
+// that are clocked every cycle: the control needs CS_Q and WE_Q, the row decoder AR and
+// the column mux SEL/SEL_B. D[3:0], TM and the step that TS[2:0] decodes to go through 13
+// flops whose clock is gated off on reads and idle cycles by the kit's integrated clock
+// gate, so that a read clocks only the 8 flops it needs (clock energy of dfxtp_1 is about
+// 40 fJ a cycle in the kit's tt Liberty). There is no reset: the macro has no reset pin,
+// and the control keeps the array idle until the first access.
 //
-// TM is static (changed only in idle cycles) and touches no flop's clock-to-output path:
-// it gates WE before its flop, the select decode's high-bit literals and the mask's AND, and it
-// never moves in normal use. In a stress cycle (TM and CS
-// at the CLK rise) WE_Q is forced high, so the control runs the write's sequence with no
-// write driver, every select is off (T8), the data flops take the row mask, and STS
-// starts the control's stress timer.
+// AR      = A[5:2] as sampled (row address, to the predecoders)
+// SEL[k]  = 1 when the sampled A[1:0] == k (one-hot column select); SEL_B = ~SEL
+// DQ      = D as sampled at the last write (holds through reads and idle cycles)
+// TM_Q    = TM as sampled at the last write: that write, and every one until TM_Q falls
+//           again, is a weak write of the write drivers' ladder (reads ignore it)
+// TW[s]   = TM & (TS == s) as sampled at the last write: the ladder's one-hot step, all
+//           zero with TM_Q low
 
 module umars_io (
     input  logic       CLK,
     input  logic       CS,
     input  logic       WE,
     input  logic       TM,
+    input  logic [2:0] TS,
     input  logic [5:0] A,
     input  logic [3:0] D,
     output logic       CS_Q,
     output logic       WE_Q,
     output logic [3:0] AR,
-    output logic [3:0] M,
-    output logic       STS,
     output logic [3:0] SEL,
     output logic [3:0] SEL_B,
-    output logic [3:0] DQ
+    output logic [3:0] DQ,
+    output logic       TM_Q,
+    output logic [7:0] TW
 );
 
   logic [1:0] col_q;  // sampled column select A[1:0]
-  logic       dclk;   // gated clock of the data flops: pulses in write and stress cycles
+  logic       dclk;   // gated clock of the data flops: pulses only in write cycles
 
-  // the 8 flops clocked every cycle
+  // The 8 flops clocked every cycle.
   always_ff @(posedge CLK) begin
     CS_Q  <= CS;
-    WE_Q  <= WE | TM;
+    WE_Q  <= WE;
     AR    <= A[5:2];
     col_q <= A[1:0];
   end
 
-  // one-hot column decode, all off in test mode. TM joins the high bit's two literals, so
-  // that every select is still a 2-input gate of the flops' outputs; gates at the least
-  // size that meets the flow's output budget into the select lines' 20 fF, so that a
-  // column change costs no more than the plain decode did
-  logic [1:0] y;   // high bit's literals, both low in test mode
-  logic       x0;  // low bit's complement
-  sky130_fd_sc_hd__inv_1    u_x0   (.A(col_q[0]), .Y(x0));
-  sky130_fd_sc_hd__nor2_1   u_y0   (.A(col_q[1]), .B(TM), .Y(y[0]));
-  sky130_fd_sc_hd__and2b_1  u_y1   (.A_N(TM), .B(col_q[1]), .X(y[1]));
-  sky130_fd_sc_hd__and2_2   u_sel0 (.A(x0),       .B(y[0]), .X(SEL[0]));
-  sky130_fd_sc_hd__and2_2   u_sel1 (.A(col_q[0]), .B(y[0]), .X(SEL[1]));
-  sky130_fd_sc_hd__and2_2   u_sel2 (.A(x0),       .B(y[1]), .X(SEL[2]));
-  sky130_fd_sc_hd__and2_2   u_sel3 (.A(col_q[0]), .B(y[1]), .X(SEL[3]));
-  sky130_fd_sc_hd__nand2_1  u_slb0 (.A(x0),       .B(y[0]), .Y(SEL_B[0]));
-  sky130_fd_sc_hd__nand2_1  u_slb1 (.A(col_q[0]), .B(y[0]), .Y(SEL_B[1]));
-  sky130_fd_sc_hd__nand2_1  u_slb2 (.A(x0),       .B(y[1]), .Y(SEL_B[2]));
-  sky130_fd_sc_hd__nand2_1  u_slb3 (.A(col_q[0]), .B(y[1]), .Y(SEL_B[3]));
+  // One-hot column decode and its complement for the transmission-gate mux.
+  always_comb begin
+    for (int k = 0; k < 4; k++) SEL[k] = (col_q == 2'(k));
+    SEL_B = ~SEL;
+  end
 
-  // data clock gate: its latch is open while CLK is low
-  sky130_fd_sc_hd__dlclkp_1 u_dclk_gate (
+  // Clock gate of the data flops: its latch is open while CLK is low, so CS & WE set up
+  // before the rising edge decides whether GCLK pulses in this cycle. The _2 size drives
+  // the 13 flops with no buffer between (flow/config.mk) and loads CLK as the _1 does
+  // (4.1 fF and the same clock energy in the kit's tt Liberty).
+  sky130_fd_sc_hd__dlclkp_2 u_dclk_gate (
       .CLK (CLK),
-      .GATE(CS & (WE | TM)),
+      .GATE(CS & WE),
       .GCLK(dclk)
   );
 
-  always_ff @(posedge dclk) DQ <= D;
-
-  // row mask: bit i set lets AR[i] take either value; zero outside test mode
-  assign M = DQ & {4{TM}};
-
-  // stress start: the data clock's pulse in a stress cycle, high until CLK falls
-  assign STS = dclk & TM;
+  // TM and TS are taken with D, so a change between writes, or a pin left unknown until
+  // the first write, never reaches the write drivers in the middle of a write. The step
+  // is decoded before its flops, where the inputs have the cycle's slack, so that TW
+  // leaves a flop as DQ does and settles with it before the write driver is enabled.
+  always_ff @(posedge dclk) begin
+    DQ   <= D;
+    TM_Q <= TM;
+    for (int s = 0; s < 8; s++) TW[s] <= TM & (TS == 3'(s));
+  end
 
 endmodule

@@ -1,17 +1,22 @@
 // umars_model: timed real-number model of the UMARS macro, for the chip's simulations.
 //
 // The input logic is umars_io itself; the array, the replica-timed read and the output
-// are equations; a stress cycle of the weak-cell test mode (TM) moves nothing, since the
-// model's cells are all good. The parameters are a corner's fit from block runs of the transistors
+// are equations. The parameters are a corner's fit from block runs of the transistors
 // (benches/model_fit.py writes the file), read at time zero from +umars_params=FILE.
 // Units as in the parameter names: uA, fF, V, mV, ps.
+//
+// A weak write (a write with TM at its CLK rise, step TS) has no weak cell to find here:
+// the model's cells are all good, so the word takes D only at the corner's steps that
+// write a good cell (weak_write_step and stronger; 8 where none does) and is left as it
+// was at the weaker steps. Q moves on reads alone, as ever.
 `timescale 1ps / 1fs
 
 module umars_model (
     input  logic       CLK,
     input  logic       CS,
     input  logic       WE,
-    input  logic       TM,   // weak-cell test mode, static
+    input  logic       TM,   // weak-write test mode, taken with D on writes
+    input  logic [2:0] TS,   // weak-write step: 0 the weakest, 7 the strongest
     input  logic [5:0] A,
     input  logic [3:0] D,
     output logic [3:0] Q,
@@ -32,13 +37,15 @@ module umars_model (
   real t_out_ps;     // latch output to Q at 50% into 20 fF
   real sigma_os_mv;  // sense-amplifier input offset, sigma
   real mean_os_mv;   // and its mean
+  int  weak_write_step;  // weakest TS step that writes a good cell; 8: none does
 
   // the read path's equations, evaluated at each read
   real t_rep_ps, dv_bl_mv, dv_dl_mv, margin_mv, t_access_ps;
 
   logic cs_q, we_q;
-  logic [3:0] ar, m, sel, sel_b, dq;
-  logic sts;
+  logic [3:0] ar, sel, sel_b, dq;
+  logic tm_q;
+  logic [7:0] tw;
   logic mem[16][16];  // [row][column]; bit i of a word is column 4i + A[1:0]
 
   umars_io u_io (
@@ -46,43 +53,44 @@ module umars_model (
       .CS   (CS),
       .WE   (WE),
       .TM   (TM),
+      .TS   (TS),
       .A    (A),
       .D    (D),
       .CS_Q (cs_q),
       .WE_Q (we_q),
       .AR   (ar),
-      .M    (m),
-      .STS  (sts),
       .SEL  (sel),
       .SEL_B(sel_b),
-      .DQ   (dq)
+      .DQ   (dq),
+      .TM_Q (tm_q),
+      .TW   (tw)
   );
 
-  string need[13] = '{"i_read_ua", "i_rep_ua", "c_bl_ff", "c_rbl_ff", "v_trip_v", "n_rep",
+  string need[14] = '{"i_read_ua", "i_rep_ua", "c_bl_ff", "c_rbl_ff", "v_trip_v", "n_rep",
                       "t_clk2wl_ps", "t_det_ps", "k_dl", "t_sa_ps", "t_out_ps",
-                      "sigma_os_mv", "mean_os_mv"};
+                      "sigma_os_mv", "mean_os_mv", "weak_write_step"};
 
   // parameter file: one "name value" a line, '#' starts a comment
   task automatic load_params(input string path);
     int fd, n;
     string line, name;
     real value;
-    bit seen[13];
-    real v[13];
+    bit seen[14];
+    real v[14];
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "umars_model: cannot open the parameter file '%s'", path);
     while ($fgets(line, fd)) begin
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       n = $sscanf(line, "%s %f", name, value);
       if (n != 2) $fatal(1, "umars_model: unparsed line in %s: %s", path, line);
-      for (int k = 0; k < 13; k++)
+      for (int k = 0; k < 14; k++)
         if (name == need[k]) begin
           v[k] = value;
           seen[k] = 1;
         end
     end
     $fclose(fd);
-    for (int k = 0; k < 13; k++)
+    for (int k = 0; k < 14; k++)
       if (!seen[k])
         $fatal(1, "umars_model: %s has no value for %s", path, need[k]);
     i_read_ua = v[0];
@@ -98,6 +106,9 @@ module umars_model (
     t_out_ps = v[10];
     sigma_os_mv = v[11];
     mean_os_mv = v[12];
+    if (v[13] != $floor(v[13]) || v[13] < 0.0 || v[13] > 8.0)
+      $fatal(1, "umars_model: weak_write_step in %s is %g, not a step from 0 to 8", path, v[13]);
+    weak_write_step = int'(v[13]);
   endtask
 
   initial begin
@@ -128,22 +139,28 @@ module umars_model (
     return w;
   endfunction
 
+  // whether a weak write of the one-hot step t writes a good cell: 1 or 0, x for no
+  // single step
+  function automatic logic weak_writes(input logic [7:0] t);
+    if ($isunknown(t) || $countones(t) != 1) return 1'bx;
+    for (int s = 0; s < 8; s++) if (t[s]) return s >= weak_write_step;
+  endfunction
+
   // An access starts at CLK rise with CS; the flops' outputs are read once the
-  // wordline is up, t_clk2wl later. TM is taken at the rise with the other inputs.
+  // wordline is up, t_clk2wl later.
   always @(posedge CLK) begin
-    logic tm;
-    tm = TM;
+    logic takes;
     #(t_clk2wl_ps);
-    if (cs_q === 1'b1 && tm === 1'b1) begin
-      // stress: rows {r : ((r ^ ar) & ~m) == 0} stressed, WE ignored; no cell is weak,
-      // so none flips, and Q holds
-    end else if (cs_q === 1'b1 && we_q === 1'b1) begin
-      // write: every selected column of the row takes its slice's data bit
-      for (int i = 0; i < 4; i++)
-        for (int k = 0; k < 4; k++)
-          if ($isunknown(ar)) ;
-          else if (sel[k] === 1'b1) mem[ar][4*i+k] = dq[i];
-          else if (sel[k] !== 1'b0) mem[ar][4*i+k] = 1'bx;
+    if (cs_q === 1'b1 && we_q === 1'b1) begin
+      // write: every selected column of the row takes its slice's data bit; a weak write
+      // only at a step that writes a good cell, and none at the weaker steps
+      takes = (tm_q === 1'b0) ? 1'b1 : (tm_q === 1'b1) ? weak_writes(tw) : 1'bx;
+      if (takes !== 1'b0)
+        for (int i = 0; i < 4; i++)
+          for (int k = 0; k < 4; k++)
+            if ($isunknown(ar)) ;
+            else if (sel[k] === 1'b1 && takes === 1'b1) mem[ar][4*i+k] = dq[i];
+            else if (sel[k] !== 1'b0) mem[ar][4*i+k] = 1'bx;
     end else if (cs_q === 1'b1 && we_q === 1'b0) begin
       logic [3:0] w;
       read_path(VDD);

@@ -5,12 +5,10 @@
 * once, so the wordline ends two stages after the trip (ph line, row driver's NAND2 and
 * inverter); WLEN falls behind it and resets the predecoders. Row r's umars_wldrv takes PA = pl(r mod 4) and PB = ph(r div 4).
 * The replica wordline RWL drives only the N_rep replica cells' gates (umars_replica), so
-* its driver is four stages scaled to that load, as many as WLEN to a wordline
+* its driver is four inverters scaled to that load, as many stages as WLEN to a wordline
 * (predecoder NAND3 and inverter, driver NAND2 and inverter), so that RWL rises and falls
 * about with a wordline's far end. A full dummy row would buy no tracking: a wordline's RC
-* is about 2 ps. Its first stage is a NAND2 of RWLEN and TMB, so that a stress cycle
-* (TM high) has no replica wordline.
-* In a stress the row mask M0..M3 (umars_io, zero outside test mode) selects several rows.
+* is about 2 ps.
 *
 * Loads on the predecoded lines, so that each stage sees what it would drive:
 * each pl and ph line runs along the 16 rows of the decoder, 64 um of metal2 in the
@@ -18,15 +16,13 @@
 * the array (tools/gen_array.py), and drives four umars_wldrv inputs.
 * Wire resistance (57 ohm for 64 um of metal2) is left out: with 25 fF it is 1.4 ps.
 
-.subckt umars_rowdec AR0 AR1 AR2 AR3 M0 M1 M2 M3 TM WLEN RWLEN K WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
+.subckt umars_rowdec AR0 AR1 AR2 AR3 WLEN RWLEN K WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
 + WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS
 
 * predecoders; the kill K (umars_ctrl) acts on the high lines only: one line of the two
-* ends the wordline, and the high predecoder's line is the one that is on in a read.
-* The row mask acts in each predecoder's own stage: M0, M1 on the low one's bits, M2, M3
-* on the high one's.
-xpl AR0 AR1 M0 M1 WLEN pl0 pl1 pl2 pl3 VSS VDD VSS umars_predec
-xph AR2 AR3 M2 M3 WLEN ph0 ph1 ph2 ph3 K VDD VSS umars_predec
+* ends the wordline, and the high predecoder's line is the one that is on in a read
+xpl AR0 AR1 WLEN pl0 pl1 pl2 pl3 VSS VDD VSS umars_predec
+xph AR2 AR3 WLEN ph0 ph1 ph2 ph3 K VDD VSS umars_predec
 
 * predecoded lines' wire: 64 um of metal2 each
 cpl0 pl0 VSS 7.5f
@@ -59,26 +55,10 @@ xwd15 pl3 ph3 WL15 VDD VSS umars_wldrv
 * replica wordline driver: RWLEN to RWL, four inverters, each with its strong side on RWL's
 * fall: RWL ends fast at the trip (R12), so that RBL stops early, and rises slowly, so
 * that it rises about with a real wordline's far end.
-* r1: as the predecoder's NAND3, a NAND2 of RWLEN and TMB: no replica wordline in a
-* stress (TM high); pull-up strong
+* r1: as the predecoder's NAND3; pull-up strong
 xmr1p rr1 RWLEN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29'
 + pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 mult=1 m=1
-* RWLEN's pull-down on rr1, a little wider than the single 0.42 it replaces, over a wide
-* static TMB device at VSS: rr1 falls (RWL's rise) as before, while RWLEN and rr1, which
-* swing on every read, carry little more than before; rr1s stays at VSS (scratch block
-* runs at tt: 0.84 over 0.84 cost 4.3 fJ a read, 0.6 over 2.0 cost 2.3 fJ, rise unchanged)
-xmr1n rr1 RWLEN rr1s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad='0.6*0.29' as='0.6*0.29'
-+ pd='2*(0.6+0.29)' ps='2*(0.6+0.29)' nrd='0.29/0.6' nrs='0.29/0.6' sa=0 sb=0 sd=0 mult=1 m=1
-* static gate (TMB), so its width costs no energy
-xmr1t rr1s TMB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad='2.0*0.29' as='2.0*0.29'
-+ pd='2*(2.0+0.29)' ps='2*(2.0+0.29)' nrd='0.29/2.0' nrs='0.29/2.0' sa=0 sb=0 sd=0 mult=1 m=1
-* minimum: only holds rr1 high through a stress
-xmr1q rr1 TMB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
-+ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
-* TMB = !TM, static: minimum devices
-xmtp TMB TM VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
-+ pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
-xmtn TMB TM VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
+xmr1n rr1 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'
 + pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
 * r2: as the predecoder's line inverter; pull-down strong
 xmr2p rr2 rr1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29'

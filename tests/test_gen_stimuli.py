@@ -53,6 +53,15 @@ def test_address_and_we_follow_the_schedule(tmp_path):
         assert level(found["cs"], probe) == cycle.cs
 
 
+@pytest.mark.parametrize("name", ["pattern", "read", "walk", "powerup", "race"])
+def test_test_mode_pins_held_low_behind_the_source_impedance(tmp_path, name):
+    text, found = sources(tmp_path, name)
+    for pin in ("tm", "ts0", "ts1", "ts2"):
+        assert pin in found, f"no source for {pin}"
+        assert {v for _, v in found[pin]} == {0.0}
+        assert re.search(rf"(?m)^r{pin} src_{pin} {pin} 200$", text)
+
+
 def test_unknown_schedule_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "gen_stimuli.py"), "nothing", str(tmp_path / "x")],
                           capture_output=True, text=True)

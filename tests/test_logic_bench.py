@@ -48,7 +48,12 @@ def test_clean_copy_passes(copy):
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0
     assert figures["addresses_covered"] == 64 and figures["selects_covered"] == 4
-    assert figures["masks_covered"] == 16 and figures["stress_cycles"] > 100
+    # typical.params holds the tt step, 4: weak writes both held and written
+    assert "weak_write_step 4" in result.stdout
+    assert figures["weak_steps_covered"] == 8
+    assert figures["weak_writes_held"] > 0 and figures["weak_writes_written"] > 0
+    assert figures["reads_with_tm"] > 0 and figures["returns_to_normal_writes"] > 0
+    assert figures["tm_ts_changes_between_writes"] > 0
 
 
 def test_default_parameters_say_so(copy):
@@ -69,7 +74,7 @@ def test_bench_that_does_not_compile_fails(copy, bench):
 
 
 def test_rtl_that_does_not_compile_fails(copy):
-    edit(copy / "rtl" / "umars_io.sv", "always_ff @(posedge dclk) DQ <= D;", "always_ff @(posedge dclk) DQ <= ;")
+    edit(copy / "rtl" / "umars_io.sv", "    DQ   <= D;", "    DQ   <= ;")
     result, figures = run(copy, PARAMS, str(copy / "out"))
     assert result.returncode != 0 and "does not compile" in result.stderr
     assert "failures" not in figures
@@ -109,7 +114,7 @@ def test_reversed_select_fails_the_bench(copy):
 
 def test_data_flops_clocked_on_reads_are_caught(copy):
     # the clock gate opened by CS alone loads D, unknown on reads, into DQ
-    edit(copy / "rtl" / "umars_io.sv", ".GATE(CS & (WE | TM))", ".GATE(CS)")
+    edit(copy / "rtl" / "umars_io.sv", ".GATE(CS & WE)", ".GATE(CS)")
     result, figures = run(copy, PARAMS, str(copy / "out"))
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0 and figures["unknown_outputs"] > 0
@@ -123,28 +128,57 @@ def test_bit_placement_is_checked(copy):
     assert "cell row 0 column" in result.stdout
 
 
-@pytest.mark.parametrize("old, new, message", [
-    # the mask not gated by TM: M follows the written data in normal cycles
-    ("assign M = DQ & {4{TM}};", "assign M = DQ;", "M after the write A 0 D 1010 is 1010, expected 0000"),
-    # selects left on in test mode: TM's input of one high-bit literal tied low
-    (".B(TM), .Y(y[0])", ".B(1'b0), .Y(y[0])", "expected 0000"),
-    # the data flops not clocked in a stress cycle: M holds the last write's data
-    (".GATE(CS & (WE | TM))", ".GATE(CS & WE)", "M after the stress"),
-    # STS from the CLK's high phase in any cycle
-    ("assign STS = dclk & TM;", "assign STS = dclk;", "STS rose to 1 in the cycle 1, write"),
+def test_missing_weak_write_step_stops_the_model(copy, tmp_path):
+    short = tmp_path / "short.params"
+    short.write_text("".join(line for line in (copy / PARAMS).read_text().splitlines(True)
+                             if not line.startswith("weak_write_step")))
+    result, figures = run(copy, str(short), str(copy / "out"))
+    assert result.returncode != 0 and "stopped with an error" in result.stderr
+    assert "no value for weak_write_step" in result.stdout
+
+
+@pytest.mark.parametrize("step, held, written", [(0, 0, None), (8, None, 0)])
+def test_a_step_at_either_end_holds_or_writes_every_weak_write(copy, tmp_path, step, held, written):
+    # ff's 8: no step writes a good cell; 0: every step does
+    params = tmp_path / "edge.params"
+    params.write_text((copy / PARAMS).read_text().replace("weak_write_step  4", f"weak_write_step  {step}"))
+    result, figures = run(copy, str(params), str(copy / "out"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["failures"] == 0 and figures["unknown_outputs"] == 0
+    if held is not None:
+        assert figures["weak_writes_held"] == held and figures["weak_writes_written"] > 0
+    if written is not None:
+        assert figures["weak_writes_written"] == written and figures["weak_writes_held"] > 0
+
+
+@pytest.mark.parametrize("path, old, new, message", [
+    # the step not gated by TM: a normal write drives a ladder step
+    ("rtl/umars_io.sv", "TW[s] <= TM & (TS == 3'(s));", "TW[s] <= (TS == 3'(s));",
+     "TW after the write A 0 D 1010 TM 0 TS 0 is 00000001, expected 00000000"),
+    # the step decoded in reverse: TS = 0 raises the strongest step
+    ("rtl/umars_io.sv", "TW[s] <= TM & (TS == 3'(s));", "TW[s] <= TM & (TS == 3'(7 - s));",
+     "TW after the weak write"),
+    # the model's weak write one step off: the corner's own step holds
+    ("rtl/umars_model.sv", "return s >= weak_write_step;", "return s > weak_write_step;",
+     "cell row"),
+    # the model writing at every step, as a normal write
+    ("rtl/umars_model.sv", "takes = (tm_q === 1'b0) ? 1'b1", "takes = 1'b1 ? 1'b1", "cell row"),
+    # the model ignoring the step: a weak write never writes
+    ("rtl/umars_model.sv", "if (takes !== 1'b0)", "if (takes !== 1'b0 && tm_q !== 1'b1)", "cell row"),
 ])
-def test_test_mode_slips_are_caught(copy, old, new, message):
-    edit(copy / "rtl" / "umars_io.sv", old, new)
+def test_weak_write_slips_are_caught(copy, path, old, new, message):
+    edit(copy / path, old, new)
     result, figures = run(copy, PARAMS, str(copy / "out"))
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0
     assert message in result.stdout
 
 
-def test_stress_that_moves_the_model_is_caught(copy):
-    # a stress cycle that reads: Q moves, and its unknown word shows
-    edit(copy / "rtl" / "umars_model.sv", "if (cs_q === 1'b1 && tm === 1'b1) begin",
-         "if (cs_q === 1'b1 && tm === 1'b1) begin\n      Q <= 'x;")
+def test_test_mode_taken_on_every_cycle_is_caught_by_the_reset_test(copy):
+    # TM_Q clocked by CLK: a read with TM unknown leaves TM_Q unknown
+    edit(copy / "rtl" / "umars_io.sv", "    TM_Q <= TM;\n", "")
+    edit(copy / "rtl" / "umars_io.sv", "    col_q <= A[1:0];\n", "    col_q <= A[1:0];\n    TM_Q  <= TM;\n")
     result, figures = run(copy, PARAMS, str(copy / "out"))
-    assert figures["failures"] > 0
-    assert "Q moved to xxxx in the cycle" in result.stdout
+    assert result.returncode == 0, result.stderr
+    assert figures["unknown_outputs"] > 0
+    assert "UNKNOWN TM_Q" in result.stdout

@@ -26,7 +26,7 @@ KIT_VERILOG = Path(PDK_ROOT) / f.KIT_VERILOG
 
 PARAMS = {"i_read_ua": 30.0, "i_rep_ua": 25.0, "c_bl_ff": 40.0, "c_rbl_ff": 20.0, "v_trip_v": 0.9,
           "n_rep": 4, "t_clk2wl_ps": 1200.0, "t_det_ps": 250.0, "k_dl": 0.7, "t_sa_ps": 300.0,
-          "t_out_ps": 100.0, "sigma_os_mv": 5.0, "mean_os_mv": -2.0}
+          "t_out_ps": 100.0, "sigma_os_mv": 5.0, "mean_os_mv": -2.0, "weak_write_step": 4}
 
 
 # ---------------------------------------------------------------- charge and current
@@ -284,6 +284,15 @@ def test_write_params_round_trip(tmp_path):
     assert {k: float(v) for k, v in values.items()} == pytest.approx(PARAMS)
 
 
+def test_weak_write_step_by_corner():
+    assert [f.weak_write_step(c) for c in ("tt", "ss", "ff", "sf", "fs")] == [4, 5, 8, 4, 7]
+
+
+def test_weak_write_step_fails_on_a_corner_not_in_the_table():
+    with pytest.raises(MeasError, match="no weak-write step"):
+        f.weak_write_step("ss_hot")
+
+
 def test_write_params_fails_on_a_missing_value(tmp_path):
     bad = dict(PARAMS)
     del bad["t_det_ps"]
@@ -334,6 +343,13 @@ def test_settings_fail_on_missing_files(env, tmp_path):
         f.settings([])
 
 
+def test_main_stops_at_once_on_a_corner_without_a_weak_write_step(env, tmp_path):
+    env.setenv("SIGNOFF_CORNER", "tt_cold")
+    with pytest.raises(MeasError, match="no weak-write step"):
+        f.main([])
+    assert not list(tmp_path.glob("*.sp"))
+
+
 def test_main_exits_non_zero_on_bad_input(env):
     import subprocess
     env.setenv("SIGNOFF_VDD", "fast")
@@ -367,6 +383,19 @@ def test_model_reads_x_below_the_offset_bound(tmp_path):
     f.write_params(path, dict(PARAMS, sigma_os_mv=40.0), ["test"])
     with pytest.raises(MeasError, match="did not change"):
         f.run_model(tmp_path, path, f.read_cycles(), 1.8, PDK_ROOT)
+
+
+@icarus
+@pytest.mark.parametrize("step", ["9", "-1", "4.5"])
+def test_model_stops_on_a_weak_write_step_out_of_range(tmp_path, step):
+    path = tmp_path / "p.params"
+    f.write_params(path, PARAMS, ["test"])
+    lines = [("weak_write_step " + step if line.startswith("weak_write_step ") else line)
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasError, match="model's simulation failed"):
+        f.run_model(tmp_path, path, f.read_cycles(), 1.8, PDK_ROOT)
+    assert "not a step from 0 to 8" in (tmp_path / "model_sim.log").read_text()
 
 
 @icarus

@@ -7,8 +7,6 @@ E {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 30 0 0 {name=p2 lab=CS_Q}
 C {ipin.sym} -600 60 0 0 {name=p3 lab=WE_Q}
-C {ipin.sym} -600 540 0 0 {name=p19 lab=TM}
-C {ipin.sym} -600 570 0 0 {name=p20 lab=STS}
 C {ipin.sym} -600 90 0 0 {name=p4 lab=RBL}
 C {ipin.sym} -600 120 0 0 {name=p5 lab=RWL_FAR}
 C {ipin.sym} -600 150 0 0 {name=p6 lab=SAD0}
@@ -123,7 +121,7 @@ C {lab_pin.sym} 2640 1180 0 0 {name=l57 lab=ACTX}
 C {lab_pin.sym} 2640 1220 0 0 {name=l58 lab=TRIP}
 C {lab_pin.sym} 2760 1200 0 0 {name=l59 lab=RWLEN}
 T {xrwlen nor2_1: drives the replica wordline's first stage (about 1.5 fF) and 20 um of wire (3 fF)} 2800 1190 0 0 0.2 0.2 {}
-T {Write tail, switched on writes only: WT0 = !(ACT & WE_Q), WT1 one delay cell later; WDEN = !WT0 | !WT1 starts with WLEN and ends one delay cell (about twice the row decoder's fall) after CLK low ends ACT; TAILB = WT0 & WT1 keeps precharge off until then (R7). A stress cycle runs as a write (WE_Q forced high) with WDEN held low by TM, its tail still timed by TAILB} 0 1420 0 0 0.25 0.25 {}
+T {Write tail, switched on writes only: WT0 = !(ACT & WE_Q), WT1 one delay cell later; WDEN = !WT0 | !WT1 starts with WLEN and ends one delay cell (about twice the row decoder's fall) after CLK low ends ACT; TAILB = !WDEN keeps precharge off until then (R7)} 0 1420 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 0 1500 0 0 {name=xwt0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 1480 0 0 {name=l60 lab=ACT}
 C {lab_pin.sym} -60 1520 0 0 {name=l61 lab=WE_Q}
@@ -131,17 +129,14 @@ C {lab_pin.sym} 60 1500 0 0 {name=l62 lab=WT0}
 C {sky130_stdcells/dlygate4sd3_1.sym} 900 1500 0 0 {name=xwt1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 860 1500 0 0 {name=l63 lab=WT0}
 C {lab_pin.sym} 940 1500 0 0 {name=l64 lab=WT1}
-C {sky130_stdcells/a21oi_2.sym} 1800 1500 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 1460 0 0 {name=l65 lab=WT0}
-C {lab_pin.sym} 1720 1500 0 0 {name=l66 lab=WT1}
-C {lab_pin.sym} 1720 1540 0 0 {name=l66t lab=TM}
-C {lab_pin.sym} 1880 1500 0 0 {name=l67 lab=WDEN}
-T {xwden a21oi_2: WDEN = (!WT0 | !WT1) & !TM: drives four write drivers' enables (4 x 1.26 um, about 8 fF) and 50 um of wire (7.5 fF); TM holds it low in a stress (no write driver). Its series pull-up lifts WDEN 90 ps later than the nand2_2 did at tt (165 ps at ss, scratch read runs), still before the wordline's far end} 1900 1490 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 2700 1500 0 0 {name=xtl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2640 1480 0 0 {name=l68 lab=WT0}
-C {lab_pin.sym} 2640 1520 0 0 {name=l68b lab=WT1}
-C {lab_pin.sym} 2760 1500 0 0 {name=l69 lab=TAILB}
-T {xtl and2_1: TAILB = WT0 & WT1, the tail apart from WDEN, so that it runs in a stress too; static high on a read} 2800 1490 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 1800 1500 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1740 1480 0 0 {name=l65 lab=WT0}
+C {lab_pin.sym} 1740 1520 0 0 {name=l66 lab=WT1}
+C {lab_pin.sym} 1860 1500 0 0 {name=l67 lab=WDEN}
+T {xwden nand2_2: drives four write drivers' enables (4 x 2.52 um, about 16 fF, the strong and the weak enables' NAND2) and 50 um of wire (7.5 fF)} 1900 1490 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2700 1500 0 0 {name=xtl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2660 1500 0 0 {name=l68 lab=WDEN}
+C {lab_pin.sym} 2740 1500 0 0 {name=l69 lab=TAILB}
 T {End: END = TRIP & ((tail over & RWL's far end low & (write | all four SA_done)) | guard): precharge restarts only after RWL's far end is low and every latch has resolved (R7)} 0 1720 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 1800 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1800 0 0 {name=l70 lab=RWL_FAR}
@@ -250,12 +245,9 @@ C {lab_pin.sym} 1820 3330 0 0 {name=l136 lab=VSS}
 C {lab_pin.sym} 1780 3300 0 0 {name=l137 lab=G1}
 C {lab_pin.sym} 1820 3300 0 0 {name=l138 lab=VSS}
 T {MGC 1.0/1.0: gate capacitance on G1 (about 9 fF)} 1860 3280 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21oi_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2620 3260 0 0 {name=l139t lab=TM}
-C {lab_pin.sym} 2620 3300 0 0 {name=l139s lab=WB}
-C {lab_pin.sym} 2620 3340 0 0 {name=l139 lab=G1}
-C {lab_pin.sym} 2780 3300 0 0 {name=l140 lab=GB}
-T {xg2 a21oi_1: GB = !(G1 | TM & WB): the stress window acts through the guard's input of R, a node static on every read and write (TM low), so that the test mode adds no gate to a read's start or end} 2800 3290 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2700 3300 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2660 3300 0 0 {name=l139 lab=G1}
+C {lab_pin.sym} 2740 3300 0 0 {name=l140 lab=GB}
 T {Kill: K = NOR(RBL, WE_Q), a second detector on RBL that ends a read's wordline in the high predecoder (umars_predec, MKS and MKK) one stage after the trip; writes keep their wordline to CLK low} 0 4850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MKPW W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'3.0*0.29'" as="'3.0*0.29'" pd="'2*(3.0+0.29)'" ps="'2*(3.0+0.29)'" nrd="'0.29/3.0'" nrs="'0.29/3.0'" sa=0 sb=0 sd=0}
@@ -283,23 +275,3 @@ C {lab_pin.sym} 1220 5030 0 0 {name=lMKNW_s lab=VSS}
 C {lab_pin.sym} 1180 5000 0 0 {name=lMKNW_g lab=WE_Q}
 C {lab_pin.sym} 1220 5000 0 0 {name=lMKNW_b lab=VSS}
 T {MKNR, MKNW 0.42/0.15: pull-downs at the least width: K falls as RBL is restored, or stays low on a write} 900 5060 0 0 0.2 0.2 {}
-T {Stress window (weak-cell test mode). STS rises about a gate after CLK in a stress cycle and falls with CLK; it moves only in stress cycles, so a read pays nothing for it. GB = !(G1 | TM & !(STS & !STT)) holds R, and so ACT, reset in test mode outside the window, which STS opens and STT, STS three delay cells on, closes. Opened through R, RB, SB and ACT, WLEN rises about 0.7 ns after STS at tt, well after the row mask M settles (M comes from the data flops behind the clock gate, about 0.2 ns after STS, and falls late when the mask narrows). From CLK low, CLK holds the reset as on a write: one wordline pulse a cycle, its width set by the cells, not by CLK} 0 5300 0 0 0.25 0.25 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 5400 0 0 {name=xst1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 5400 0 0 {name=lst1a lab=STS}
-C {lab_pin.sym} 40 5400 0 0 {name=lst1x lab=STD1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 900 5400 0 0 {name=xst2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 860 5400 0 0 {name=lst2a lab=STD1}
-C {lab_pin.sym} 940 5400 0 0 {name=lst2x lab=STD2}
-T {xst1, xst2 clkdlybuf4s50_1: the window's bulk, about 0.4 ns each at tt. None of the timer's cells is a dlygate4sd3_1, whose 0.42/0.5 pfets fall in a model bin that makes it faster at ss than at tt} 1000 5390 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s25_1.sym} 1800 5400 0 0 {name=xst3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 5400 0 0 {name=lst3a lab=STD2}
-C {lab_pin.sym} 1840 5400 0 0 {name=lst3x lab=STT}
-T {xst3 clkdlybuf4s25_1: the window's trim, about 0.2 ns at tt: STS to STT about 0.93 ns holds WLEN high about 0.66 ns. The far end of the 16 wordlines of a full mask then stays above VDD/2 for 0.11 to 0.33 ns at tt and 0.37 to 0.65 ns at ss, 4 rows 0.23 to 0.43 and 0.38 to 0.65 ns (scratch whole-macro runs): their rise is slower and less even than a read's (four NAND3 stacks on one foot, the masked ones through a minimum nfet)} 1900 5390 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 5600 0 0 {name=xstb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 5600 0 0 {name=lstba lab=STT}
-C {lab_pin.sym} 40 5600 0 0 {name=lstbx lab=STTB}
-C {sky130_stdcells/nand2_1.sym} 900 5600 0 0 {name=xsw VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 840 5580 0 0 {name=lswa lab=STS}
-C {lab_pin.sym} 840 5620 0 0 {name=lswb lab=STTB}
-C {lab_pin.sym} 960 5600 0 0 {name=lswy lab=WB}
-T {xstb inv_1, xsw nand2_1: WB, low while the window is open; each drives one gate} 1000 5590 0 0 0.2 0.2 {}

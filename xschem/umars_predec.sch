@@ -6,8 +6,6 @@ S {}
 E {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=A0}
 C {ipin.sym} -600 30 0 0 {name=p2 lab=A1}
-C {ipin.sym} -600 300 0 0 {name=p11 lab=M0}
-C {ipin.sym} -600 330 0 0 {name=p12 lab=M1}
 C {ipin.sym} -600 60 0 0 {name=p3 lab=EN}
 C {opin.sym} -600 90 0 0 {name=p4 lab=P0}
 C {opin.sym} -600 120 0 0 {name=p5 lab=P1}
@@ -19,7 +17,7 @@ C {iopin.sym} -600 240 0 0 {name=p9 lab=VSS}
 T {umars_predec: 2-to-4 predecoder gated by EN (WLEN): Pk high only when EN is high and A1A0 = k, so idle lines are all low (R6)} 0 -300 0 0 0.4 0.4 {}
 T {Each line: a NAND3 of EN and the two address bits (complements from the input inverters), then an inverter onto the predecoded line.} 0 -250 0 0 0.25 0.25 {}
 T {Load of a line: 64 um of metal2 along the decoder (7.5 fF) and four wordline-driver inputs (4 x 2.9 um of gate, about 19 fF): about 26 fF.} 0 -220 0 0 0.25 0.25 {}
-T {The four NAND3 stacks share one EN foot device: only one stack conducts at a time in an access (up to four in a masked stress, whose lines then rise more slowly), and EN then loads WLEN with one nfet and four small pfets, not four of each.} 0 -190 0 0 0.25 0.25 {}
+T {The four NAND3 stacks share one EN foot device: only one stack conducts at a time, and EN then loads WLEN with one nfet and four small pfets, not four of each.} 0 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA0P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=A0B}
@@ -64,7 +62,7 @@ T {MK0PE 1.5/0.15: EN pull-up: lifts NK (about 8 fF) when WLEN falls; on the pat
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MK0PA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 430 0 0 {name=l25 lab=NK0}
-C {lab_pin.sym} 920 370 0 0 {name=l26 lab=NK0SA}
+C {lab_pin.sym} 920 370 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=l27 lab=A0B}
 C {lab_pin.sym} 920 400 0 0 {name=l28 lab=VDD}
 T {MK0PA 0.42/0.15: address pull-up, minimum: it only holds an unselected NK high} 960 380 0 0 0.2 0.2 {}
@@ -72,7 +70,7 @@ T {MK0PB 0.42/0.15 as MK0PA; MK0NB 1.0/0.15 as MK0NA (the stack's other address 
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MK0PB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 430 0 0 {name=l29 lab=NK0}
-C {lab_pin.sym} 1820 370 0 0 {name=l30 lab=NK0SB}
+C {lab_pin.sym} 1820 370 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 1780 400 0 0 {name=l31 lab=A1B}
 C {lab_pin.sym} 1820 400 0 0 {name=l32 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MK0NA W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -111,13 +109,13 @@ C {lab_pin.sym} 20 900 0 0 {name=l52 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=MK1PA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 930 0 0 {name=l53 lab=NK1}
-C {lab_pin.sym} 920 870 0 0 {name=l54 lab=NK1SA}
+C {lab_pin.sym} 920 870 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 880 900 0 0 {name=l55 lab=A0}
 C {lab_pin.sym} 920 900 0 0 {name=l56 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=MK1PB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 930 0 0 {name=l57 lab=NK1}
-C {lab_pin.sym} 1820 870 0 0 {name=l58 lab=NK1SB}
+C {lab_pin.sym} 1820 870 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1780 900 0 0 {name=l59 lab=A1B}
 C {lab_pin.sym} 1820 900 0 0 {name=l60 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MK1NA W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -153,13 +151,13 @@ C {lab_pin.sym} 20 1400 0 0 {name=l80 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MK2PA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1430 0 0 {name=l81 lab=NK2}
-C {lab_pin.sym} 920 1370 0 0 {name=l82 lab=NK2SA}
+C {lab_pin.sym} 920 1370 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 880 1400 0 0 {name=l83 lab=A0B}
 C {lab_pin.sym} 920 1400 0 0 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MK2PB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 1430 0 0 {name=l85 lab=NK2}
-C {lab_pin.sym} 1820 1370 0 0 {name=l86 lab=NK2SB}
+C {lab_pin.sym} 1820 1370 0 0 {name=l86 lab=VDD}
 C {lab_pin.sym} 1780 1400 0 0 {name=l87 lab=A1}
 C {lab_pin.sym} 1820 1400 0 0 {name=l88 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1550 0 0 {name=MK2NA W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -195,13 +193,13 @@ C {lab_pin.sym} 20 1900 0 0 {name=l108 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1900 0 0 {name=MK3PA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1930 0 0 {name=l109 lab=NK3}
-C {lab_pin.sym} 920 1870 0 0 {name=l110 lab=NK3SA}
+C {lab_pin.sym} 920 1870 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 880 1900 0 0 {name=l111 lab=A0}
 C {lab_pin.sym} 920 1900 0 0 {name=l112 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1900 0 0 {name=MK3PB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 1930 0 0 {name=l113 lab=NK3}
-C {lab_pin.sym} 1820 1870 0 0 {name=l114 lab=NK3SB}
+C {lab_pin.sym} 1820 1870 0 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 1780 1900 0 0 {name=l115 lab=A1}
 C {lab_pin.sym} 1820 1900 0 0 {name=l116 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2050 0 0 {name=MK3NA W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -260,103 +258,3 @@ C {lab_pin.sym} 1820 2730 0 0 {name=lMKK3_s lab=VSS}
 C {lab_pin.sym} 1780 2700 0 0 {name=lMKK3_g lab=K}
 C {lab_pin.sym} 1820 2700 0 0 {name=lMKK3_b lab=VSS}
 T {MKK0-3 1.2/0.15: kill pull-downs: K ends a read's line at the trip in one stage (26 fF in about 40 ps), not through EN and the NAND3; with MKS open they fight nothing. Tied off (K at VSS) in the low predecoder.} 900 2800 0 0 0.2 0.2 {}
-T {Row mask (T6): M0 and M1 let A0 and A1 take either value. In each stack the address nfet gets a parallel nfet on its mask bit, and the address pull-up a series pfet on it, at the VDD end so that NK sees no new junction from it; with the mask low they add only the parallel nfets' junctions on the stack nodes. M is static in normal use, so a read pays only that.} 0 3000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3150 0 0 {name=MK0QA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3180 0 0 {name=lMK0QA_d lab=NK0SA}
-C {lab_pin.sym} 20 3120 0 0 {name=lMK0QA_s lab=VDD}
-C {lab_pin.sym} -20 3150 0 0 {name=lMK0QA_g lab=M0}
-C {lab_pin.sym} 20 3150 0 0 {name=lMK0QA_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3150 0 0 {name=MK0QB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 3180 0 0 {name=lMK0QB_d lab=NK0SB}
-C {lab_pin.sym} 320 3120 0 0 {name=lMK0QB_s lab=VDD}
-C {lab_pin.sym} 280 3150 0 0 {name=lMK0QB_g lab=M1}
-C {lab_pin.sym} 320 3150 0 0 {name=lMK0QB_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3150 0 0 {name=MK0MA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 3120 0 0 {name=lMK0MA_d lab=NK0}
-C {lab_pin.sym} 620 3180 0 0 {name=lMK0MA_s lab=NK0A}
-C {lab_pin.sym} 580 3150 0 0 {name=lMK0MA_g lab=M0}
-C {lab_pin.sym} 620 3150 0 0 {name=lMK0MA_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3150 0 0 {name=MK0MB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 3120 0 0 {name=lMK0MB_d lab=NK0A}
-C {lab_pin.sym} 920 3180 0 0 {name=lMK0MB_s lab=FOOT}
-C {lab_pin.sym} 880 3150 0 0 {name=lMK0MB_g lab=M1}
-C {lab_pin.sym} 920 3150 0 0 {name=lMK0MB_b lab=VSS}
-T {MK0QA, MK0QB 0.42/0.15: mask pull-ups in series with the address pull-ups, minimum: they only hold an unselected NK high} 1200 3130 0 0 0.2 0.2 {}
-T {MK0MA, MK0MB 0.42/0.15: mask nfets beside the address nfets, minimum: in a stress a masked stack pulls NK down through MFN, which then serves up to four stacks; with the mask low only their junctions load NK, NK0A and FOOT} 1200 3160 0 0 0.2 0.2 {}
-T {Lines 1-3 (MK1Q*, MK1M*, ... MK3M*) repeat line 0's mask devices and reasons} 1200 3190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3450 0 0 {name=MK1QA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3480 0 0 {name=lMK1QA_d lab=NK1SA}
-C {lab_pin.sym} 20 3420 0 0 {name=lMK1QA_s lab=VDD}
-C {lab_pin.sym} -20 3450 0 0 {name=lMK1QA_g lab=M0}
-C {lab_pin.sym} 20 3450 0 0 {name=lMK1QA_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3450 0 0 {name=MK1QB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 3480 0 0 {name=lMK1QB_d lab=NK1SB}
-C {lab_pin.sym} 320 3420 0 0 {name=lMK1QB_s lab=VDD}
-C {lab_pin.sym} 280 3450 0 0 {name=lMK1QB_g lab=M1}
-C {lab_pin.sym} 320 3450 0 0 {name=lMK1QB_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3450 0 0 {name=MK1MA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 3420 0 0 {name=lMK1MA_d lab=NK1}
-C {lab_pin.sym} 620 3480 0 0 {name=lMK1MA_s lab=NK1A}
-C {lab_pin.sym} 580 3450 0 0 {name=lMK1MA_g lab=M0}
-C {lab_pin.sym} 620 3450 0 0 {name=lMK1MA_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3450 0 0 {name=MK1MB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 3420 0 0 {name=lMK1MB_d lab=NK1A}
-C {lab_pin.sym} 920 3480 0 0 {name=lMK1MB_s lab=FOOT}
-C {lab_pin.sym} 880 3450 0 0 {name=lMK1MB_g lab=M1}
-C {lab_pin.sym} 920 3450 0 0 {name=lMK1MB_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3750 0 0 {name=MK2QA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3780 0 0 {name=lMK2QA_d lab=NK2SA}
-C {lab_pin.sym} 20 3720 0 0 {name=lMK2QA_s lab=VDD}
-C {lab_pin.sym} -20 3750 0 0 {name=lMK2QA_g lab=M0}
-C {lab_pin.sym} 20 3750 0 0 {name=lMK2QA_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3750 0 0 {name=MK2QB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 3780 0 0 {name=lMK2QB_d lab=NK2SB}
-C {lab_pin.sym} 320 3720 0 0 {name=lMK2QB_s lab=VDD}
-C {lab_pin.sym} 280 3750 0 0 {name=lMK2QB_g lab=M1}
-C {lab_pin.sym} 320 3750 0 0 {name=lMK2QB_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3750 0 0 {name=MK2MA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 3720 0 0 {name=lMK2MA_d lab=NK2}
-C {lab_pin.sym} 620 3780 0 0 {name=lMK2MA_s lab=NK2A}
-C {lab_pin.sym} 580 3750 0 0 {name=lMK2MA_g lab=M0}
-C {lab_pin.sym} 620 3750 0 0 {name=lMK2MA_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3750 0 0 {name=MK2MB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 3720 0 0 {name=lMK2MB_d lab=NK2A}
-C {lab_pin.sym} 920 3780 0 0 {name=lMK2MB_s lab=FOOT}
-C {lab_pin.sym} 880 3750 0 0 {name=lMK2MB_g lab=M1}
-C {lab_pin.sym} 920 3750 0 0 {name=lMK2MB_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4050 0 0 {name=MK3QA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 4080 0 0 {name=lMK3QA_d lab=NK3SA}
-C {lab_pin.sym} 20 4020 0 0 {name=lMK3QA_s lab=VDD}
-C {lab_pin.sym} -20 4050 0 0 {name=lMK3QA_g lab=M0}
-C {lab_pin.sym} 20 4050 0 0 {name=lMK3QA_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 4050 0 0 {name=MK3QB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 4080 0 0 {name=lMK3QB_d lab=NK3SB}
-C {lab_pin.sym} 320 4020 0 0 {name=lMK3QB_s lab=VDD}
-C {lab_pin.sym} 280 4050 0 0 {name=lMK3QB_g lab=M1}
-C {lab_pin.sym} 320 4050 0 0 {name=lMK3QB_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 4050 0 0 {name=MK3MA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 4020 0 0 {name=lMK3MA_d lab=NK3}
-C {lab_pin.sym} 620 4080 0 0 {name=lMK3MA_s lab=NK3A}
-C {lab_pin.sym} 580 4050 0 0 {name=lMK3MA_g lab=M0}
-C {lab_pin.sym} 620 4050 0 0 {name=lMK3MA_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 4050 0 0 {name=MK3MB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 4020 0 0 {name=lMK3MB_d lab=NK3A}
-C {lab_pin.sym} 920 4080 0 0 {name=lMK3MB_s lab=FOOT}
-C {lab_pin.sym} 880 4050 0 0 {name=lMK3MB_g lab=M1}
-C {lab_pin.sym} 920 4050 0 0 {name=lMK3MB_b lab=VSS}
