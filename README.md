@@ -20,15 +20,16 @@ a half-SNM weak cell, which the mode is built for and does not achieve yet.
 ## Block diagram
 
 ```
-             A[5:0] D[3:0] WE CS TM CLK
-                  |    |    |  |  |  |
-             +----v----v----v--v--v--v-+
-             | umars_io (logic, SV):    |--- AR[3:0], M[3:0] -----+  (M: row mask)
-             | input flops, col decode  |--- SEL[3:0], SEL_B[3:0] |--------+
-             +--+-----------------+-----+--- DQ[3:0] --+          |        |
-                | CLK, WE_Q, CS_Q, STS, TM             |          |        |
-      +---------v-------+ WLEN, K +--------v------+    |          |        |
-      | umars_ctrl      |-------->| umars_rowdec  |    |          |        |
+             A[5:0] D[3:0] WE CS TM TS[2:0] CLK
+                  |    |    |  |  |   |      |
+             +----v----v----v--v--v---v------v-+
+             | umars_io (logic, SV): input     |--- AR[3:0] to umars_rowdec
+             | flops, col decode; D, TM and    |--- SEL[3:0], SEL_B[3:0] to the slices
+             | the step in write-gated flops   |--- DQ[3:0], TM_Q, TW[7:0] to umars_wdrv
+             +--+------------------------------+
+                | CLK, WE_Q, CS_Q
+      +---------v-------+ WLEN, K +---------------+
+      | umars_ctrl      |-------->| umars_rowdec  |
       | self-timed      |         | predec + 16   |===WL[15:0]==>+--------v------+
       | control         |<--RBL---| WL drivers    |--RWL--+      |  umars_array  |
       +--+---+---+---+--+         +---------------+       |      |  16 x 16 cells|
@@ -38,13 +39,15 @@ a half-SNM weak cell, which the mode is built for and does not achieve yet.
          |   +---------- WDEN ---+   +------>| dummy column, |   | umars_slice |<-- SEL
          |                       |           | 4 replica cell|   | 4x precharge|
          |                  +----v-----+     +---------------+   | 4:1 TG mux  |
-         |                  |umars_wdrv|<------ DL/DLB ----------| sense amp   |--> Q[i]
-         |                  +----------+  (one per slice)        | + out drive |
+         |  DQ, TM_Q, TW -->|umars_wdrv|<------ DL/DLB ----------| sense amp   |--> Q[i]
+         |                  +----------+  (one per slice: strong | + out drive |
+         |                   pull-down, or with TM_Q a weak      |             |
+         |                   ladder step and a PMOS holder)      |             |
          +<----------------------- SA_done[3:0], RWL_FAR --------+-------------+
 ```
 
-Ports of `umars_top` (spice/umars_top.spice): CLK, CS, WE, TM, A[5:0], D[3:0] in; Q[3:0] out,
-each into 20 fF; the supply in five pins, one a group of the energy table (VDD_IO, VDD_CTL,
+Ports of `umars_top` (spice/umars_top.spice): CLK, CS, WE, TM, TS[2:0], A[5:0], D[3:0] in;
+Q[3:0] out, each into 20 fF; the supply in five pins, one a group of the energy table (VDD_IO, VDD_CTL,
 VDD_DEC, VDD_ARR, VDD_SL), that the chip ties to one 1.62-1.98 V supply, and VSS. Bit i
 of a word is in slice i, column 4i + A[1:0], row A[5:2]. Inputs are sampled at the CLK
 rise; the stock flow times them arriving up to 2.0 ns after the previous rise and held
@@ -52,22 +55,22 @@ rise; the stock flow times them arriving up to 2.0 ns after the previous rise an
 with CLK low the control turns precharge on by itself (shown at every corner from the two
 stuck states that the power-up bench forces). The start sequence, which the reset test
 holds to: power up with CLK and CS low; one CLK rise with CS, WE and A known (an idle cycle
-will do), after which CS, WE and A are known at every rise; a write, after which DQ is
-known; a read only of a word written since power-up, after which Q is known. K is the
-kill line: a second detector on the replica bitline pulls the high predecoder's lines low,
-so that a read's wordline ends two stages after the trip.
+will do), after which CS, WE and A are known at every rise; a write, after which DQ, TM_Q
+and the step are known; a read only of a word written since power-up, after which Q is
+known. K is the kill line: a second detector on the replica bitline pulls the high
+predecoder's lines low, so that a read's wordline ends two stages after the trip.
 
-**Weak-cell test mode.** TM is a static pin, changed only in idle cycles and held low in
-normal use. With TM high, a cycle with CS high is a stress cycle: D[3:0] is a row mask (bit
-i set lets A[2+i] take either value, so 1, 2, 4, 8 or 16 rows at once), WE is ignored, Q
-holds, every column select is off, and no write driver, sense amplifier, replica wordline or
-kill acts. Precharge goes off, the selected wordlines rise together for an internally timed
-window and fall, then the bitlines are restored as after a write. In each column the
-majority of the stressed cells pull one bitline down, and the minority cells, whose high
-node faces that line, are stressed as by a weak write: the ratio k of majority cells sets
-the stress level. Read back with ordinary reads, a cell that changed is weak. The bitlines
-are not shorted: the datasheet's test-mode section shows why (the ratio acts only on
-floating, unshorted lines), and gives the use and each corner's setting.
+**Weak-cell test mode.** TM and TS[2:0] are sampled with D at the CLK rise of a write, by
+the data flops whose clock runs only in writes, so reads and idle cycles ignore them and a
+read costs nothing more. A write with TM = 1 is a weak write: the control runs it as any
+write, and only the write drivers differ: the strong pull-down stays off, one step of an
+eight-step ladder of long-channel NMOS (TS = 0 the weakest, L 2.31 um; 7 the strongest,
+L 0.57 um) pulls DL or DLB by D's bit through one series NMOS, and a PMOS holds the other data
+line at VDD. The selected cell then faces a bitline pulled by the step against its own
+pull-up: a good cell keeps its value, a weak cell (one whose noise margin a defect or
+mismatch has cut) takes the written value, and ordinary reads find it. The datasheet's
+test-mode section gives the use, the analysis of the bitline's level against the step,
+and the step for each test condition.
 
 ![the drawn slice](docs/umars_slice.png)
 
@@ -197,7 +200,7 @@ drives X where the read's margin is below zero (docs/model.md).
 
 | path | what |
 |---|---|
-| xschem/ | leaf cells as schematics: bitcell, replica cell, predecoder, wordline driver, precharge, column mux, sense amplifier, write driver, control |
+| xschem/ | leaf cells as schematics: bitcell, replica cell, predecoder, wordline driver, precharge, column mux, sense amplifier, write driver with the weak-write ladder, control |
 | spice/ | the levels above, hand-written: row decoder, replica, slice, top |
 | rtl/ | umars_io in SystemVerilog; umars_model.sv, the timed model; params/, its fitted parameter files (generated by `make model-params`) |
 | synth/, flow/ | the project's own Yosys script (kept to compare); the stock flow's configuration, constraints and script for umars_io, and its figures' reader |
