@@ -103,7 +103,7 @@ cell is modelled as a resistor R_weak between its two storage nodes.
 
 **Use.** Write a background into the words with ordinary writes. Then write the complement
 into each word with TM = 1 and TS[2:0] the step (CS = 1, WE = 1, D the complement, CLK high
-60% of the period): that write is a weak write. Read the words back with ordinary
+20 ns or more in that cycle): that write is a weak write. Read the words back with ordinary
 reads (TM and TS act only on writes; reads ignore them). A bit that took the complement is
 weak; a good cell keeps the background. Then the same with the complement as background,
 so that every cell is tried holding 0 and holding 1.
@@ -113,8 +113,8 @@ clock runs only in writes, so a read costs nothing more and a pin left floating 
 first write cannot make a weak write. With TM = 1 a write runs as any write (wordline from
 WLEN until after the CLK fall, precharge off, one column selected); only the write driver of
 each slice differs: its strong pull-down stays off, one step of an eight-step ladder of
-long-channel NMOS (TS = 0 the weakest, L 2.31 um; TS = 7 the strongest, L 0.57 um; all W
-0.42 um, about 1.22 apart) pulls DL (D = 0) or DLB (D = 1) through one series NMOS, and a
+long-channel NMOS (TS = 0 the weakest, L 7.9 um; TS = 7 the strongest, L 0.75 um; all W
+0.42 um, 1.4 apart) pulls DL (D = 0) or DLB (D = 1) through one series NMOS, and a
 PMOS holds the other data line at VDD. Through the mux, the selected cell's high node
 faces a bitline pulled by the step against the cell's own pull-up and access device. A
 weak write with TM = 0 is impossible by construction: the ladder's series devices are
@@ -160,10 +160,27 @@ half-SNM weak cell and hold a good one:
 | sf | 1.47-1.85 | 1.85-2.52 | 3.7 and over |
 | fs | 0.74-1.17 | 0.93-1.59 | 1.17-4.3 |
 
-A few hundred ps of window move a band by under a tenth in L, less than the steps' 1.22, so
-each corner has a step inside its band; a weak write is therefore specified with CLK high
-60% of the period, and the steps by test condition below come from the stress bench on the
-whole macro at that duty.
+A nanosecond of window moves a band by about a third in L, so the outcome at 100 MHz would
+hang on CLK's duty and on the wordline's time against WDEN. A weak write is therefore
+specified with CLK high for 20 ns or more in its own cycle (a 25 MHz test clock in the
+weak-write cycles; reads and other writes as usual), which lets the line settle: with the
+wordline up 19 ns the bands are those of 40 ns but at their edges. The ladder's steps are
+spaced for the settled bands. The one-column check with the driver itself and the
+wordline up 19 ns, each step marked detect (flips the half-SNM weak cell and holds a good
+one), hold (holds both) or write-good (writes the good cell), with the good cell's settled
+line level in mV:
+
+| step (L, um) | 0 (7.9) | 1 (5.65) | 2 (4.03) | 3 (2.88) | 4 (2.06) | 5 (1.47) | 6 (1.05) | 7 (0.75) |
+|---|---|---|---|---|---|---|---|---|
+| tt | hold 732 | hold 683 | detect 628 | detect 568 | detect 504 | write-good | write-good | write-good |
+| ss | detect 549 | detect 510 | write-good | write-good | write-good | write-good | write-good | write-good |
+| ff | hold 946 | hold 885 | hold 816 | hold 737 | hold 655 | hold 567 | detect 481 | detect 413 |
+| sf | detect 724 | detect 675 | detect 622 | write-good | write-good | write-good | write-good | write-good |
+| fs | hold 538 | hold 500 | detect 462 | detect 421 | detect 379 | detect 339 | write-good | write-good |
+
+Each level lies between the good cell's trip and the weak cell's in the trips' table where
+the step detects. The steps by test condition (a tester sets supply and temperature, not
+process), and the stress bench's confirmation on the whole macro, are below.
 
 ## Timing
 

@@ -346,7 +346,9 @@ that showed them; all are schematic (no layout is drawn yet).
     1.85-2.52, 3.7 and over; fs 0.74-1.17, 0.93-1.59, 1.17-4.3. The line falls from VDD on a
     current of a few tens of uA and the cell then flips slowly near its trip, so a window
     a nanosecond longer moves the band by about a third in L (at ss and sf far more), and a
-    few hundred ps by under a tenth. Not a fault of the ladder: the outcome is a function
-    of the step and of CLK's high time, and both are part of the test condition. The steps
-    (L 0.57 to 2.31 um, about 1.22 apart) put at least one step inside the band at every
-    corner for a fixed window, and the stress bench runs the weak writes at 60% duty.
+    few hundred ps by under a tenth. Fix: a weak write is given CLK high for 20 ns or more
+    (a test clock of 25 MHz or less in the weak-write cycles; every other cycle as before),
+    long enough for the line to settle (with the wordline up 19 ns the bands agree with
+    40 ns but at the bands' edges), and the ladder re-spaced for the settled bands: eight
+    steps from L 7.9 to 0.75 um, 1.4 apart, which put two or more steps inside every
+    corner's band (19 ns, the driver itself: tt steps 2-4, ss 0-1, ff 6-7, sf 0-2, fs 2-5).
