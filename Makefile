@@ -149,12 +149,13 @@ datasheet:
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --slice-run $(DATASHEET_SLICE_RUN) \
 	  --optional "$(DATASHEET_OPTIONAL)" $(DATASHEET_ARGS)
 
-# The weak-cell stress sweep, outside CI: the detection threshold (R_weak and the read SNM
-# that it leaves) against the ratio k and the rows n at every corner, by the stress bench's
-# sweep mode (ten whole-macro runs of about a minute a corner: the five corners took 60
-# minutes with SWEEP_JOBS=1), written to docs/stress_sweep.md. SWEEP_JOBS corners at once,
-# each one simulation at a time.
+# The weak-write sweep, outside CI: at every corner each of the ladder's eight steps marked
+# detect, hold or write-good, its detection threshold (R_weak by bisection, and the read SNM
+# that it leaves), the 40 seeds' share written and margin, and the table by test condition,
+# from the one-column bench's sweep mode (benches/weak_column.py with WEAK_SWEEP set); written
+# to docs/weak_sweep.md. SWEEP_JOBS corners at once, each one simulation at a time (about 25
+# CPU-minutes a corner).
 SWEEP_JOBS ?= 2
 .PHONY: sweep
 sweep: all
-	$(PYTHON) tools/stress_sweep.py --jobs $(SWEEP_JOBS) --out build/sweep --doc docs/stress_sweep.md
+	$(PYTHON) tools/weak_sweep.py --jobs $(SWEEP_JOBS) --out build/sweep --doc docs/weak_sweep.md

@@ -1,37 +1,34 @@
 #!/usr/bin/env python3
-"""Weak-cell stress bench: the test mode's stress cycle on the whole macro, with two weak cells.
+"""UMARS weak-write bench: the weak-cell test mode on the whole macro, with two weak cells.
 
     python3 benches/stress.py      (signoff's command bench: SIGNOFF_DIR, _HEADER, _NETLIST,
-                                    _VDD, _TEMP and _CORNER set)
+                                    _VDD and _CORNER set; SIGNOFF_WDEN_LATE=1 for the U5 run)
 
-The bench copies the array's netlist and puts R_weak (r_weak of benches/snm.sp, which leaves
-a cell half its read SNM at tt) between the storage nodes of two cells in different rows
-and columns; nothing in the product switches it. The background is set by initial
-conditions on every cell's storage nodes. The corner's setting (SETTINGS) gives n, the rows
-of one stress (the row mask on the low row bits, so a group is n rows in a row), and k, the
-cells of each column in a group that hold the majority value: the first k rows of every
-group hold it, the rest the minority value. The majority value is 0 in even columns and 1
-in odd ones, so the two weak cells, both in minority rows, store opposite values.
+The bench copies the sign-off's netlist and puts R_weak (r_weak of benches/snm.sp) between
+the storage nodes of two cells, WEAK: A holds 1 and B holds 0 in the checkerboard
+background, in different slices, rows and selects; nothing in the product switches it. Every
+cell's background is set by initial conditions. One run: a weak write (TM = 1, TS = the
+corner's step of benches/weak_column.py, D the complement of the word) to A's word, then to
+B's; an idle cycle with TM low, at whose end every cell is read from its nodes; ordinary
+reads of the two words.
 
-One ngspice run holds the background, a second its complement: an idle cycle in which TM
-rises, one stress cycle for each group that holds a weak cell (WE high, D the row mask), an
-idle cycle in which TM falls, then ordinary reads of the weak cells' words. Every cell's
-state is read from its nodes at the end of that idle cycle.
+With SIGNOFF_WDEN_LATE=1 the copy of umars_top also feeds the four write drivers' WDEN
+through R_LATE and C_LATE (the control's own WDEN node is untouched), so the weak write
+starts about 300 ps later against the wordline (review U5).
 
 Figures:
-  weak_detected    weak cells detected in both runs: flipped at their nodes and read back
-                   flipped through the macro (2 is every one)
-  good_flipped     other cells flipped at their nodes, summed over both runs
-  good_read_wrong  other bits of the weak cells' words read wrong, over both runs
-  pair_low_mv      lowest level of the line that a weak cell's column's majority pulls, in
-                   the stresses of its group, over both runs
-  pair_high_mv     the same for the other line of that pair (the minority's)
-  stress_wl_on_ps  longest far-end on-time (above VDD/2) of a wordline in a stress cycle
-  stress_rows      fewest wordlines that rose in a stress cycle
-  stress_rows_wrong  wordlines that rose in a stress outside its group, or did not rise in it
-  stress_n, stress_k, stress_groups  the setting: rows a stress, majority cells of a column,
-                   stress cycles a run
-  r_weak_kohm      R_weak
+  weak_detected     weak cells flipped at their nodes and read back flipped (2 is both)
+  weak_flipped      weak cells flipped at their nodes
+  good_flipped      cells without R_weak flipped at their nodes, anywhere in the array
+  good_flipped_words  of those, the six good cells of the two weak-written words
+  read_wrong        bits of the two words whose Q differs from the cell's own state
+  level_mv          the weak-written line's settled level (at the wordline's fall), highest
+                    over the six good cells' columns of those words
+  level_least_mv    the same, lowest
+  held_least_mv     the held line's lowest level while the wordline is up, over those columns
+  wden_after_wl_ps  WDEN at the drivers at VDD/2 less the wordline's far end at VDD/2, weak
+                    writes, least (negative: WDEN first)
+  step, r_weak_kohm the setting
 """
 
 import argparse
@@ -49,57 +46,62 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import gen_stimuli  # noqa: E402
+import gen_stimuli  # noqa: E402  (its pwl and source impedance)
 import schedule  # noqa: E402
 import umars_meas as m  # noqa: E402
 from umars_meas import MeasError  # noqa: E402
 from model_fit import subckts  # noqa: E402  (the netlist reader the model bench uses)
+import weak_column  # noqa: E402  (the step of each corner)
 
 ROWS = COLS = 16
-SIM_TIMEOUT = 1800    # s, for any one ngspice run
-DUTY = 0.6            # CLK high in every cycle: a stress's wordlines must end well before its fall
-STATE_BEFORE = 0.5e-9  # s: the cells' states are read this long before the first read's CLK rise
+SIM_TIMEOUT = 1800     # s, for the run
+DUTY = 0.6             # CLK high: the longest write window at 100 MHz
+STATE_BEFORE = 0.5e-9  # s: the cells are read this long before the first read's CLK rise
+LEVEL_BEFORE = 50e-12  # s: the settled level is taken this long before the wordline falls
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROJECT_SPICE = ("build/xschem/*.spice", "build/spice/umars_array.spice", "spice/umars_rowdec.spice",
                  "spice/umars_replica.spice", "spice/umars_slice.spice", "build/spice/umars_io.spice",
                  "spice/umars_top.spice")
-# the weak cells' columns: one even (majority 0, the weak cell stores 1) and one odd, in
-# different slices and selects
-COL_A, COL_B = 6, 9
+TOP_PORTS = ("CLK CS WE TM TS0 TS1 TS2 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 "
+             "VDD_IO VDD_CTL VDD_DEC VDD_ARR VDD_SL VSS").split()
+# the weak cells (row, column): slices 1 and 2, selects 2 and 0, rows 5 and 10; the
+# checkerboard stores 1 in A and 0 in B, so one weak write pulls a BL and the other a BLB
+WEAK = ((5, 6), (10, 8))
+R_LATE, C_LATE = 10e3, 40e-15   # the U5 run's delay of WDEN to the drivers: about 300 ps
 
 
-@dataclass(frozen=True)
-class Setting:
-    n: int      # rows a stress: 1, 2, 4, 8 or 16
-    k: int      # cells of each column in a group that hold the majority value
-
-    def check(self):
-        if self.n not in (1, 2, 4, 8, 16):
-            raise MeasError(f"a stress selects 1, 2, 4, 8 or 16 rows, not {self.n}")
-        if not (self.n / 2 <= self.k < self.n):
-            raise MeasError(f"k = {self.k} of n = {self.n}: the majority needs at least half and leaves a minority")
-        return self
-
-    @property
-    def mask(self):
-        """D[3:0] in a stress cycle: bit i set lets row bit i (A[2+i]) take either value."""
-        return self.n - 1
+def background(row, col):
+    """The checkerboard: 1 where row + column is odd. A word's four bits share a value."""
+    return (row + col) & 1
 
 
-# The setting at each corner: the strongest stress that flipped no good cell in this bench's
-# runs on the macro and in the sweep: n = 8, k = 7, but at ss, where the wordlines are up
-# about 0.9 ns, n = 4, k = 3 (n = 8, k = 7 flipped every minority cell of both groups; n = 2,
-# k = 1 flipped no weak cell). The thresholds against n and k are in docs/stress_sweep.md.
-SETTINGS = {"tt": Setting(8, 7), "ss": Setting(4, 3), "ff": Setting(8, 7), "sf": Setting(8, 7),
-            "fs": Setting(8, 7)}
+def word(row, col):
+    """(address, bit) of a cell: bit i of a word is in column 4i + A[1:0], row A[5:2]."""
+    return (row << 2) | (col & 3), col >> 2
+
+
+def word_cells(row, col):
+    """The four cells of the cell's word."""
+    return [(row, 4 * bit + (col & 3)) for bit in range(schedule.BITS)]
+
+
+def check_weak(weak):
+    """The weak cells must differ in slice, row and select and store opposite values."""
+    (ra, ca), (rb, cb) = weak
+    if ra == rb or ca >> 2 == cb >> 2 or ca & 3 == cb & 3:
+        raise MeasError(f"the weak cells {weak} share a row, a slice or a select")
+    if background(ra, ca) == background(rb, cb):
+        raise MeasError(f"the weak cells {weak} store the same value")
+    return weak
 
 
 @dataclass(frozen=True)
 class Cycle:
-    op: str             # "N" idle, "S" stress, "R" read
+    op: str             # "W" weak write (TM = 1), "N" idle, "R" read
     addr: int = 0
-    data: int = 0       # D in a stress (the row mask); the expected Q of a read
+    data: int = 0       # D in a weak write; the expected Q of a read (unused by the stimuli)
     tm: int = 0
+    ts: int = 0
     duty: float = DUTY
 
     @property
@@ -108,82 +110,50 @@ class Cycle:
 
     @property
     def we(self):
-        return 0 if self.op == "R" else 1
+        return 1 if self.op == "W" else 0
 
 
-# ---------------------------------------------------------------- the background
-
-def background(setting, row, col):
-    """The value that cell (row, col) holds in the background (Q high = 1)."""
-    minority = row % setting.n >= setting.k
-    return int(minority) ^ (col & 1)
-
-
-def weak_cells(setting):
-    """[(row, col)] of the two weak cells: minority rows of the first group (the second
-    group's where the first has one minority row), columns COL_A and COL_B."""
-    setting.check()
-    row_a = setting.k
-    row_b = setting.k + 1 if setting.n - setting.k >= 2 else setting.n + setting.k
-    if row_b >= ROWS:
-        raise MeasError(f"n = {setting.n}, k = {setting.k} leaves no second minority row for the weak cell B")
-    return [(row_a, COL_A), (row_b, COL_B)]
-
-
-def groups(setting, cells):
-    """The first rows of the groups of n rows that hold the cells, in order."""
-    return sorted({(row // setting.n) * setting.n for row, _ in cells})
-
-
-def word(row, col):
-    """(address, bit) of a cell: bit i of a word is in column 4i + A[1:0], row A[5:2]."""
-    return (row << 2) | (col & 3), col >> 2
-
-
-def cycles(setting, cells, values):
-    """The run's cycles: TM up in an idle cycle, a stress a group, TM down in an idle cycle,
-    then a read of each weak cell's word, expecting that cell flipped. values[(r, c)] is the
-    run's stored data."""
-    out = [Cycle("N", tm=0)]
-    out += [Cycle("S", addr=first << 2, data=setting.mask, tm=1) for first in groups(setting, cells)]
-    out += [Cycle("N", tm=1)]
-    for row, col in cells:
+def cycles(step, weak):
+    """A weak write to each weak cell's word (D the complement of its background word), an
+    idle cycle with TM low, a read of each word."""
+    out = []
+    for row, col in weak:
         addr, _ = word(row, col)
-        expect = 0
-        for bit in range(schedule.BITS):
-            c = 4 * bit + (addr & 3)
-            value = values[(row, c)] ^ (1 if (row, c) in cells else 0)
-            expect |= value << bit
-        out.append(Cycle("R", addr=addr, data=expect))
+        complement = sum((1 - background(r, c)) << (c >> 2) for r, c in word_cells(row, col))
+        out.append(Cycle("W", addr, complement, tm=1, ts=step))
+    out.append(Cycle("N", 0, 0, tm=0))
+    out += [Cycle("R", word(row, col)[0]) for row, col in weak]
     return out
 
 
 def levels(cyc):
-    """{pin: [(time, level)]}, inputs changing at schedule.INPUT_AT of the cycle before, as
-    gen_stimuli.levels; TM too, so that it changes only within an idle cycle."""
-    pins = {p: [(0.0, 0)] for p in ("CLK", "CS", "WE", "TM")}
+    """{pin: [(time, level)]}: inputs change at schedule.INPUT_AT of the cycle before, as
+    benches/gen_stimuli.py; TM and TS change only into an idle cycle or the first."""
+    pins = {p: [(0.0, 0)] for p in ("CLK", "CS", "WE", "TM", "TS0", "TS1", "TS2")}
     pins |= {f"A{b}": [(0.0, 0)] for b in range(6)} | {f"D{b}": [(0.0, 0)] for b in range(4)}
     setup = schedule.cycle_start(0) - (1 - schedule.INPUT_AT) * schedule.PERIOD
     for index, c in enumerate(cyc):
-        if index and c.tm != cyc[index - 1].tm and cyc[index - 1].op != "N":
-            raise MeasError(f"cycle {index}: TM changes after a cycle that is not idle")
+        if not 0 <= c.ts <= 7:
+            raise MeasError(f"cycle {index}: TS = {c.ts} is not a step 0..7")
+        if index and (c.tm, c.ts) != (cyc[index - 1].tm, cyc[index - 1].ts) and "N" not in (c.op, cyc[index - 1].op):
+            raise MeasError(f"cycle {index}: TM or TS changes between two accesses")
         start = schedule.cycle_start(index)
         change = setup if index == 0 else schedule.cycle_start(index - 1) + schedule.INPUT_AT * schedule.PERIOD
         pins["CLK"] += [(start, 1), (start + c.duty * schedule.PERIOD, 0)]
-        pins["CS"].append((change, c.cs))
-        pins["WE"].append((change, c.we))
-        pins["TM"].append((change, c.tm))
+        for pin, value in (("CS", c.cs), ("WE", c.we), ("TM", c.tm)):
+            pins[pin].append((change, value))
+        for b in range(3):
+            pins[f"TS{b}"].append((change, (c.ts >> b) & 1))
         for b in range(6):
             pins[f"A{b}"].append((change, (c.addr >> b) & 1))
-        data = c.data if c.op == "S" else 0
+        data = c.data if c.op == "W" else 0
         for b in range(4):
             pins[f"D{b}"].append((change, (data >> b) & 1))
     return pins
 
 
 def stim_text(cyc):
-    lines = [f"* written by benches/stress.py: {len(cyc)} cycles",
-             f".param tstop={schedule.end_time(cyc):.4e}"]
+    lines = [f"* written by benches/stress.py: {len(cyc)} cycles", f".param tstop={schedule.end_time(cyc):.4e}"]
     for pin, points in levels(cyc).items():
         node = pin.lower()
         words = gen_stimuli.pwl(points)
@@ -195,18 +165,6 @@ def stim_text(cyc):
 
 
 # ---------------------------------------------------------------- netlists
-
-def r_weak(snm_deck_text):
-    """R_weak in ohms, from the snm bench's '.param r_weak=VALUE'."""
-    found = re.findall(r"^\.param\s+r_weak\s*=\s*([0-9.]+)(k|meg)?\s*$", snm_deck_text, flags=re.M | re.I)
-    if len(found) != 1:
-        raise MeasError("benches/snm.sp has no single line '.param r_weak=VALUE' (ohms, k or meg)")
-    value, unit = found[0]
-    value = float(value) * {"": 1, "k": 1e3, "meg": 1e6}[unit.lower()]
-    if not 1e3 <= value <= 1e9:
-        raise MeasError(f"R_weak of {value:g} ohm is out of any sense")
-    return value
-
 
 def weak_array(body, weak):
     """umars_array's text with a resistor between Q and QB of each weak cell {(row, col): ohms}."""
@@ -222,9 +180,34 @@ def weak_array(body, weak):
                      + [lines[-1]]) + "\n"
 
 
-def library(netlist_path, pdk_root, weak):
+def late_top(body, ohms, farads):
+    """umars_top's text with the write drivers' WDEN behind a resistor and a load (U5 run)."""
+    lines = re.sub(r"\n\+", " ", body.rstrip("\n")).split("\n")
+    moved = 0
+    for k, line in enumerate(lines):
+        words = line.split()
+        if words and words[-1].lower() == "umars_wdrv" and words[0].lower().startswith("x"):
+            if words.count("WDEN") != 1:
+                raise MeasError(f"a write driver of umars_top has WDEN {words.count('WDEN')} times: {line[:60]}")
+            lines[k] = " ".join("WDEN_LATE" if w == "WDEN" else w for w in words)
+            moved += 1
+    if moved != 4 or not lines[-1].lower().startswith(".ends"):
+        raise MeasError(f"umars_top has {moved} write drivers, not four, or no .ends last")
+    return "\n".join(lines[:-1] + ["* benches/stress.py: the drivers' WDEN late (review U5)",
+                                   f"rlate WDEN WDEN_LATE {ohms:.6g}", f"clate WDEN_LATE VSS {farads:.6g}",
+                                   lines[-1]]) + "\n"
+
+
+def check_ports(body):
+    words = re.sub(r"\n\+", " ", body).split("\n")[0].split()
+    if [w.upper() for w in words[2:]] != TOP_PORTS:
+        raise MeasError(f"umars_top's ports are {' '.join(words[2:])}, not {' '.join(TOP_PORTS)}")
+
+
+def library(netlist_path, pdk_root, weak, late):
     """One SPICE text: the sign-off netlist's cells, the project's blocks that it does not
-    hold (the array with the weak cells), and the kit cells that they use."""
+    hold (the array with the weak cells, the top, with WDEN late if asked), and the kit
+    cells that they use."""
     given = subckts(Path(netlist_path).read_text())
     own = {}
     for pattern in PROJECT_SPICE:
@@ -235,13 +218,15 @@ def library(netlist_path, pdk_root, weak):
             for name, body in subckts(Path(path).read_text()).items():
                 if name not in given and name not in own:
                     own[name] = body
-    for name in ("umars_top", "umars_array", "umars_bitcell"):
+    for name in ("umars_top", "umars_array", "umars_bitcell", "umars_wdrv"):
         if name not in given and name not in own:
             raise MeasError(f"no .subckt {name} in the sign-off netlist or the project")
-    if "umars_array" in given:
-        given["umars_array"] = weak_array(given["umars_array"], weak)
-    else:
-        own["umars_array"] = weak_array(own["umars_array"], weak)
+    home = given if "umars_array" in given else own
+    home["umars_array"] = weak_array(home["umars_array"], weak)
+    home = given if "umars_top" in given else own
+    check_ports(home["umars_top"])
+    if late:
+        home["umars_top"] = late_top(home["umars_top"], R_LATE, C_LATE)
     used = set()
     for body in list(given.values()) + list(own.values()):
         used |= {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", body, flags=re.I)}
@@ -261,30 +246,38 @@ def library(netlist_path, pdk_root, weak):
 # ---------------------------------------------------------------- the deck
 
 def state_time(cyc):
-    """When the cells' states are read: before the first read, or the end of the last cycle."""
-    after = next((i for i, c in enumerate(cyc) if c.op == "R"), len(cyc))
-    return schedule.cycle_start(after) - STATE_BEFORE
+    """The cells are read just before the first read."""
+    first = next((i for i, c in enumerate(cyc) if c.op == "R"), None)
+    if first is None:
+        raise MeasError("no read cycle")
+    return schedule.cycle_start(first) - STATE_BEFORE
 
 
-def deck(title, header, vdd, values, cyc, columns, tag):
-    """The run's deck: every supply at VDD from the start, so that the initial conditions hold
-    the background; inputs from stim_TAG.spice; cell states by measures; waves by wrdata."""
-    t_state = state_time(cyc)
-    lines = [title, f".include {header}", ".include lib.spice", f".include stim_{tag}.spice"]
-    for supply in ("io", "ctl", "dec", "arr", "sl"):
-        lines.append(f"v{supply} vdd_{supply} 0 {vdd}")
-    lines.append("xtop clk cs we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top")
+def columns(weak):
+    return sorted({c for row, col in weak for _, c in word_cells(row, col)})
+
+
+def deck(title, header, vdd, cyc, weak, late):
+    """Every supply at VDD from the start, so that the initial conditions hold the
+    background; cell states by measures; waves by wrdata."""
+    lines = [title, f".include {header}", ".include lib.spice", ".include stim.spice"]
+    lines += [f"v{s} vdd_{s} 0 {vdd}" for s in ("io", "ctl", "dec", "arr", "sl")]
+    lines.append("xtop clk cs we tm ts0 ts1 ts2 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 "
+                 "vdd_io vdd_ctl vdd_dec vdd_arr vdd_sl 0 umars_top")
     lines += [f"cq{b} q{b} 0 20f" for b in range(schedule.BITS)]
-    for (row, col), v in sorted(values.items()):
-        lines.append(f".ic v(xtop.xarr.xc_{row}_{col}.q)={v * vdd:g} v(xtop.xarr.xc_{row}_{col}.qb)={(1 - v) * vdd:g}")
-    waves = ["clk"] + [f"q{b}" for b in range(schedule.BITS)] + [f"xtop.xarr.wlf_{r}" for r in range(ROWS)]
-    waves += [f"xtop.{side}{c}" for c in columns for side in ("bl", "blb")]
+    for row in range(ROWS):
+        for col in range(COLS):
+            v = background(row, col)
+            lines.append(f".ic v(xtop.xarr.xc_{row}_{col}.q)={v * vdd:g} v(xtop.xarr.xc_{row}_{col}.qb)={(1 - v) * vdd:g}")
+    waves = ["clk", "xtop.wden"] + (["xtop.wden_late"] if late else [])
+    waves += [f"q{b}" for b in range(schedule.BITS)] + [f"xtop.xarr.wlf_{r}" for r, _ in weak]
+    waves += [f"xtop.{side}{c}" for c in columns(weak) for side in ("bl", "blb")]
     lines.append(".save " + " ".join(f"v({w})" for w in waves))
     nodes = [f"xtop.xarr.xc_{r}_{c}.{n}" for r in range(ROWS) for c in range(COLS) for n in ("q", "qb")]
-    for k in range(0, len(nodes), 8):
-        lines.append(".save " + " ".join(f"v({n})" for n in nodes[k:k + 8]))
-    lines.append(".tran 20p {tstop} 0 200p")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run"]
+    lines += [".save " + " ".join(f"v({n})" for n in nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+    lines += [".tran 20p {tstop} 0 200p", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "run"]
+    t_state = state_time(cyc)
     for r in range(ROWS):
         for c in range(COLS):
             for n in ("q", "qb"):
@@ -295,23 +288,22 @@ def deck(title, header, vdd, values, cyc, columns, tag):
         if w != name:
             lines.append(f"let {name} = v({w})")
         names.append(name)
-    lines.append(f"wrdata stress_{tag}.dat {' '.join(names)}")
-    lines += [".endc", ".end"]
+    lines += [f"wrdata stress.dat {' '.join(names)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(folder, name, text):
-    path = Path(folder) / f"{name}.sp"
+def run_deck(folder, text):
+    path = Path(folder) / "stress.sp"
     path.write_text(text)
-    with open(Path(folder) / f"{name}.log", "w") as log:
+    with open(Path(folder) / "stress.log", "w") as log:
         try:
-            rc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=SIM_TIMEOUT).returncode
+            rc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=SIM_TIMEOUT).returncode
         except subprocess.TimeoutExpired:
-            raise MeasError(f"{name}.sp ran over {SIM_TIMEOUT} s") from None
-    log_text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+            raise MeasError(f"stress.sp ran over {SIM_TIMEOUT} s") from None
+    log_text = (Path(folder) / "stress.log").read_text(errors="replace")
     if rc != 0 or re.search(r"^(Error|.*\berror:)", log_text, flags=re.M | re.I):
-        raise MeasError(f"{name}.sp failed (exit {rc}); see {Path(folder) / (name + '.log')}")
+        raise MeasError(f"stress.sp failed (exit {rc}); see {Path(folder) / 'stress.log'}")
     return log_text
 
 
@@ -342,140 +334,113 @@ def cell_states(log_text, vdd):
     return states
 
 
-def flips(states, values, weak):
-    """(weak cells flipped, as a set; good cells flipped, a count). A cell left between its
-    states counts against the design either way: a good one as flipped, a weak one as not."""
-    if set(states) != set(values):
-        raise MeasError("the states and the background do not cover the same cells")
-    weak_flipped, good = set(), 0
-    for cell, value in values.items():
+def flips(states, weak):
+    """(weak cells flipped, a set; good cells flipped, a set). A cell left between its states
+    counts against the design either way: a good one as flipped, a weak one as not."""
+    if set(states) != {(r, c) for r in range(ROWS) for c in range(COLS)}:
+        raise MeasError("the states do not cover the array")
+    weak_flipped, good = set(), set()
+    for cell, state in states.items():
+        value = background(*cell)
         if cell in weak:
-            if states[cell] == 1 - value:
+            if state == 1 - value:
                 weak_flipped.add(cell)
-        elif states[cell] != value:
-            good += 1
+        elif state != value:
+            good.add(cell)
     return weak_flipped, good
 
 
-def reads(wave, cyc, windows, cells, vdd):
-    """(weak cells read back flipped, as a set; other bits read wrong, a count): each read is
-    of one weak cell's word, expecting the cell flipped and the rest of the word as stored."""
+def q_bits(wave, window, vdd):
+    """Q at schedule.Q_SAMPLE of a read's window: [1, 0 or None a bit]."""
+    time = window[0] + schedule.Q_SAMPLE * schedule.PERIOD
+    out = []
+    for bit in range(schedule.BITS):
+        value = m.at(wave, f"q{bit}", time)
+        out.append(None if m.Q_LOW * vdd < value < m.Q_HIGH * vdd else int(value >= vdd / 2))
+    return out
+
+
+def reads(wave, cyc, windows, weak, states, vdd):
+    """(weak cells read back flipped, a set; bits of the words read unlike their cells)."""
     read_cycles = [(c, w) for c, w in zip(cyc, windows) if c.op == "R"]
-    if len(read_cycles) != len(cells):
-        raise MeasError(f"{len(read_cycles)} reads for {len(cells)} weak cells")
-    seen, other = set(), 0
-    for (c, window), cell in zip(read_cycles, cells):
+    if len(read_cycles) != len(weak):
+        raise MeasError(f"{len(read_cycles)} reads for {len(weak)} weak cells")
+    seen, wrong = set(), 0
+    for (c, window), cell in zip(read_cycles, weak):
         addr, bit = word(*cell)
         if c.addr != addr:
             raise MeasError(f"the read of cell {cell} is at address {c.addr}, not {addr}")
-        wrong = m.q_bits_wrong(wave, c, window, vdd)
-        if bit not in wrong:
+        q = q_bits(wave, window, vdd)
+        if q[bit] == 1 - background(*cell):
             seen.add(cell)
-        other += sum(1 for b in wrong if b != bit)
-    return seen, other
+        wrong += sum(1 for (r, col), value in zip(word_cells(*cell), q) if states[(r, col)] is None
+                     or value != states[(r, col)])
+    return seen, wrong
 
 
-def stress_figures(wave, cyc, windows, setting, vdd):
-    """(longest far-end on-time in s, fewest rows up, rows wrong) over the stress cycles."""
-    longest, fewest, wrong = 0.0, ROWS, 0
-    for c, window in zip(cyc, windows):
-        if c.op != "S":
-            continue
-        first = c.addr >> 2
-        group = set(range(first, first + setting.n))
-        up = set()
-        for row in range(ROWS):
-            pulse = m.wordline_pulse(wave, row, vdd, window)
-            if pulse is None:
+def write_figures(wave, cyc, windows, weak, vdd, late):
+    """(settled levels of the good cells' pulled lines, held lines' lowest, WDEN less WL at
+    VDD/2 of each weak write) in V, V, s."""
+    pulled, held, skews = [], [], []
+    writes = [(c, w) for c, w in zip(cyc, windows) if c.op == "W"]
+    if len(writes) != len(weak):
+        raise MeasError(f"{len(writes)} weak writes for {len(weak)} weak cells")
+    wden = "wden_late" if late else "wden"
+    for (c, window), cell in zip(writes, weak):
+        row = cell[0]
+        wl = wave.col(f"wlf_{row}")
+        rises = m.crossings(wave.t, wl, vdd / 2, *window, +1)
+        if len(rises) == 0:
+            raise MeasError(f"the weak write of cell {cell}: wordline {row} never rose")
+        falls = m.crossings(wave.t, wl, vdd / 2, rises[0], window[1], -1)
+        if len(falls) == 0:
+            raise MeasError(f"the weak write of cell {cell}: wordline {row} did not fall within the cycle")
+        enables = m.crossings(wave.t, wave.col(wden), vdd / 2, *window, +1)
+        if len(enables) == 0:
+            raise MeasError(f"the weak write of cell {cell}: WDEN never rose")
+        skews.append(float(enables[0] - rises[0]))
+        inside = (wave.t >= rises[0]) & (wave.t <= falls[0])
+        for r, col in word_cells(*cell):
+            if (r, col) == cell:
                 continue
-            up.add(row)
-            longest = max(longest, pulse[1] - pulse[0])
-        fewest = min(fewest, len(up & group))
-        wrong += len(up ^ group)
-    if fewest == ROWS and not any(c.op == "S" for c in cyc):
-        raise MeasError("no stress cycle")
-    return longest, fewest, wrong
+            # D is the complement: a cell storing 1 has its BL pulled, one storing 0 its BLB
+            pull, hold = ("bl", "blb") if background(r, col) == 1 else ("blb", "bl")
+            pulled.append(m.at(wave, f"{pull}{col}", falls[0] - LEVEL_BEFORE))
+            h = wave.col(f"{hold}{col}")
+            held.append(float(min(np.min(h[inside], initial=np.inf), *np.interp((rises[0], falls[0]), wave.t, h))))
+    return pulled, held, skews
 
 
-def pair_levels(wave, cyc, windows, setting, cells, values):
-    """(lowest level of the majority's line, lowest level of the other line) of the weak
-    cells' columns over the stress cycles of their groups."""
-    low, high = np.inf, np.inf
-    for row, col in cells:
-        first = (row // setting.n) * setting.n
-        majority = values[(first, col)]     # the group's first row holds the majority value
-        fast, slow = ("bl", "blb") if majority == 0 else ("blb", "bl")
-        for c, (t0, t1) in zip(cyc, windows):
-            if c.op != "S" or c.addr >> 2 != first:
-                continue
-            inside = (wave.t >= t0) & (wave.t <= t1)
-            for side, which in ((fast, "low"), (slow, "high")):
-                v = wave.col(f"{side}{col}")
-                lowest = float(min(np.min(v[inside], initial=np.inf), *np.interp((t0, t1), wave.t, v)))
-                if which == "low":
-                    low = min(low, lowest)
-                else:
-                    high = min(high, lowest)
-    if not np.isfinite(low) or not np.isfinite(high):
-        raise MeasError("no stress cycle selects a weak cell's group")
-    return low, high
-
-
-def measure_run(folder, tag, log_text, setting, cells, values, cyc, vdd):
-    """One run's results from its log and wave file."""
+def measure(folder, log_text, cyc, weak, vdd, late):
     states = cell_states(log_text, vdd)
-    weak_flipped, good = flips(states, values, set(cells))
-    columns = sorted({col for _, col in cells})
-    wave = m.read_wave(str(Path(folder) / f"stress_{tag}.dat"),
-                       ["clk"] + [f"q{b}" for b in range(schedule.BITS)] + [f"wlf_{r}" for r in range(ROWS)]
-                       + [f"{s}{c}" for c in columns for s in ("bl", "blb")])
-    wave.columns.update({f"wl{r}": wave.col(f"wlf_{r}") for r in range(ROWS)})
+    weak_flipped, good = flips(states, set(weak))
+    names = ["clk", "wden"] + (["wden_late"] if late else []) + [f"q{b}" for b in range(schedule.BITS)]
+    names += [f"wlf_{r}" for r, _ in weak] + [f"{s}{c}" for c in columns(weak) for s in ("bl", "blb")]
+    wave = m.read_wave(str(Path(folder) / "stress.dat"), names)
     windows = m.cycle_windows(wave, cyc, vdd)
-    read_back, other = reads(wave, cyc, windows, cells, vdd)
-    on, fewest, wrong = stress_figures(wave, cyc, windows, setting, vdd)
-    low, high = pair_levels(wave, cyc, windows, setting, cells, values)
-    return {"detected": weak_flipped & read_back, "good": good, "read_wrong": other, "wl_on": on,
-            "rows": fewest, "rows_wrong": wrong, "low": low, "high": high}
-
-
-def combine(results, cells, setting, ohms):
-    """The bench's figures from the runs' results."""
-    if not results:
-        raise MeasError("no run")
-    detected = set(cells)
-    for r in results:
-        detected &= r["detected"]
-    return {
-        "weak_detected": len(detected),
-        "good_flipped": sum(r["good"] for r in results),
-        "good_read_wrong": sum(r["read_wrong"] for r in results),
-        "pair_low_mv": min(r["low"] for r in results) * 1e3,
-        "pair_high_mv": min(r["high"] for r in results) * 1e3,
-        "stress_wl_on_ps": max(r["wl_on"] for r in results) * 1e12,
-        "stress_rows": min(r["rows"] for r in results),
-        "stress_rows_wrong": sum(r["rows_wrong"] for r in results),
-        "stress_n": setting.n,
-        "stress_k": setting.k,
-        "stress_groups": len(groups(setting, cells)),
-        "r_weak_kohm": ohms / 1e3,
-    }
+    seen, wrong = reads(wave, cyc, windows, weak, states, vdd)
+    pulled, held, skews = write_figures(wave, cyc, windows, weak, vdd, late)
+    in_words = {cell for w in weak for cell in word_cells(*w)} - set(weak)
+    return {"weak_detected": len(weak_flipped & seen), "weak_flipped": len(weak_flipped),
+            "good_flipped": len(good), "good_flipped_words": len(good & in_words), "read_wrong": wrong,
+            "level_mv": max(pulled) * 1e3, "level_least_mv": min(pulled) * 1e3,
+            "held_least_mv": min(held) * 1e3, "wden_after_wl_ps": min(skews) * 1e12}
 
 
 # ---------------------------------------------------------------- the bench
 
 def settings(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    for name in ("dir", "header", "netlist", "vdd", "temp", "corner"):
+    for name in ("dir", "header", "netlist", "vdd", "corner"):
         parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    parser.add_argument("--late", default=os.environ.get("SIGNOFF_WDEN_LATE", "0"),
+                        help="1: WDEN to the drivers late against the wordline (U5)")
     parser.add_argument("--by-process", action="store_true",
-                        help="take the setting of the corner's process (SIGNOFF_PROCESS), for the crossings' corners")
+                        help="take the step of the corner's process (SIGNOFF_PROCESS), for the crossings' corners")
     args = parser.parse_args(argv)
     if args.by_process:
-        process = os.environ.get("SIGNOFF_PROCESS")
-        if process not in SETTINGS:
-            raise MeasError(f"--by-process: no stress setting for process {process!r}; SETTINGS has {', '.join(SETTINGS)}")
-        args.corner = process
+        args.corner = os.environ.get("SIGNOFF_PROCESS")
     for name in ("dir", "header", "netlist", "vdd", "corner"):
         if not getattr(args, name):
             raise MeasError(f"no {name}: give --{name} or set SIGNOFF_{name.upper()}")
@@ -490,152 +455,31 @@ def settings(argv):
         raise MeasError(f"the supply {args.vdd!r} is not a number") from None
     if not 0.5 < args.vdd < 5:
         raise MeasError(f"the supply {args.vdd} V is out of any sense")
+    if args.late not in ("0", "1"):
+        raise MeasError(f"WDEN_LATE is {args.late!r}, not 0 or 1")
+    args.late = args.late == "1"
     try:
-        args.temp = float(args.temp) if args.temp is not None else None
-    except ValueError:
-        raise MeasError(f"the temperature {args.temp!r} is not a number") from None
-    if args.corner not in SETTINGS:
-        raise MeasError(f"no stress setting for corner {args.corner!r}; SETTINGS has {', '.join(SETTINGS)}")
+        args.step = weak_column.step_for(args.corner)
+    except weak_column.BenchError as error:
+        raise MeasError(str(error)) from None
     return args
-
-
-def prepare(folder, netlist, pdk_root, weak):
-    folder = Path(folder)
-    (folder / "lib.spice").write_text(library(netlist, pdk_root, weak))
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-
-
-def run_stress(folder, header, vdd, setting, cells, values, tag, title):
-    """Write and run one run's deck; its results."""
-    cyc = cycles(setting, cells, values)
-    (Path(folder) / f"stim_{tag}.spice").write_text(stim_text(cyc))
-    columns = sorted({col for _, col in cells})
-    log_text = run_deck(folder, tag, deck(title, header, vdd, values, cyc, columns, tag))
-    return measure_run(folder, tag, log_text, setting, cells, values, cyc, vdd)
-
-
-# ---------------------------------------------------------------- the sweep (outside CI)
-# make sweep (tools/stress_sweep.py) runs this bench through signoff sim with STRESS_SWEEP
-# set: at the corner, for each setting of SWEEP_SETTINGS, a weak cell in every column of the
-# first minority row of the first group, each with its own R_weak from SWEEP_GRID, one
-# stress; the threshold is the largest R_weak that still flips, with every smaller one
-# flipped, above those left between their states (so low an R_weak that Q = QB holds); a
-# second run splits the bracket in 16 more (four halvings in one run); the snm bench at the
-# corner gives the read SNM that the threshold leaves.
-
-SWEEP_SETTINGS = (Setting(2, 1), Setting(4, 3), Setting(8, 6), Setting(8, 7), Setting(16, 14))
-SWEEP_GRID = tuple(float(r) for r in np.geomspace(40e3, 2e6, COLS))   # ohm, 30% apart
-
-
-def threshold(results):
-    """(largest R flipped below which all flipped, smallest R not flipped, monotonic) from
-    [(R, flipped)]; None where there is none."""
-    results = sorted(results)
-    flags = [f for _, f in results]
-    lead = next((i for i, f in enumerate(flags) if not f), len(flags))
-    monotonic = not any(flags[lead:])
-    low = results[lead - 1][0] if lead else None
-    high = results[lead][0] if lead < len(results) else None
-    return low, high, monotonic
-
-
-def sweep_run(folder, header, vdd, setting, grid, tag):
-    """One stress of the first group with weak cells {(row k, col): R}; (flips, figures)."""
-    row = setting.k
-    weak = {(row, c): r for c, r in enumerate(grid)}
-    (Path(folder) / "lib.spice").write_text(library(SWEEP_NETLIST[0], SWEEP_NETLIST[1], weak))
-    values = {(r, c): background(setting, r, c) for r in range(ROWS) for c in range(COLS)}
-    cyc = [Cycle("N", tm=0), Cycle("S", addr=0, data=setting.mask, tm=1), Cycle("N", tm=1)]
-    (Path(folder) / f"stim_{tag}.spice").write_text(stim_text(cyc))
-    cells = [(row, 0), (row, 1)]
-    log_text = run_deck(folder, tag, deck(f"UMARS weak-cell stress sweep, {tag}", header, vdd, values, cyc,
-                                          [0, 1], tag))
-    states = cell_states(log_text, vdd)
-    flipped, good = flips(states, values, set(weak))
-    middle = [r for cell, r in weak.items() if states[cell] is None]
-    wave = m.read_wave(str(Path(folder) / f"stress_{tag}.dat"),
-                       ["clk"] + [f"wlf_{r}" for r in range(ROWS)] + ["bl0", "blb0", "bl1", "blb1"])
-    wave.columns.update({f"wl{r}": wave.col(f"wlf_{r}") for r in range(ROWS)})
-    windows = m.cycle_windows(wave, cyc, vdd)
-    on, _, _ = stress_figures(wave, cyc, windows, setting, vdd)
-    low, high = pair_levels(wave, cyc, windows, setting, cells, values)
-    return [(r, (row, c) in flipped) for c, r in enumerate(grid)], {
-        "good_flipped": good, "wl_on_ps": on * 1e12, "pair_low_mv": low * 1e3, "pair_high_mv": high * 1e3,
-        "middle_ohm": sorted(middle)}
-
-
-def snm_at(folder, header, netlist, ohms):
-    """The snm bench at the corner with R_weak = ohms: (read_snm_mv, read_snm_weak_mv)."""
-    text = (ROOT / "benches" / "snm.sp").read_text()
-    title, body = text.split("\n", 1)
-    body, count = re.subn(r"(?m)^\.param\s+r_weak\s*=.*$", f".param r_weak={ohms:.6g}", body)
-    if count != 1:
-        raise MeasError("benches/snm.sp has no single '.param r_weak' line")
-    log_text = run_deck(folder, f"snm_{ohms:.0f}", f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    found = dict(re.findall(r"^(read_snm(?:_weak)?_mv)\s*=\s*(\S+)", log_text, flags=re.M))
-    if set(found) != {"read_snm_mv", "read_snm_weak_mv"}:
-        raise MeasError(f"the snm run at R_weak = {ohms:.6g} printed no read SNM")
-    return float(found["read_snm_mv"]), float(found["read_snm_weak_mv"])
-
-
-SWEEP_NETLIST = [None, None]
-
-
-def sweep(args):
-    """The sweep at the corner; writes sweep.json in the run folder and prints how many
-    settings it swept."""
-    import json
-    folder = Path(args.dir).resolve()
-    header = Path(args.header).resolve()
-    SWEEP_NETLIST[:] = [args.netlist, args.pdk_root]
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    rows = []
-    for setting in SWEEP_SETTINGS:
-        setting.check()
-        tag = f"n{setting.n}_k{setting.k}"
-        coarse, figures = sweep_run(folder, header, args.vdd, setting, SWEEP_GRID, tag)
-        middle = figures.pop("middle_ohm")
-        # a weak cell left between its states (R_weak so low that Q = QB holds) is not a flip;
-        # the threshold is taken above them
-        low, high, monotonic = threshold([x for x in coarse if x[0] not in middle])
-        fine = []
-        if low is not None and high is not None and monotonic:
-            grid = tuple(float(r) for r in np.geomspace(low, high, COLS + 2)[1:-1])
-            fine, more = sweep_run(folder, header, args.vdd, setting, grid, tag + "_fine")
-            middle += more["middle_ohm"]
-            fine = [x for x in fine if x[0] not in more["middle_ohm"]]
-            low2, high2, _ = threshold(fine + [(low, True), (high, False)])
-            low, high = low2, high2
-        snm = snm_at(folder, header, args.netlist, low) if low is not None else None
-        rows.append({"n": setting.n, "k": setting.k, "coarse": coarse, "fine": fine, "middle_ohm": sorted(middle),
-                     "threshold_ohm": low,
-                     "above_ohm": high, "monotonic": monotonic, "read_snm_mv": snm[0] if snm else None,
-                     "read_snm_weak_mv": snm[1] if snm else None, **figures})
-    nominal = snm_at(folder, header, args.netlist, r_weak((ROOT / "benches" / "snm.sp").read_text()))
-    (folder / "sweep.json").write_text(json.dumps(
-        {"corner": args.corner, "vdd": args.vdd, "temp": args.temp, "r_weak_ohm":
-         r_weak((ROOT / "benches" / "snm.sp").read_text()), "read_snm_mv": nominal[0],
-         "read_snm_weak_mv": nominal[1], "settings": rows}, indent=1) + "\n")
-    m.report({"sweep_settings": len(rows)})
 
 
 def main(argv=None):
     args = settings(argv)
-    if os.environ.get("STRESS_SWEEP"):
-        return sweep(args)
-    folder, vdd = Path(args.dir).resolve(), args.vdd
-    setting = SETTINGS[args.corner].check()
-    ohms = r_weak((ROOT / "benches" / "snm.sp").read_text())
-    cells = weak_cells(setting)
-    prepare(folder, args.netlist, args.pdk_root, {cell: ohms for cell in cells})
-    base = {(r, c): background(setting, r, c) for r in range(ROWS) for c in range(COLS)}
-    results = []
-    for tag, values in (("background", base), ("complement", {cell: 1 - v for cell, v in base.items()})):
-        results.append(run_stress(folder, Path(args.header).resolve(), vdd, setting, cells, values, tag,
-                                  f"UMARS weak-cell stress, {tag}, corner {args.corner}, n = {setting.n}, k = {setting.k}"))
-    figures = combine(results, cells, setting, ohms)
+    folder = Path(args.dir).resolve()
+    weak = check_weak(WEAK)
+    try:
+        ohms = weak_column.r_weak_of((ROOT / "benches" / "snm.sp").read_text())
+    except weak_column.BenchError as error:
+        raise MeasError(str(error)) from None
+    (folder / "lib.spice").write_text(library(args.netlist, args.pdk_root, {cell: ohms for cell in weak}, args.late))
+    cyc = cycles(args.step, weak)
+    (folder / "stim.spice").write_text(stim_text(cyc))
+    title = f"UMARS weak write, corner {args.corner}, step {args.step}" + (", WDEN late" if args.late else "")
+    log_text = run_deck(folder, deck(title, Path(args.header).resolve(), args.vdd, cyc, weak, args.late))
+    figures = measure(folder, log_text, cyc, weak, args.vdd, args.late)
+    figures |= {"step": args.step, "r_weak_kohm": ohms / 1e3}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
     m.report(figures)

@@ -107,7 +107,7 @@ def line_of(text, name, label):
 
 
 def test_tables_from_the_case(run, capsys):
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 0
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 0
     text = (run / "datasheet.md").read_text()
     access = line_of(text, "results", "read access, CLK to Q")
     assert "| access | at most 4 | 2.08 | 3.38 | 1.60 | 2.56 | 2.54 | extracted |" in access
@@ -141,20 +141,20 @@ def test_setup_and_hold_follow_the_schedule():
 
 def test_missing_values_file(run, capsys):
     os.remove(run / "umars" / "spec" / "values.csv")
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 1
     error = capsys.readouterr().err
     assert "missing values file" in error and "values.csv" in error
 
 
 def test_missing_read_waveform(run, capsys):
     os.remove(run / "umars" / "spec" / "read" / "tt" / "read.dat")
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 1
     assert "read.dat" in capsys.readouterr().err
 
 
 def test_missing_report(run, capsys):
     os.remove(run / "slice" / "report.json")
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 1
     assert "slice/report.json" in capsys.readouterr().err
 
 
@@ -163,7 +163,7 @@ def test_missing_required_figure(run, capsys):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(l for l in lines if not l.startswith("dvbl,ss,")) + "\n")
     before = (run / "datasheet.md").read_text()
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 1
     error = capsys.readouterr().err
     assert "row dvbl" in error and "at ss" in error
     assert (run / "datasheet.md").read_text() == before        # nothing written on an error
@@ -171,8 +171,9 @@ def test_missing_required_figure(run, capsys):
 
 def test_optional_figure_needs_to_be_told(run, capsys):
     """The model's figures are missing from the case: without --optional that is an error.
-    (The case has no stress bench either; it is told, so that the model's error shows.)"""
-    assert ds.main(args(run, "--optional", "stress")) == 1
+    (The case has no stress or weak_column bench either; they are told, so that the model's
+    error shows.)"""
+    assert ds.main(args(run, "--optional", "stress weak_column")) == 1
     error = capsys.readouterr().err
     assert "model.access_error_pct" in error and "model_agreement" in error
 
@@ -180,7 +181,7 @@ def test_optional_figure_needs_to_be_told(run, capsys):
 def test_garbled_value(run, capsys):
     path = run / "umars" / "spec" / "values.csv"
     path.write_text(path.read_text().replace("access,ss,3.38", "access,ss,3.3.8"))
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 1
     assert "not a number" in capsys.readouterr().err
 
 
@@ -220,7 +221,7 @@ def test_where_and_report_figures():
 
 
 def test_blocks_from_layout_read_from_each_runs_netlist(run):
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 0
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 0
     text = (run / "datasheet.md").read_text()
     rows = {line.split("|")[2].strip(): line for line in text.splitlines()
             if line.startswith("| ") and line.count("|") > 10}
@@ -230,7 +231,7 @@ def test_blocks_from_layout_read_from_each_runs_netlist(run):
 
 def test_a_run_without_its_netlist_fails(run, capsys):
     (run / "umars" / "spec" / "walk" / "tt" / "cells.spice").unlink()
-    assert ds.main(args(run, "--optional", "model logic flow stress")) == 1
+    assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 1
     error = capsys.readouterr().err
     assert "walk" in error and "cells.spice" in error
 

@@ -1,6 +1,6 @@
-"""Tests of the weak-cell stress bench's own code (benches/stress.py): the background, the
-cycles and their inputs, the array's copy with the weak cells, and the measurements on
-made-up node dumps and waveforms with known answers."""
+"""Tests of the whole-macro weak-write bench's own code (benches/stress.py): the weak cells,
+the cycles and their inputs, the netlist copies, and the measurements on made-up node dumps
+and waveforms with known answers."""
 
 import sys
 from pathlib import Path
@@ -9,175 +9,166 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "stress"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import schedule  # noqa: E402
 import stress as s  # noqa: E402
 import umars_meas as m  # noqa: E402
+from model_fit import subckts  # noqa: E402
 from umars_meas import MeasError  # noqa: E402
 
 VDD = 1.8
-SETTING = s.Setting(4, 3)
+A, B = s.WEAK
 
 
-# ---------------------------------------------------------------- background and cycles
+# ---------------------------------------------------------------- weak cells and cycles
 
-def test_background_ratio_in_every_column():
-    for setting in (s.Setting(4, 3), s.Setting(8, 6), s.Setting(16, 12), s.Setting(2, 1)):
-        for first in range(0, 16, setting.n):
-            for col in range(16):
-                values = [s.background(setting, r, col) for r in range(first, first + setting.n)]
-                majority = col & 1
-                assert values.count(majority) == setting.k
-                assert values[:setting.k] == [majority] * setting.k
-
-
-def test_weak_cells_are_minority_and_store_opposite_values():
-    for setting in (s.Setting(4, 3), s.Setting(8, 6), s.Setting(8, 7), s.Setting(16, 14)):
-        (ra, ca), (rb, cb) = s.weak_cells(setting)
-        assert ra != rb and ca != cb
-        for r, c in ((ra, ca), (rb, cb)):
-            assert r % setting.n >= setting.k
-        assert s.background(setting, ra, ca) != s.background(setting, rb, cb)
-
-
-def test_weak_cells_of_one_minority_row_take_two_groups():
-    cells = s.weak_cells(s.Setting(4, 3))
-    assert cells == [(3, s.COL_A), (7, s.COL_B)]
-    assert s.groups(s.Setting(4, 3), cells) == [0, 4]
-    cells = s.weak_cells(s.Setting(8, 6))
-    assert cells == [(6, s.COL_A), (7, s.COL_B)]
-    assert s.groups(s.Setting(8, 6), cells) == [0]
-
-
-def test_bad_settings_fail():
-    for n, k in ((4, 4), (4, 1), (3, 2), (16, 15)):
+def test_the_weak_cells_differ_in_slice_row_and_select_and_store_opposite_values():
+    assert s.check_weak(s.WEAK) == s.WEAK
+    assert (A[1] >> 2, B[1] >> 2) == (1, 2) and (A[1] & 3, B[1] & 3) == (2, 0)
+    assert (s.background(*A), s.background(*B)) == (1, 0)
+    for bad in (((5, 6), (5, 9)), ((5, 6), (10, 7)), ((5, 6), (10, 10)), ((5, 6), (10, 13))):
         with pytest.raises(MeasError):
-            s.weak_cells(s.Setting(n, k))
+            s.check_weak(bad)
 
 
-def test_mask_selects_the_low_row_bits():
-    assert [s.Setting(n, n - 1 if n > 1 else 0).mask for n in (2, 4, 8, 16)] == [0b1, 0b11, 0b111, 0b1111]
+def test_a_word_is_four_columns_of_one_value():
+    assert s.word(*A) == ((5 << 2) | 2, 1)
+    assert s.word_cells(*A) == [(5, 2), (5, 6), (5, 10), (5, 14)]
+    assert {s.background(*c) for c in s.word_cells(*A)} == {1}
 
 
-def test_cycles_raise_tm_in_an_idle_cycle_and_read_each_weak_word_flipped():
-    cells = s.weak_cells(SETTING)
-    values = {(r, c): s.background(SETTING, r, c) for r in range(16) for c in range(16)}
-    cyc = s.cycles(SETTING, cells, values)
-    assert [c.op for c in cyc] == ["N", "S", "S", "N", "R", "R"]
-    assert [c.tm for c in cyc] == [0, 1, 1, 1, 0, 0]
-    assert [c.addr >> 2 for c in cyc if c.op == "S"] == [0, 4]
-    assert all(c.data == 0b0011 and c.we == 1 for c in cyc if c.op == "S")
-    # cell (3, 6): word at row 3, select 2, bit 1; the row is a minority row, so the word
-    # stores 1 in even columns (all four of select 2); the weak bit reads back flipped
-    read_a, read_b = [c for c in cyc if c.op == "R"]
-    assert read_a.addr == (3 << 2) | 2 and read_a.data == 0b1101
-    # cell (7, 9): row 7, select 1, bit 2; odd columns store 0 in minority rows
-    assert read_b.addr == (7 << 2) | 1 and read_b.data == 0b0100
-
-
-def test_levels_change_tm_only_within_an_idle_cycle():
-    bad = [s.Cycle("N"), s.Cycle("S", tm=1, data=3), s.Cycle("R", tm=0)]
+def test_cycles_weak_write_the_complement_then_idle_with_tm_low_then_read():
+    cyc = s.cycles(5, s.WEAK)
+    assert [c.op for c in cyc] == ["W", "W", "N", "R", "R"]
+    assert [c.tm for c in cyc] == [1, 1, 0, 0, 0]
+    assert [c.ts for c in cyc[:2]] == [5, 5]
+    assert cyc[0].addr == 22 and cyc[0].data == 0b0000      # A's word stores 1111
+    assert cyc[1].addr == 40 and cyc[1].data == 0b1111      # B's word stores 0000
+    assert [c.addr for c in cyc[3:]] == [22, 40]
+    assert s.state_time(cyc) == pytest.approx(schedule.cycle_start(3) - s.STATE_BEFORE)
     with pytest.raises(MeasError):
-        s.levels(bad)
-    good = [s.Cycle("N"), s.Cycle("S", tm=1, data=3), s.Cycle("N", tm=1), s.Cycle("R", tm=0)]
-    tm = s.levels(good)["TM"]
-    rise = [t for (t, v), (_, before) in zip(tm[1:], tm[:-1]) if v == 1 and before == 0]
-    fall = [t for (t, v), (_, before) in zip(tm[1:], tm[:-1]) if v == 0 and before == 1]
-    assert rise == [pytest.approx(schedule.cycle_start(0) + schedule.INPUT_AT * schedule.PERIOD)]
-    assert fall == [pytest.approx(schedule.cycle_start(2) + schedule.INPUT_AT * schedule.PERIOD)]
+        s.state_time(cyc[:3])
+
+
+def test_levels_set_ts_and_tm_and_refuse_a_change_between_accesses():
+    cyc = s.cycles(5, s.WEAK)
+    pins = s.levels(cyc)
+    first = schedule.cycle_start(0) - (1 - schedule.INPUT_AT) * schedule.PERIOD
+    assert pins["TS0"][1] == (pytest.approx(first), 1)
+    assert pins["TS1"][1] == (pytest.approx(first), 0)
+    assert pins["TS2"][1] == (pytest.approx(first), 1)
+    tm_fall = [t for (t, v), (_, before) in zip(pins["TM"][1:], pins["TM"][:-1]) if v == 0 and before == 1]
+    assert tm_fall == [pytest.approx(schedule.cycle_start(1) + schedule.INPUT_AT * schedule.PERIOD)]
+    assert pins["WE"][1][1] == 1 and pins["CS"][1][1] == 1
+    with pytest.raises(MeasError):
+        s.levels([s.Cycle("W", 0, 0, tm=1, ts=2), s.Cycle("R", 0, tm=0)])
+    with pytest.raises(MeasError):
+        s.levels([s.Cycle("W", 0, 0, tm=1, ts=8)])
+
+
+def test_the_stimulus_drives_every_pin_of_the_new_top():
+    text = s.stim_text(s.cycles(2, s.WEAK))
+    for pin in ("clk", "cs", "we", "tm", "ts0", "ts1", "ts2", "a5", "d3"):
+        assert f"\nv{pin} src_{pin} 0 PWL(" in text and f"\nr{pin} src_{pin} {pin} " in text
 
 
 # ---------------------------------------------------------------- netlists
 
 ARRAY = """.subckt umars_array BL0 BLB0 WL0 VDD VSS
-xc_3_6 BL0 BLB0 WL0 VDD VSS umars_bitcell
-xc_7_9 BL0 BLB0 WL0 VDD VSS umars_bitcell
+xc_5_6 BL0 BLB0 WL0 VDD VSS umars_bitcell
+xc_10_8 BL0 BLB0 WL0 VDD VSS umars_bitcell
 .ends umars_array
+"""
+
+TOP = """.subckt umars_top CLK CS WE TM TS0 TS1 TS2 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
++ VDD_IO VDD_CTL VDD_DEC VDD_ARR VDD_SL VSS
+xctrl CLK WDEN VDD_CTL VSS umars_ctrl
+xw0 DQ0 WDEN TM_Q TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 DL0 DLB0 VDD_SL VSS umars_wdrv
+xw1 DQ1 WDEN TM_Q TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 DL1 DLB1 VDD_SL VSS umars_wdrv
+xw2 DQ2 WDEN TM_Q TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7
++ DL2 DLB2 VDD_SL VSS umars_wdrv
+xw3 DQ3 WDEN TM_Q TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 DL3 DLB3 VDD_SL VSS umars_wdrv
+cwden WDEN VSS 7.5f
+.ends umars_top
 """
 
 
 def test_weak_array_puts_the_resistors_inside_the_array():
-    text = s.weak_array(ARRAY, {(3, 6): 164.5e3, (7, 9): 164.5e3})
-    lines = text.strip().split("\n")
+    lines = s.weak_array(ARRAY, {A: 164.5e3, B: 164.5e3}).strip().split("\n")
     assert lines[-1] == ".ends umars_array"
-    assert "rweak0 xc_3_6.q xc_3_6.qb 164500" in lines
-    assert "rweak1 xc_7_9.q xc_7_9.qb 164500" in lines
-
-
-def test_weak_array_fails_on_a_missing_cell():
+    assert "rweak0 xc_5_6.q xc_5_6.qb 164500" in lines
+    assert "rweak1 xc_10_8.q xc_10_8.qb 164500" in lines
     with pytest.raises(MeasError):
         s.weak_array(ARRAY, {(3, 7): 1e5})
 
 
-def test_r_weak_is_read_from_the_snm_bench():
-    assert s.r_weak(".param r_weak=164.5k\n") == pytest.approx(164.5e3)
-    assert s.r_weak("* x\n.param r_weak=1.2meg\n") == pytest.approx(1.2e6)
-    assert s.r_weak((ROOT / "benches" / "snm.sp").read_text()) > 1e3
-    for bad in ("", ".param r_weak=abc\n", ".param r_weak=1k\n.param r_weak=2k\n", ".param r_weak=5\n"):
+def test_late_top_moves_only_the_drivers_wden():
+    text = s.late_top(TOP, 10e3, 40e-15)
+    assert text.count("WDEN_LATE") == 4 + 2
+    assert "xctrl CLK WDEN VDD_CTL VSS umars_ctrl" in text           # the control's node untouched
+    assert "cwden WDEN VSS 7.5f" in text
+    assert "rlate WDEN WDEN_LATE 10000" in text and "clate WDEN_LATE VSS 4e-14" in text
+    assert text.strip().split("\n")[-1] == ".ends umars_top"
+    assert sum(1 for line in text.split("\n") if line.startswith("xw") and " WDEN_LATE " in line) == 4
+
+
+def test_late_top_fails_without_four_drivers():
+    with pytest.raises(MeasError):
+        s.late_top(TOP.replace("xw3 DQ3 WDEN", "* xw3 DQ3 WDEN"), 1e4, 4e-14)
+    with pytest.raises(MeasError):
+        s.late_top(TOP.replace("xw1 DQ1 WDEN TM_Q", "xw1 DQ1 WDEN WDEN"), 1e4, 4e-14)
+
+
+def test_the_top_must_have_the_new_ports():
+    s.check_ports(TOP)
+    old = subckts((ROOT / "spice" / "umars_top.spice").read_text())["umars_top"]
+    if "TS0" not in old:
         with pytest.raises(MeasError):
-            s.r_weak(bad)
+            s.check_ports(old)
+    with pytest.raises(MeasError):
+        s.check_ports(TOP.replace("TS0 TS1 TS2 ", ""))
 
 
 # ---------------------------------------------------------------- cell states
 
-def dump(values, flipped=(), middle=()):
-    """A made-up log of the cells' measures: each cell at its value, those in flipped at the
-    other, those in middle at VDD/2 on both nodes."""
+def dump(flipped=(), middle=()):
+    """A made-up log of the cells' measures: each cell at its background, those in flipped
+    at the other value, those in middle at VDD/2 on both nodes."""
     lines = ["Doing analysis at TEMP = 27.000000"]
-    for (r, c), v in sorted(values.items()):
-        if (r, c) in middle:
-            q = qb = VDD / 2
-        else:
-            v = 1 - v if (r, c) in flipped else v
-            q, qb = v * VDD, (1 - v) * VDD
-        lines.append(f"cq_{r}_{c}               =  {q:.6e}")
-        lines.append(f"cqb_{r}_{c}              =  {qb:.6e}")
+    for r in range(16):
+        for c in range(16):
+            v = s.background(r, c)
+            if (r, c) in middle:
+                q = qb = VDD / 2
+            else:
+                v = 1 - v if (r, c) in flipped else v
+                q, qb = v * VDD, (1 - v) * VDD
+            lines.append(f"cq_{r}_{c}               =  {q:.6e}")
+            lines.append(f"cqb_{r}_{c}              =  {qb:.6e}")
     return "\n".join(lines) + "\n"
 
 
-def background_values(setting=SETTING):
-    return {(r, c): s.background(setting, r, c) for r in range(16) for c in range(16)}
-
-
-def test_a_dump_with_one_flipped_good_cell_and_one_flipped_weak_cell():
-    values = background_values()
-    weak = set(s.weak_cells(SETTING))
-    text = dump(values, flipped={(2, 5), (3, s.COL_A)})
-    states = s.cell_states(text, VDD)
-    assert states[(2, 5)] == 1 - values[(2, 5)]
-    weak_flipped, good = s.flips(states, values, weak)
-    assert weak_flipped == {(3, s.COL_A)}
-    assert good == 1
-
-
-def test_the_case_file_dump():
-    values = background_values()
-    states = s.cell_states((CASES / "states_one_flipped.log").read_text(), VDD)
-    weak_flipped, good = s.flips(states, values, set(s.weak_cells(SETTING)))
-    assert weak_flipped == set(s.weak_cells(SETTING))
-    assert good == 1
+def test_states_and_flips_of_a_known_dump():
+    states = s.cell_states(dump(flipped={(2, 5), A, (5, 10)}), VDD)
+    assert states[(2, 5)] == 1 - s.background(2, 5)
+    weak, good = s.flips(states, set(s.WEAK))
+    assert weak == {A} and good == {(2, 5), (5, 10)}
 
 
 def test_an_undecided_good_cell_counts_as_flipped_and_an_undecided_weak_cell_not():
-    values = background_values()
-    states = s.cell_states(dump(values, middle={(10, 10), (3, s.COL_A)}), VDD)
-    assert states[(10, 10)] is None and states[(3, s.COL_A)] is None
-    assert s.flips(states, values, {(3, s.COL_A)}) == (set(), 1)
+    states = s.cell_states(dump(middle={(10, 10), B}), VDD)
+    assert states[(10, 10)] is None and states[B] is None
+    assert s.flips(states, set(s.WEAK)) == (set(), {(10, 10)})
 
 
 def test_a_missing_or_garbled_measure_fails():
-    values = background_values()
-    text = dump(values)
-    with pytest.raises(MeasError):
-        s.cell_states(text.replace("cqb_15_15", "cqbx_15_15"), VDD)
-    with pytest.raises(MeasError):
-        s.cell_states(text.replace("cq_0_0               =  0.000000e+00", "cq_0_0 = nan"), VDD)
-    with pytest.raises(MeasError):
-        s.cell_states(text.replace("cq_0_0               =  0.000000e+00", "cq_0_0 = 0.0.1"), VDD)
-    with pytest.raises(MeasError):
-        s.cell_states("", VDD)
+    text = dump()
+    for bad in (text.replace("cqb_15_15", "cqbx_15_15"), text.replace("cq_0_0               =  0.000000e+00",
+                                                                         "cq_0_0 = nan"),
+                text.replace("cq_0_0               =  0.000000e+00", "cq_0_0 = 0.0.1"), ""):
+        with pytest.raises(MeasError):
+            s.cell_states(bad, VDD)
 
 
 # ---------------------------------------------------------------- waveforms
@@ -192,156 +183,109 @@ class FakeWave:
         return self.columns[name]
 
 
-def stress_wave(cyc, on_times, low_levels, high_levels, rows_up):
-    """A made-up run: CLK per the cycles; in stress cycle j the rows rows_up[j] pulse for
-    on_times[j] from 1 ns after the CLK rise; the weak columns' lines fall to their levels
-    during it; Q as each read expects."""
+def made_up(cyc, pulled, held, wden_lead=0.3e-9, q=None, late=False):
+    """A run: in weak write j the wordline rises 1 ns after CLK and falls at 6.5 ns, WDEN
+    rises wden_lead before it; the good columns of the word settle at pulled[j][col] and
+    their held lines dip to held[j][col]; Q of read j is q[j] (else the background word)."""
     t = np.arange(0, schedule.end_time(cyc) + 1e-12, 10e-12)
-    cols = {"clk": np.zeros_like(t)}
-    for q in range(4):
-        cols[f"q{q}"] = np.zeros_like(t)
-    for r in range(16):
-        cols[f"wl{r}"] = np.zeros_like(t)
-    for c in (s.COL_A, s.COL_B):
+    cols = {"clk": np.zeros_like(t), "wden": np.zeros_like(t)}
+    if late:
+        cols["wden_late"] = np.zeros_like(t)
+    for b in range(4):
+        cols[f"q{b}"] = np.zeros_like(t)
+    for r, _ in s.WEAK:
+        cols[f"wlf_{r}"] = np.zeros_like(t)
+    for c in s.columns(s.WEAK):
         cols[f"bl{c}"] = np.full_like(t, VDD)
         cols[f"blb{c}"] = np.full_like(t, VDD)
-    j = 0
+    j = reads = 0
     for k, c in enumerate(cyc):
         t0 = schedule.cycle_start(k)
-        high = (t >= t0) & (t < t0 + c.duty * schedule.PERIOD)
-        cols["clk"][high] = VDD
-        if c.op == "S":
-            on = (t >= t0 + 1e-9) & (t < t0 + 1e-9 + on_times[j])
-            for r in rows_up[j]:
-                cols[f"wl{r}"][on] = VDD
-            dip = (t >= t0 + 1e-9) & (t < t0 + 3e-9)
-            for col in (s.COL_A, s.COL_B):
-                cols[f"bl{col}"][dip] = low_levels[j][col]
-                cols[f"blb{col}"][dip] = high_levels[j][col]
+        cols["clk"][(t >= t0) & (t < t0 + c.duty * schedule.PERIOD)] = VDD
+        if c.op == "W":
+            cell = s.WEAK[j]
+            on = (t >= t0 + 1e-9) & (t < t0 + 6.5e-9)
+            cols[f"wlf_{cell[0]}"][on] = VDD
+            cols["wden_late" if late else "wden"][(t >= t0 + 1e-9 - wden_lead) & (t < t0 + 6.8e-9)] = VDD
+            for r, col in s.word_cells(*cell):
+                if (r, col) == cell:
+                    continue
+                pull, hold = ("bl", "blb") if s.background(r, col) else ("blb", "bl")
+                cols[f"{pull}{col}"][on] = pulled[j][col]
+                cols[f"{hold}{col}"][on] = held[j][col]
             j += 1
         if c.op == "R":
+            word = q[reads] if q else None
+            cell = s.WEAK[reads]
             after = t >= t0 + 2e-9
-            for q in range(4):
-                cols[f"q{q}"][after] = VDD * ((c.data >> q) & 1)
+            for b, (r, col) in enumerate(s.word_cells(*cell)):
+                value = word[b] if word else s.background(r, col)
+                cols[f"q{b}"][after] = VDD * value
+            reads += 1
     return FakeWave(t, cols)
 
 
-def run_case(on_times, lows, highs, rows_up=None, values=None):
-    cells = s.weak_cells(SETTING)
-    values = values or background_values()
-    cyc = s.cycles(SETTING, cells, values)
-    rows_up = rows_up or [range(0, 4), range(4, 8)]
-    wave = stress_wave(cyc, on_times, lows, highs, rows_up)
+def word_levels(a, b):
+    """{col: level} for the good columns of A's word (2, 10, 14) and B's (4, 12, 0)."""
+    return [dict(zip((2, 10, 14), a)), dict(zip((0, 4, 12), b))]
+
+
+def test_write_figures_take_levels_and_skew_in_either_order():
+    cyc = s.cycles(2, s.WEAK)
+    for a, b in (((0.61, 0.65, 0.70), (0.66, 0.68, 0.72)), ((0.66, 0.68, 0.72), (0.61, 0.65, 0.70))):
+        wave = made_up(cyc, word_levels(a, b), word_levels((1.5, 1.3, 1.6), (1.7, 1.25, 1.4)))
+        windows = m.cycle_windows(wave, cyc, VDD)
+        pulled, held, skews = s.write_figures(wave, cyc, windows, s.WEAK, VDD, False)
+        assert min(pulled) == pytest.approx(0.61) and max(pulled) == pytest.approx(0.72)
+        assert min(held) == pytest.approx(1.25)
+        assert skews == [pytest.approx(-0.3e-9, abs=20e-12)] * 2
+
+
+def test_write_figures_read_the_late_wden_and_a_wden_after_the_wordline():
+    cyc = s.cycles(2, s.WEAK)
+    wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
+                   wden_lead=-0.2e-9, late=True)
+    pulled, held, skews = s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD, True)
+    assert skews == [pytest.approx(0.2e-9, abs=20e-12)] * 2
+
+
+def test_write_figures_fail_without_a_wordline():
+    cyc = s.cycles(2, s.WEAK)
+    wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3))
+    wave.columns["wlf_10"][:] = 0
+    with pytest.raises(MeasError):
+        s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD, False)
+
+
+def test_reads_see_both_weak_cells_flipped_and_count_bits_unlike_their_cells():
+    cyc = s.cycles(2, s.WEAK)
+    # A's word stores 1111, its bit 1 weak; B's 0000, its bit 2 weak
+    wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
+                   q=[[1, 0, 1, 1], [0, 0, 1, 0]])
+    states = s.cell_states(dump(flipped=set(s.WEAK)), VDD)
     windows = m.cycle_windows(wave, cyc, VDD)
-    return wave, cyc, windows, cells, values
+    assert s.reads(wave, cyc, windows, s.WEAK, states, VDD) == (set(s.WEAK), 0)
+    # A read back as stored, though its node flipped: not seen, and one bit unlike its cell
+    wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
+                   q=[[1, 1, 1, 1], [0, 0, 1, 0]])
+    assert s.reads(wave, cyc, windows, s.WEAK, states, VDD) == ({B}, 1)
 
 
-def test_stress_figures_pick_the_longest_on_time_in_either_order():
-    for order in ((0.5e-9, 0.8e-9), (0.8e-9, 0.5e-9)):
-        wave, cyc, windows, _, _ = run_case(order, [{6: 0.5, 9: 0.5}] * 2, [{6: 1.5, 9: 1.5}] * 2)
-        on, fewest, wrong = s.stress_figures(wave, cyc, windows, SETTING, VDD)
-        assert on == pytest.approx(0.8e-9, abs=20e-12)
-        assert fewest == 4 and wrong == 0
-
-
-def test_stress_figures_count_rows_outside_the_group():
-    wave, cyc, windows, _, _ = run_case((0.5e-9, 0.5e-9), [{6: 0.5, 9: 0.5}] * 2, [{6: 1.5, 9: 1.5}] * 2,
-                                        rows_up=[range(0, 2), range(4, 9)])
-    on, fewest, wrong = s.stress_figures(wave, cyc, windows, SETTING, VDD)
-    assert fewest == 2 and wrong == 2 + 1
-
-
-def test_pair_levels_take_the_majority_line_in_either_order():
-    # column 6 (even): majority 0 on BL, so BL is the fast line; column 9 (odd): BLB is
-    lows = [{6: 0.4, 9: 1.1}, {6: 0.9, 9: 0.3}]
-    highs = [{6: 1.2, 9: 0.2}, {6: 1.6, 9: 1.0}]
-    wave, cyc, windows, cells, values = run_case((0.5e-9, 0.5e-9), lows, highs)
-    low, high = s.pair_levels(wave, cyc, windows, SETTING, cells, values)
-    # A (3, 6) is stressed in the first cycle only: BL 0.4, BLB 1.2; B (7, 9) in the second
-    # only: its fast line BLB at 1.0, its other line BL at 0.3
-    assert low == pytest.approx(0.4) and high == pytest.approx(0.3)
-    lows.reverse(), highs.reverse()
-    wave, cyc, windows, cells, values = run_case((0.5e-9, 0.5e-9), [lows[1], lows[0]], [highs[1], highs[0]])
-    assert s.pair_levels(wave, cyc, windows, SETTING, cells, values) == (pytest.approx(low), pytest.approx(high))
-
-
-def test_reads_see_both_weak_cells_flipped():
-    wave, cyc, windows, cells, values = run_case((0.5e-9, 0.5e-9), [{6: 0.5, 9: 0.5}] * 2, [{6: 1.5, 9: 1.5}] * 2)
-    seen, other = s.reads(wave, cyc, windows, cells, VDD)
-    assert seen == set(cells) and other == 0
-
-
-def test_reads_see_a_weak_cell_not_flipped_and_a_good_bit_wrong():
-    wave, cyc, windows, cells, values = run_case((0.5e-9, 0.5e-9), [{6: 0.5, 9: 0.5}] * 2, [{6: 1.5, 9: 1.5}] * 2)
-    k = schedule.cycle_start(4)
-    late = wave.t >= k + 2e-9
-    late &= wave.t < k + schedule.PERIOD
-    wave.columns["q1"][late] = VDD     # cell A's bit (bit 1) read as stored, 1: not flipped
-    wave.columns["q3"][late] = 0.0     # another bit of A's word, stored 1, read 0
-    seen, other = s.reads(wave, cyc, windows, cells, VDD)
-    assert seen == {cells[1]} and other == 1
-
-
-def test_combine_needs_detection_in_both_runs():
-    cells = s.weak_cells(SETTING)
-    one = {"detected": set(cells), "good": 0, "read_wrong": 0, "wl_on": 0.5e-9, "rows": 4, "rows_wrong": 0,
-           "low": 0.3, "high": 1.2}
-    two = dict(one, detected={cells[0]}, good=2, wl_on=0.7e-9, low=0.5, high=1.0)
-    for runs in ((one, two), (two, one)):
-        f = s.combine(list(runs), cells, SETTING, 164.5e3)
-        assert f["weak_detected"] == 1
-        assert f["good_flipped"] == 2
-        assert f["stress_wl_on_ps"] == pytest.approx(700)
-        assert f["pair_low_mv"] == pytest.approx(300) and f["pair_high_mv"] == pytest.approx(1000)
-        assert f["stress_groups"] == 2 and f["r_weak_kohm"] == pytest.approx(164.5)
+def test_measure_fails_on_a_missing_wave_file(tmp_path):
+    cyc = s.cycles(2, s.WEAK)
     with pytest.raises(MeasError):
-        s.combine([], cells, SETTING, 1e5)
+        s.measure(tmp_path, dump(), cyc, s.WEAK, VDD, False)
 
 
-def test_measure_run_fails_on_a_missing_wave_file(tmp_path):
-    values = background_values()
-    cells = s.weak_cells(SETTING)
-    cyc = s.cycles(SETTING, cells, values)
+def test_settings_refuse_a_bad_late_switch_and_an_unknown_corner(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("* h\n")
+    base = ["--dir", str(tmp_path), "--header", str(header), "--netlist", str(header), "--vdd", "1.8"]
+    assert s.settings(base + ["--corner", "ss"]).step == s.weak_column.STEPS["ss"]
+    assert s.settings(base + ["--corner", "tt", "--late", "1"]).late is True
     with pytest.raises(MeasError):
-        s.measure_run(tmp_path, "background", dump(values), SETTING, cells, values, cyc, VDD)
-
-
-def test_settings_exist_for_every_corner_and_hold():
-    for corner in ("tt", "ss", "ff", "sf", "fs"):
-        s.weak_cells(s.SETTINGS[corner].check())
-
-
-# ---------------------------------------------------------------- the sweep's threshold
-
-def test_threshold_of_a_monotonic_sweep_in_either_order():
-    results = [(40e3, True), (52e3, True), (67e3, False), (87e3, False)]
-    for order in (results, results[::-1]):
-        assert s.threshold(order) == (52e3, 67e3, True)
-
-
-def test_threshold_when_none_or_all_flip_and_when_out_of_order():
-    assert s.threshold([(40e3, False), (52e3, False)]) == (None, 40e3, True)
-    assert s.threshold([(40e3, True), (52e3, True)]) == (52e3, None, True)
-    assert s.threshold([(40e3, True), (52e3, False), (67e3, True)]) == (40e3, 52e3, False)
-
-
-def test_sweep_verdict_and_table_text():
-    sys.path.insert(0, str(ROOT / "tools"))
-    import stress_sweep as w
-    row = {"n": 4, "k": 3, "threshold_ohm": 100e3, "above_ohm": 120e3, "monotonic": True, "read_snm_weak_mv": 80.0}
-    other = dict(row, k=2, threshold_ohm=60e3, above_ohm=70e3, read_snm_weak_mv=20.0)
-    assert w.verdict([row, other])[0] == "moves"
-    assert w.verdict([other, row])[0] == "moves"
-    assert w.verdict([dict(row, k=1), other])[0] == "erratic"
-    assert w.verdict([dict(row, n=8, k=7), dict(other, n=4, k=3), dict(row, n=16, k=14, threshold_ohm=90e3)])[0] == "moves"
-    assert w.verdict([dict(row, read_snm_weak_mv=0.0), dict(other, read_snm_weak_mv=0.0)])[0] == "flat"
-    flat = w.verdict([dict(row, read_snm_weak_mv=0.0), dict(row, k=2, read_snm_weak_mv=0.0)])
-    assert flat[0] == "flat" and "no read SNM" in flat[1]
-    assert w.verdict([row, dict(other, threshold_ohm=None)])[0] == "moves"
-    assert w.verdict([dict(other, read_snm_weak_mv=0.0), dict(row, above_ohm=None)])[0] == "moves"
-    assert w.verdict([dict(row, above_ohm=None), dict(other, above_ohm=None)])[0] == "flat"
-    assert w.verdict([dict(row, above_ohm=None), dict(other, k=7, read_snm_weak_mv=0.0)])[0] == "erratic"
-    assert w.verdict([row, dict(other, monotonic=False)])[0] == "erratic"
-    assert w.threshold_text(dict(row, threshold_ohm=None), 40e3, 2e6).startswith("below 40")
-    assert w.threshold_text(dict(row, above_ohm=None), 40e3, 2e6).startswith("above 2000")
-    assert w.threshold_text(row, 40e3, 2e6) == "100 to 120"
+        s.settings(base + ["--corner", "tt", "--late", "yes"])
+    with pytest.raises(MeasError):
+        s.settings(base + ["--corner", "nokit"])
+    with pytest.raises(MeasError):
+        s.settings(base[:-2] + ["--vdd", "abc", "--corner", "tt"])

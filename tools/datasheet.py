@@ -386,11 +386,13 @@ RESULT_ROWS = [
     ("idle_q", "Q bits that change in idle cycles"),
     ("pch_after_write", "precharge on before the next CLK rise after a 60%-duty write, ns"),
     ("stress_weak_detected", "test mode: weak cells detected (flipped and read back), of 2"),
-    ("stress_no_false_flip", "test mode: good cells flipped by the stress"),
-    ("stress_no_false_flip_mismatch", "test mode: good cells flipped by the stress, 3 seeds"),
-    ("stress_pair_low", "test mode: lowest level of the majority's line in the stress, mV"),
-    ("stress_pair_high", "test mode: lowest level of the minority's line in the stress, mV"),
-    ("stress_wl_on", "test mode: stress wordline far end above VDD/2, longest, ps"),
+    ("stress_no_false_flip", "test mode: good cells flipped by the weak writes"),
+    ("stress_no_false_flip_mismatch", "test mode: good cells flipped by the weak writes, 3 seeds"),
+    ("stress_no_false_flip_late", "test mode: good cells flipped, WDEN 300 ps late"),
+    ("stress_level_least", "test mode: weak-written line as the wordline falls, good cells, lowest, mV"),
+    ("stress_held", "test mode: held line while the wordline is up, lowest, mV"),
+    ("weak_seeds_written", "test mode: good cells written, one column, 40 seeds"),
+    ("weak_seeds_4sigma", "test mode: settled level less write trip, mean less 4 sigma of 40 seeds, mV"),
 ]
 
 TIMING_ROWS = [
