@@ -2,7 +2,7 @@
 """UMARS weak-write bench: the weak-cell test mode on the whole macro, with two weak cells.
 
     python3 benches/stress.py      (signoff's command bench: SIGNOFF_DIR, _HEADER, _NETLIST,
-                                    _VDD and _CORNER set; SIGNOFF_WDEN_LATE=1 for the U5 run)
+                                    _VDD and _CORNER set)
 
 The bench copies the sign-off's netlist and puts R_weak (r_weak of benches/snm.sp) between
 the storage nodes of two cells, WEAK: A holds 1 and B holds 0 in the checkerboard
@@ -12,15 +12,18 @@ corner's step of benches/weak_column.py, D the complement of the word) to A's wo
 B's; an idle cycle with TM low, at whose end every cell is read from its nodes; ordinary
 reads of the two words.
 
-With SIGNOFF_WDEN_LATE=1 the copy of umars_top also feeds the four write drivers' WDEN
-through R_LATE and C_LATE (the control's own WDEN node is untouched), so the weak write
-starts about 300 ps later against the wordline (review U5).
+The copy of umars_top also feeds the write drivers of slices 2 and 3 (LATE) their WDEN
+through R_LATE and C_LATE, so that their weak writes start about 300 ps later against the
+wordline than those of slices 0 and 1 (review U5); the control's own WDEN and the other
+drivers are untouched. Each weak-written word has one good cell on time and two late (A's
+word) or two on time and one late (B's), and B itself is written late.
 
 Figures:
   weak_detected     weak cells flipped at their nodes and read back flipped (2 is both)
   weak_flipped      weak cells flipped at their nodes
   good_flipped      cells without R_weak flipped at their nodes, anywhere in the array
   good_flipped_words  of those, the six good cells of the two weak-written words
+  good_flipped_late   of those, the three in the late slices
   read_wrong        bits of the two words whose Q differs from the cell's own state
   level_mv          the weak-written line's settled level (at the wordline's fall), highest
                     over the six good cells' columns of those words
@@ -28,6 +31,7 @@ Figures:
   held_least_mv     the held line's lowest level while the wordline is up, over those columns
   wden_after_wl_ps  WDEN at the drivers at VDD/2 less the wordline's far end at VDD/2, weak
                     writes, least (negative: WDEN first)
+  wden_late_after_wl_ps  the same for the late drivers, most
   step, r_weak_kohm the setting
 """
 
@@ -67,7 +71,8 @@ TOP_PORTS = ("CLK CS WE TM TS0 TS1 TS2 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
 # the weak cells (row, column): slices 1 and 2, selects 2 and 0, rows 5 and 10; the
 # checkerboard stores 1 in A and 0 in B, so one weak write pulls a BL and the other a BLB
 WEAK = ((5, 6), (10, 8))
-R_LATE, C_LATE = 10e3, 40e-15   # the U5 run's delay of WDEN to the drivers: about 300 ps
+LATE = (2, 3)                   # slices whose drivers take WDEN late
+R_LATE, C_LATE = 10e3, 25e-15   # that delay: about 300 ps (450 ps with 40 fF, scratch run at tt)
 
 
 def background(row, col):
@@ -180,20 +185,24 @@ def weak_array(body, weak):
                      + [lines[-1]]) + "\n"
 
 
-def late_top(body, ohms, farads):
-    """umars_top's text with the write drivers' WDEN behind a resistor and a load (U5 run)."""
+def late_top(body, slices, ohms, farads):
+    """umars_top's text with the write drivers of the given slices (by their DL net) on
+    WDEN_LATE, behind a resistor and a load from WDEN."""
     lines = re.sub(r"\n\+", " ", body.rstrip("\n")).split("\n")
-    moved = 0
+    found = set()
     for k, line in enumerate(lines):
         words = line.split()
-        if words and words[-1].lower() == "umars_wdrv" and words[0].lower().startswith("x"):
-            if words.count("WDEN") != 1:
-                raise MeasError(f"a write driver of umars_top has WDEN {words.count('WDEN')} times: {line[:60]}")
+        if not (words and words[-1].lower() == "umars_wdrv" and words[0].lower().startswith("x")):
+            continue
+        slice_nets = [int(w[2:]) for w in words if re.fullmatch(r"DL\d", w)]
+        if len(slice_nets) != 1 or words.count("WDEN") != 1:
+            raise MeasError(f"a write driver of umars_top has not one DLn and one WDEN: {line[:70]}")
+        found.add(slice_nets[0])
+        if slice_nets[0] in slices:
             lines[k] = " ".join("WDEN_LATE" if w == "WDEN" else w for w in words)
-            moved += 1
-    if moved != 4 or not lines[-1].lower().startswith(".ends"):
-        raise MeasError(f"umars_top has {moved} write drivers, not four, or no .ends last")
-    return "\n".join(lines[:-1] + ["* benches/stress.py: the drivers' WDEN late (review U5)",
+    if found != set(range(schedule.BITS)) or not lines[-1].lower().startswith(".ends"):
+        raise MeasError(f"umars_top has write drivers on slices {sorted(found)}, not 0-3, or no .ends last")
+    return "\n".join(lines[:-1] + [f"* benches/stress.py: WDEN late to the drivers of slices {slices} (review U5)",
                                    f"rlate WDEN WDEN_LATE {ohms:.6g}", f"clate WDEN_LATE VSS {farads:.6g}",
                                    lines[-1]]) + "\n"
 
@@ -204,10 +213,10 @@ def check_ports(body):
         raise MeasError(f"umars_top's ports are {' '.join(words[2:])}, not {' '.join(TOP_PORTS)}")
 
 
-def library(netlist_path, pdk_root, weak, late):
+def library(netlist_path, pdk_root, weak):
     """One SPICE text: the sign-off netlist's cells, the project's blocks that it does not
-    hold (the array with the weak cells, the top, with WDEN late if asked), and the kit
-    cells that they use."""
+    hold (the array with the weak cells, the top with WDEN late to the LATE slices), and the
+    kit cells that they use."""
     given = subckts(Path(netlist_path).read_text())
     own = {}
     for pattern in PROJECT_SPICE:
@@ -225,8 +234,7 @@ def library(netlist_path, pdk_root, weak, late):
     home["umars_array"] = weak_array(home["umars_array"], weak)
     home = given if "umars_top" in given else own
     check_ports(home["umars_top"])
-    if late:
-        home["umars_top"] = late_top(home["umars_top"], R_LATE, C_LATE)
+    home["umars_top"] = late_top(home["umars_top"], LATE, R_LATE, C_LATE)
     used = set()
     for body in list(given.values()) + list(own.values()):
         used |= {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", body, flags=re.I)}
@@ -257,7 +265,7 @@ def columns(weak):
     return sorted({c for row, col in weak for _, c in word_cells(row, col)})
 
 
-def deck(title, header, vdd, cyc, weak, late):
+def deck(title, header, vdd, cyc, weak):
     """Every supply at VDD from the start, so that the initial conditions hold the
     background; cell states by measures; waves by wrdata."""
     lines = [title, f".include {header}", ".include lib.spice", ".include stim.spice"]
@@ -269,7 +277,7 @@ def deck(title, header, vdd, cyc, weak, late):
         for col in range(COLS):
             v = background(row, col)
             lines.append(f".ic v(xtop.xarr.xc_{row}_{col}.q)={v * vdd:g} v(xtop.xarr.xc_{row}_{col}.qb)={(1 - v) * vdd:g}")
-    waves = ["clk", "xtop.wden"] + (["xtop.wden_late"] if late else [])
+    waves = ["clk", "xtop.wden", "xtop.wden_late"]
     waves += [f"q{b}" for b in range(schedule.BITS)] + [f"xtop.xarr.wlf_{r}" for r, _ in weak]
     waves += [f"xtop.{side}{c}" for c in columns(weak) for side in ("bl", "blb")]
     lines.append(".save " + " ".join(f"v({w})" for w in waves))
@@ -378,14 +386,13 @@ def reads(wave, cyc, windows, weak, states, vdd):
     return seen, wrong
 
 
-def write_figures(wave, cyc, windows, weak, vdd, late):
+def write_figures(wave, cyc, windows, weak, vdd):
     """(settled levels of the good cells' pulled lines, held lines' lowest, WDEN less WL at
-    VDD/2 of each weak write) in V, V, s."""
-    pulled, held, skews = [], [], []
+    VDD/2 of each weak write on time, the same late) in V, V, s, s."""
+    pulled, held, skews, late_skews = [], [], [], []
     writes = [(c, w) for c, w in zip(cyc, windows) if c.op == "W"]
     if len(writes) != len(weak):
         raise MeasError(f"{len(writes)} weak writes for {len(weak)} weak cells")
-    wden = "wden_late" if late else "wden"
     for (c, window), cell in zip(writes, weak):
         row = cell[0]
         wl = wave.col(f"wlf_{row}")
@@ -395,10 +402,11 @@ def write_figures(wave, cyc, windows, weak, vdd, late):
         falls = m.crossings(wave.t, wl, vdd / 2, rises[0], window[1], -1)
         if len(falls) == 0:
             raise MeasError(f"the weak write of cell {cell}: wordline {row} did not fall within the cycle")
-        enables = m.crossings(wave.t, wave.col(wden), vdd / 2, *window, +1)
-        if len(enables) == 0:
-            raise MeasError(f"the weak write of cell {cell}: WDEN never rose")
-        skews.append(float(enables[0] - rises[0]))
+        for name, out in (("wden", skews), ("wden_late", late_skews)):
+            enables = m.crossings(wave.t, wave.col(name), vdd / 2, *window, +1)
+            if len(enables) == 0:
+                raise MeasError(f"the weak write of cell {cell}: {name.upper()} never rose")
+            out.append(float(enables[0] - rises[0]))
         inside = (wave.t >= rises[0]) & (wave.t <= falls[0])
         for r, col in word_cells(*cell):
             if (r, col) == cell:
@@ -408,23 +416,26 @@ def write_figures(wave, cyc, windows, weak, vdd, late):
             pulled.append(m.at(wave, f"{pull}{col}", falls[0] - LEVEL_BEFORE))
             h = wave.col(f"{hold}{col}")
             held.append(float(min(np.min(h[inside], initial=np.inf), *np.interp((rises[0], falls[0]), wave.t, h))))
-    return pulled, held, skews
+    return pulled, held, skews, late_skews
 
 
-def measure(folder, log_text, cyc, weak, vdd, late):
+def measure(folder, log_text, cyc, weak, vdd):
     states = cell_states(log_text, vdd)
     weak_flipped, good = flips(states, set(weak))
-    names = ["clk", "wden"] + (["wden_late"] if late else []) + [f"q{b}" for b in range(schedule.BITS)]
+    names = ["clk", "wden", "wden_late"] + [f"q{b}" for b in range(schedule.BITS)]
     names += [f"wlf_{r}" for r, _ in weak] + [f"{s}{c}" for c in columns(weak) for s in ("bl", "blb")]
     wave = m.read_wave(str(Path(folder) / "stress.dat"), names)
     windows = m.cycle_windows(wave, cyc, vdd)
     seen, wrong = reads(wave, cyc, windows, weak, states, vdd)
-    pulled, held, skews = write_figures(wave, cyc, windows, weak, vdd, late)
+    pulled, held, skews, late_skews = write_figures(wave, cyc, windows, weak, vdd)
     in_words = {cell for w in weak for cell in word_cells(*w)} - set(weak)
+    late = {(r, c) for r, c in in_words if c >> 2 in LATE}
     return {"weak_detected": len(weak_flipped & seen), "weak_flipped": len(weak_flipped),
-            "good_flipped": len(good), "good_flipped_words": len(good & in_words), "read_wrong": wrong,
+            "good_flipped": len(good), "good_flipped_words": len(good & in_words),
+            "good_flipped_late": len(good & late), "read_wrong": wrong,
             "level_mv": max(pulled) * 1e3, "level_least_mv": min(pulled) * 1e3,
-            "held_least_mv": min(held) * 1e3, "wden_after_wl_ps": min(skews) * 1e12}
+            "held_least_mv": min(held) * 1e3, "wden_after_wl_ps": min(skews) * 1e12,
+            "wden_late_after_wl_ps": max(late_skews) * 1e12}
 
 
 # ---------------------------------------------------------------- the bench
@@ -434,8 +445,6 @@ def settings(argv):
     for name in ("dir", "header", "netlist", "vdd", "corner"):
         parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    parser.add_argument("--late", default=os.environ.get("SIGNOFF_WDEN_LATE", "0"),
-                        help="1: WDEN to the drivers late against the wordline (U5)")
     parser.add_argument("--by-process", action="store_true",
                         help="take the step of the corner's process (SIGNOFF_PROCESS), for the crossings' corners")
     args = parser.parse_args(argv)
@@ -455,9 +464,6 @@ def settings(argv):
         raise MeasError(f"the supply {args.vdd!r} is not a number") from None
     if not 0.5 < args.vdd < 5:
         raise MeasError(f"the supply {args.vdd} V is out of any sense")
-    if args.late not in ("0", "1"):
-        raise MeasError(f"WDEN_LATE is {args.late!r}, not 0 or 1")
-    args.late = args.late == "1"
     try:
         args.step = weak_column.step_for(args.corner)
     except weak_column.BenchError as error:
@@ -473,12 +479,12 @@ def main(argv=None):
         ohms = weak_column.r_weak_of((ROOT / "benches" / "snm.sp").read_text())
     except weak_column.BenchError as error:
         raise MeasError(str(error)) from None
-    (folder / "lib.spice").write_text(library(args.netlist, args.pdk_root, {cell: ohms for cell in weak}, args.late))
+    (folder / "lib.spice").write_text(library(args.netlist, args.pdk_root, {cell: ohms for cell in weak}))
     cyc = cycles(args.step, weak)
     (folder / "stim.spice").write_text(stim_text(cyc))
-    title = f"UMARS weak write, corner {args.corner}, step {args.step}" + (", WDEN late" if args.late else "")
-    log_text = run_deck(folder, deck(title, Path(args.header).resolve(), args.vdd, cyc, weak, args.late))
-    figures = measure(folder, log_text, cyc, weak, args.vdd, args.late)
+    title = f"UMARS weak write, corner {args.corner}, step {args.step}"
+    log_text = run_deck(folder, deck(title, Path(args.header).resolve(), args.vdd, cyc, weak))
+    figures = measure(folder, log_text, cyc, weak, args.vdd)
     figures |= {"step": args.step, "r_weak_kohm": ohms / 1e3}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60

@@ -9,9 +9,12 @@ The column: a cell storing 1 on the slice's column 0 with 15 more cells on its b
 amplifier's load on DL/DLB) and umars_wdrv, all from the sign-off's netlist, mismatch on.
 A weak write of 0 at the corner's step TS (STEPS): precharge off, the wordline and WDEN up
 together for T_SETTLE, long enough for the pulled bitline to settle, then down. Then, in the
-same run and so with the same draws, the seed's write trip: a dc sweep of BL from VDD down,
-forced, with BLB forced at the level that the weak write held it at, WL up, the driver off;
-the trip is the BL at which Q falls through QB. Margin = settled BL less the trip.
+same run and so with the same draws, the seed's write trip: WL up, the driver off, BLB
+forced to 0 V for a moment to set the cell's 1, then to the level that the weak write held
+it at, and BL forced and ramped down slowly from VDD, twice (the second ramp over 100 mV
+around the first trip); the trip is the BL at which Q falls through QB. Margin = settled BL
+less the trip. (A dc sweep gives the same trip within 2 mV at tt but takes ten times as long
+under the sign-off's ngspice settings.)
 
 Figures: good seeds written by the weak write (none may be), the margin's mean, sigma and
 mean less four sigma (U8 asks four; signoff's row statistics stop at three, so the bench
@@ -39,7 +42,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from snm_seeds import mismatch_header  # noqa: E402  (the same header edit as R13's seeds)
 
 # The step TS a corner's weak write uses (0 the weakest, L 2.31 um; 7 the strongest, L 0.57).
-STEPS = {"tt": 2, "ss": 3, "ff": 6, "sf": 2, "fs": 5}
+# From the sweep (docs/weak_sweep.md): at ff steps 2 and 3 detect the bench's weak cell and
+# hold the 40 seeds, and the per-die search takes 3; at tt, ss, sf and fs every step writes
+# good seeds once the line has settled, step 0 the fewest, so step 0 stands there.
+STEPS = {"tt": 0, "ss": 0, "ff": 3, "sf": 0, "fs": 0}
 LADDER_L_UM = (2.31, 1.89, 1.55, 1.27, 1.04, 0.85, 0.70, 0.57)   # umars_wdrv, for the tables
 SEEDS = range(1, 41)   # the sign-off's samples 1..40
 CELLS = 16             # cells on the bitlines, as in umars_array
@@ -58,7 +64,8 @@ T_RAMP = 100e-9        # the trip's BL ramps from 3 T_SET: VDD to 0 V (18 mV/ns 
 TRIP_FINE = 0.1        # 100 mV around the first trip (1 mV/ns): the cell lags a ramp near its
                        # trip by about 1 ns, 15 mV on the first, 1 mV on the second
 SIM_TIMEOUT = 600      # s for one run
-SHARE = 0.10           # the per-die search's share of good cells written that ends it (sweep)
+SHARE = 0.02           # the per-die search ends at a step that writes more than this share of
+                       # the good cells: with 40 seeds, any seed written
 
 
 class BenchError(Exception):
@@ -425,7 +432,8 @@ def sweep(folder, header, netlist, corner, vdd):
         count[0] += 1
         text = deck(f"UMARS weak-write sweep, {corner}, step {step}, R_weak {r:.6g}", header, netlist, vdd,
                     [step], r_weak=r)
-        return parse(run(folder / "nominal", f"s{step}_{count[0]}", text), vdd)[0]
+        # a weak cell need not hold its 1 with the wordline up: its trip is not used
+        return parse(run(folder / "nominal", f"s{step}_{count[0]}", text), vdd, trip=r >= 1e12)[0]
 
     steps = []
     for step in range(8):
@@ -452,12 +460,9 @@ def sweep(folder, header, netlist, corner, vdd):
                     "margin_mean_mv": mean, "margin_sigma_mv": sigma, "margin_4sigma_mv": low,
                     "level_mean_mv": statistics.fmean(r["level"] for r in rows) * 1e3,
                     "held_least_mv": min(r["held"] for r in rows) * 1e3})
-    chosen, first, detects = search([r["share_written"] for r in steps], [r["class"] == "detect" for r in steps])
     (folder / "sweep.json").write_text(json.dumps(
         {"corner": corner, "vdd": vdd, "temp": os.environ.get("SIGNOFF_TEMP"), "r_weak_ohm": nominal,
-         "read_snm_weak_mv": snm_weak(folder / "snm", header, netlist, nominal), "share": SHARE,
-         "bench_step": STEPS.get(corner), "search": {"chosen": chosen, "ended_by": first, "detects": detects},
-         "steps": steps}, indent=1) + "\n")
+         "read_snm_weak_mv": snm_weak(folder / "snm", header, netlist, nominal), "steps": steps}, indent=1) + "\n")
     print(f"sweep_steps = {len(steps)}")
 
 

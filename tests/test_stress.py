@@ -103,21 +103,26 @@ def test_weak_array_puts_the_resistors_inside_the_array():
         s.weak_array(ARRAY, {(3, 7): 1e5})
 
 
-def test_late_top_moves_only_the_drivers_wden():
-    text = s.late_top(TOP, 10e3, 40e-15)
-    assert text.count("WDEN_LATE") == 4 + 2
+def test_late_top_moves_only_the_late_slices_drivers():
+    text = s.late_top(TOP, (2, 3), 10e3, 40e-15)
     assert "xctrl CLK WDEN VDD_CTL VSS umars_ctrl" in text           # the control's node untouched
     assert "cwden WDEN VSS 7.5f" in text
     assert "rlate WDEN WDEN_LATE 10000" in text and "clate WDEN_LATE VSS 4e-14" in text
     assert text.strip().split("\n")[-1] == ".ends umars_top"
-    assert sum(1 for line in text.split("\n") if line.startswith("xw") and " WDEN_LATE " in line) == 4
+    drivers = {line.split()[0]: line for line in text.split("\n") if line.startswith("xw")}
+    assert [" WDEN_LATE " in drivers[f"xw{k}"] for k in range(4)] == [False, False, True, True]
+    assert [" WDEN " in drivers[f"xw{k}"] for k in range(4)] == [True, True, False, False]
+    other = s.late_top(TOP, (0,), 10e3, 40e-15)
+    assert sum(" WDEN_LATE " in line for line in other.split("\n") if line.startswith("xw")) == 1
 
 
 def test_late_top_fails_without_four_drivers():
     with pytest.raises(MeasError):
-        s.late_top(TOP.replace("xw3 DQ3 WDEN", "* xw3 DQ3 WDEN"), 1e4, 4e-14)
+        s.late_top(TOP.replace("xw3 DQ3 WDEN", "* xw3 DQ3 WDEN"), (2, 3), 1e4, 4e-14)
     with pytest.raises(MeasError):
-        s.late_top(TOP.replace("xw1 DQ1 WDEN TM_Q", "xw1 DQ1 WDEN WDEN"), 1e4, 4e-14)
+        s.late_top(TOP.replace("xw1 DQ1 WDEN TM_Q", "xw1 DQ1 WDEN WDEN"), (2, 3), 1e4, 4e-14)
+    with pytest.raises(MeasError):
+        s.late_top(TOP.replace("DL1 DLB1", "DL2 DLB1"), (2, 3), 1e4, 4e-14)
 
 
 def test_the_top_must_have_the_new_ports():
@@ -183,14 +188,13 @@ class FakeWave:
         return self.columns[name]
 
 
-def made_up(cyc, pulled, held, wden_lead=0.3e-9, q=None, late=False):
+def made_up(cyc, pulled, held, wden_lead=0.3e-9, late_lead=-0.05e-9, q=None):
     """A run: in weak write j the wordline rises 1 ns after CLK and falls at 6.5 ns, WDEN
-    rises wden_lead before it; the good columns of the word settle at pulled[j][col] and
-    their held lines dip to held[j][col]; Q of read j is q[j] (else the background word)."""
+    rises wden_lead before it and WDEN_LATE late_lead before it; the good columns of the
+    word settle at pulled[j][col] and their held lines dip to held[j][col]; Q of read j is
+    q[j] (else the background word)."""
     t = np.arange(0, schedule.end_time(cyc) + 1e-12, 10e-12)
-    cols = {"clk": np.zeros_like(t), "wden": np.zeros_like(t)}
-    if late:
-        cols["wden_late"] = np.zeros_like(t)
+    cols = {"clk": np.zeros_like(t), "wden": np.zeros_like(t), "wden_late": np.zeros_like(t)}
     for b in range(4):
         cols[f"q{b}"] = np.zeros_like(t)
     for r, _ in s.WEAK:
@@ -206,7 +210,8 @@ def made_up(cyc, pulled, held, wden_lead=0.3e-9, q=None, late=False):
             cell = s.WEAK[j]
             on = (t >= t0 + 1e-9) & (t < t0 + 6.5e-9)
             cols[f"wlf_{cell[0]}"][on] = VDD
-            cols["wden_late" if late else "wden"][(t >= t0 + 1e-9 - wden_lead) & (t < t0 + 6.8e-9)] = VDD
+            cols["wden"][(t >= t0 + 1e-9 - wden_lead) & (t < t0 + 6.8e-9)] = VDD
+            cols["wden_late"][(t >= t0 + 1e-9 - late_lead) & (t < t0 + 7.1e-9)] = VDD
             for r, col in s.word_cells(*cell):
                 if (r, col) == cell:
                     continue
@@ -235,18 +240,20 @@ def test_write_figures_take_levels_and_skew_in_either_order():
     for a, b in (((0.61, 0.65, 0.70), (0.66, 0.68, 0.72)), ((0.66, 0.68, 0.72), (0.61, 0.65, 0.70))):
         wave = made_up(cyc, word_levels(a, b), word_levels((1.5, 1.3, 1.6), (1.7, 1.25, 1.4)))
         windows = m.cycle_windows(wave, cyc, VDD)
-        pulled, held, skews = s.write_figures(wave, cyc, windows, s.WEAK, VDD, False)
+        pulled, held, skews, late = s.write_figures(wave, cyc, windows, s.WEAK, VDD)
         assert min(pulled) == pytest.approx(0.61) and max(pulled) == pytest.approx(0.72)
         assert min(held) == pytest.approx(1.25)
         assert skews == [pytest.approx(-0.3e-9, abs=20e-12)] * 2
+        assert late == [pytest.approx(0.05e-9, abs=20e-12)] * 2
 
 
-def test_write_figures_read_the_late_wden_and_a_wden_after_the_wordline():
+def test_write_figures_tell_wden_after_the_wordline_from_before():
     cyc = s.cycles(2, s.WEAK)
     wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
-                   wden_lead=-0.2e-9, late=True)
-    pulled, held, skews = s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD, True)
+                   wden_lead=-0.2e-9, late_lead=0.1e-9)
+    pulled, held, skews, late = s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD)
     assert skews == [pytest.approx(0.2e-9, abs=20e-12)] * 2
+    assert late == [pytest.approx(-0.1e-9, abs=20e-12)] * 2
 
 
 def test_write_figures_fail_without_a_wordline():
@@ -254,7 +261,7 @@ def test_write_figures_fail_without_a_wordline():
     wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3))
     wave.columns["wlf_10"][:] = 0
     with pytest.raises(MeasError):
-        s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD, False)
+        s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD)
 
 
 def test_reads_see_both_weak_cells_flipped_and_count_bits_unlike_their_cells():
@@ -274,18 +281,34 @@ def test_reads_see_both_weak_cells_flipped_and_count_bits_unlike_their_cells():
 def test_measure_fails_on_a_missing_wave_file(tmp_path):
     cyc = s.cycles(2, s.WEAK)
     with pytest.raises(MeasError):
-        s.measure(tmp_path, dump(), cyc, s.WEAK, VDD, False)
+        s.measure(tmp_path, dump(), cyc, s.WEAK, VDD)
 
 
-def test_settings_refuse_a_bad_late_switch_and_an_unknown_corner(tmp_path):
+def test_settings_take_the_corners_step_and_refuse_an_unknown_corner(tmp_path):
     header = tmp_path / "h.spice"
     header.write_text("* h\n")
     base = ["--dir", str(tmp_path), "--header", str(header), "--netlist", str(header), "--vdd", "1.8"]
-    assert s.settings(base + ["--corner", "ss"]).step == s.weak_column.STEPS["ss"]
-    assert s.settings(base + ["--corner", "tt", "--late", "1"]).late is True
-    with pytest.raises(MeasError):
-        s.settings(base + ["--corner", "tt", "--late", "yes"])
+    assert s.settings(base + ["--corner", "ff"]).step == s.weak_column.STEPS["ff"]
     with pytest.raises(MeasError):
         s.settings(base + ["--corner", "nokit"])
     with pytest.raises(MeasError):
         s.settings(base[:-2] + ["--vdd", "abc", "--corner", "tt"])
+
+
+def test_measure_counts_flips_by_kind_on_a_written_run(tmp_path):
+    cyc = s.cycles(2, s.WEAK)
+    wave = made_up(cyc, word_levels((0.61, 0.65, 0.70), (0.66, 0.68, 0.72)),
+                   word_levels((1.5, 1.3, 1.6), (1.7, 1.25, 1.4)), q=[[1, 0, 0, 1], [0, 0, 1, 0]])
+    names = ["time"] + list(wave.columns)
+    data = np.column_stack([wave.t] + [wave.columns[n] for n in names[1:]])
+    np.savetxt(tmp_path / "stress.dat", data, header=" ".join(names), comments="")
+    # both weak cells, A's late good cell in slice 2 (5, 10), a half-selected cell (5, 7)
+    log = dump(flipped=set(s.WEAK) | {(5, 10), (5, 7)})
+    f = s.measure(tmp_path, log, cyc, s.WEAK, VDD)
+    assert f["weak_detected"] == 2 and f["weak_flipped"] == 2
+    assert f["good_flipped"] == 2 and f["good_flipped_words"] == 1 and f["good_flipped_late"] == 1
+    assert f["read_wrong"] == 0
+    assert f["level_least_mv"] == pytest.approx(610) and f["level_mv"] == pytest.approx(720)
+    assert f["held_least_mv"] == pytest.approx(1250)
+    assert f["wden_after_wl_ps"] == pytest.approx(-300, abs=20)
+    assert f["wden_late_after_wl_ps"] == pytest.approx(50, abs=20)

@@ -24,9 +24,8 @@ def step(k, status="found", ohms=None, cls="detect", share=0.0, four=20.0):
             "margin_sigma_mv": 10.0, "margin_4sigma_mv": four}
 
 
-def sweep(corner, steps, chosen=3, ended=4, detects=True, vdd=1.8, temp="27"):
+def sweep(corner, steps, vdd=1.8, temp="27"):
     return {"corner": corner, "vdd": vdd, "temp": temp, "r_weak_ohm": 164.5e3, "read_snm_weak_mv": 184.5,
-            "share": 0.1, "bench_step": 2, "search": {"chosen": chosen, "ended_by": ended, "detects": detects},
             "steps": steps}
 
 
@@ -54,12 +53,22 @@ def test_none_below_and_all_above_still_move_but_all_alike_is_flat():
     assert kind == "flat" and "no step flips" in reason
     assert ws.verdict([step(k, ohms=2e5) for k in range(8)])[0] == "flat"
     assert ws.verdict([step(0, "all")] + RISING[1:])[0] == "erratic"
+    one = [step(0, ohms=3e6)] + [step(k, "all", cls="write-good") for k in range(1, 8)]
+    kind, reason = ws.verdict(one)
+    assert kind == "flat" and reason.startswith("only step 0 has a threshold")
+    assert ws.verdict([step(0, "none"), step(1, ohms=3e5)] + [step(k, "all") for k in range(2, 8)])[0] == "flat"
 
 
 def test_a_garbled_threshold_fails():
     with pytest.raises(ws.SweepError):
         ws.threshold_level(step(0, status="maybe"))
     assert ws.threshold_level(step(0, "all")) == math.inf and ws.threshold_level(step(0, "none")) == 0.0
+
+
+def test_the_search_takes_the_step_below_the_first_with_a_seed_written():
+    steps = [step(k, cls="detect" if k >= 2 else "hold", share=[0, 0, 0, 0, 0.025, 1, 1, 1][k]) for k in range(8)]
+    assert ws.die_search(sweep("ff", steps)) == (3, 4, True)
+    assert ws.die_search(sweep("ff", list(reversed(steps)))) == (3, 4, True)
 
 
 def test_valid_steps_need_detection_no_seed_written_and_four_sigma():
@@ -70,8 +79,10 @@ def test_valid_steps_need_detection_no_seed_written_and_four_sigma():
 
 
 def test_the_condition_table_takes_common_steps_and_names_failed_corners():
-    ss = sweep("ss", [step(k, cls="detect" if k in (2, 3, 4) else "hold") for k in range(8)], 4, 5, True, 1.62, "-40")
-    fs = sweep("fs", [step(k, cls="detect" if k in (4, 5) else "hold") for k in range(8)], 5, 6, True, 1.62, "-40")
+    ss = sweep("ss", [step(k, cls="detect" if k in (2, 3, 4) else "hold", share=0.5 * (k >= 5)) for k in range(8)],
+               1.62, "-40")
+    fs = sweep("fs", [step(k, cls="detect" if k in (4, 5) else "hold", share=0.025 * (k >= 6)) for k in range(8)],
+               1.62, "-40")
     text = "\n".join(ws.condition_section({"ss": ss, "fs": fs}))
     assert "| 1.62 V, -40 C | ss, fs | 4 | ss: 4, yes; fs: 5, yes |" in text
     assert "| 1.8 V, 27 C | tt | not swept: tt failed | - |" in text
@@ -82,9 +93,10 @@ def test_the_condition_table_takes_common_steps_and_names_failed_corners():
 def test_a_corner_section_prints_each_step_and_the_search(tmp_path):
     path = tmp_path / "sweep.json"
     path.write_text("{}")
-    lines = ws.corner_section("tt", sweep("tt", RISING, chosen=None, ended=0, detects=False), path)
+    first_written = [dict(s, share_written=0.05) for s in RISING]
+    lines = ws.corner_section("tt", sweep("tt", first_written), path)
     text = "\n".join(lines)
-    assert "| 3 | 1.71 | detect | 400.0 | 100.0 | 600; 540; 1500 | no; yes | 0; 0 | 60; 10.0; 20 |" in text
+    assert "| 3 | 1.71 | detect | 400.0 | 100.0 | 600; 540; 1500 | no; yes | 5; 0 | 60; 10.0; 20 |" in text
     assert "**moves**" in text and "reaches no step" in text
     assert f"The benches' step here is {ws.STEPS['tt']}." in text
     written = "\n".join(ws.corner_section("tt", sweep("tt", [step(k, "all", cls="write-good") for k in range(8)]), path))

@@ -388,7 +388,7 @@ RESULT_ROWS = [
     ("stress_weak_detected", "test mode: weak cells detected (flipped and read back), of 2"),
     ("stress_no_false_flip", "test mode: good cells flipped by the weak writes"),
     ("stress_no_false_flip_mismatch", "test mode: good cells flipped by the weak writes, 3 seeds"),
-    ("stress_no_false_flip_late", "test mode: good cells flipped, WDEN 300 ps late"),
+    ("stress_no_false_flip_late", "test mode: good cells flipped in the slices with WDEN 300 ps late"),
     ("stress_level_least", "test mode: weak-written line as the wordline falls, good cells, lowest, mV"),
     ("stress_held", "test mode: held line while the wordline is up, lowest, mV"),
     ("weak_seeds_written", "test mode: good cells written, one column, 40 seeds"),

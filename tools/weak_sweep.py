@@ -24,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from weak_column import STEPS  # noqa: E402  (the benches' step at each corner)
+from weak_column import SHARE, STEPS, search  # noqa: E402  (the benches' step at each corner, the search)
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # the test conditions a tester sets, and the corners at each (review U7)
@@ -87,19 +87,27 @@ def threshold_level(step):
 
 def verdict(steps):
     """('moves', 'flat' or 'erratic', the reason) of the threshold against the step, weakest
-    step first: it must not fall as the step strengthens, and must change."""
-    levels = [threshold_level(s) for s in sorted(steps, key=lambda s: s["step"])]
+    step first: it must not fall as the step strengthens, and must rise over two or more
+    steps that have a threshold (a step that writes the good cell has none)."""
+    ordered = sorted(steps, key=lambda s: s["step"])
+    levels = [threshold_level(s) for s in ordered]
     falls = [k for k in range(1, len(levels)) if levels[k] < levels[k - 1]]
     if falls:
         return "erratic", f"the threshold falls from step {falls[0] - 1} to step {falls[0]}"
-    if len(set(levels)) == 1:
-        if levels[0] == math.inf:
-            return "flat", ("every step writes every cell, the good one too: the weakest step's settled level is "
-                            "below the good cell's trip")
-        if levels[0] == 0.0:
-            return "flat", "no step flips even the weakest cell swept"
-        return "flat", "every step has the same threshold"
-    return "moves", "the threshold rises with the step"
+    found = sorted({x for x in levels if 0 < x < math.inf})
+    if len(found) >= 2:
+        return "moves", "the threshold rises with the step"
+    if all(x == math.inf for x in levels):
+        return "flat", ("every step writes every cell, the good one too: the weakest step's settled level is "
+                        "below the good cell's trip")
+    if all(x == 0.0 for x in levels):
+        return "flat", "no step flips even the weakest cell swept"
+    if len(found) == 1:
+        only = [s["step"] for s, x in zip(ordered, levels) if x == found[0]]
+        above = max(s["step"] for s, x in zip(ordered, levels) if x == found[0]) + 1
+        return "flat", (f"only step {only[0]}{'' if len(only) == 1 else ' and others alike'} has a threshold: from "
+                        f"step {above} the settled level is below the good cell's trip")
+    return "flat", "no step has a threshold between flipping none and writing the good cell"
 
 
 def kohm(ohms, status):
@@ -108,6 +116,12 @@ def kohm(ohms, status):
     if status == "none":
         return "none"
     return f"{ohms / 1e3:.1f}"
+
+
+def die_search(data):
+    """(step taken, step that ended the search, whether the step taken detects)."""
+    steps = sorted(data["steps"], key=lambda s: s["step"])
+    return search([s["share_written"] for s in steps], [s["class"] == "detect" for s in steps], SHARE)
 
 
 def valid_steps(data, four_sigma=True):
@@ -144,15 +158,14 @@ def corner_section(corner, data, path):
             f"{s['margin_mean_mv']:.0f}; {s['margin_sigma_mv']:.1f}; {s['margin_4sigma_mv']:.0f} |")
     kind, reason = verdict(data["steps"])
     lines += ["", f"Threshold against the step: **{kind}**: {reason}."]
-    search = data["search"]
-    if search["chosen"] is None:
-        lines.append(f"Per-die search (share {100 * data['share']:.0f}%): the weakest step already writes more "
-                     "than that share of the seeds, so it reaches no step.")
+    chosen, ended, detects = die_search(data)
+    if chosen is None:
+        lines.append(f"Per-die search (share {100 * SHARE:g}%): the weakest step already writes more than that "
+                     "share of the seeds, so it reaches no step.")
     else:
-        ended = "no step" if search["ended_by"] is None else f"step {search['ended_by']}"
-        lines.append(f"Per-die search (share {100 * data['share']:.0f}%): ended by {ended}, takes step "
-                     f"{search['chosen']}, which {'detects' if search['detects'] else 'does not detect'} the "
-                     "bench's weak cell.")
+        ended = "no step" if ended is None else f"step {ended}"
+        lines.append(f"Per-die search (share {100 * SHARE:g}%): ended by {ended}, takes step {chosen}, which "
+                     f"{'detects' if detects else 'does not detect'} the bench's weak cell.")
     return lines + [""]
 
 
@@ -174,9 +187,8 @@ def condition_section(loaded):
             common &= set(valid_steps(loaded[c]))
         searches = []
         for c in corners:
-            s = loaded[c]["search"]
-            searches.append(f"{c}: none" if s["chosen"] is None else
-                            f"{c}: {s['chosen']}, {'yes' if s['detects'] else 'no'}")
+            chosen, _, detects = die_search(loaded[c])
+            searches.append(f"{c}: none" if chosen is None else f"{c}: {chosen}, {'yes' if detects else 'no'}")
         lines.append(f"| {name} | {', '.join(corners)} | {', '.join(map(str, sorted(common))) or 'none'} | "
                      f"{'; '.join(searches)} |")
     return lines + [""]
@@ -203,7 +215,8 @@ its trip with BLB at VDD. 40 seeds: the same write with mismatch, seeds 1-40 as 
 margin = settled level less the seed's trip.
 
 The per-die search: weak writes from step 0 up; it takes the step below the first whose
-share of good cells written (the 40 seeds' share) is above the stated share.
+share of good cells written (the 40 seeds' share) is above the stated share, 2% (with 40
+seeds, any seed written); where none is, the strongest step.
 """
 
 

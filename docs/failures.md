@@ -327,3 +327,36 @@ that showed them; all are schematic (no layout is drawn yet).
 62. **At ss the weak cell chosen at tt has no read SNM** (its butterfly has one stable point,
     Q = QB): the snm bench prints 0 with a note. A stress leaves it between its states, and
     the ordinary read resolves it back; the sweep tells such a cell apart from a flipped one.
+
+## Weak-cell test mode: the weak write
+63. **Settled, the weak write writes good cells at every step at tt, ss and fs, and at
+    every step but 0 at sf** (one-column bench, benches/weak_column.py: a cell on the
+    slice's column 0 with 15 more on its bitlines, the slice extracted, umars_wdrv
+    schematic; `make sweep`, docs/weak_sweep.md). With the wordline up 20 ns, nominal
+    devices, the good cell is written at every step at tt, ss and fs; at sf step 0 holds it
+    (bitline settled at 509 mV against a 492 mV trip) but 4 of 40 seeds are written; only
+    ff has steps that detect the bench's weak cell and hold all 40 seeds (2 and 3: mean
+    less four sigma of the margin 66 and 20 mV). At the steps first chosen (tt 2, ss 3,
+    ff 6, sf 2, fs 5) the 40 seeds of `signoff sim ... weak_column` were all written at
+    every corner. Cause: the pulled line does not settle in the check's 3 ns; it falls
+    fast to near the good cell's trip, then slowly (the data line carries the sense
+    amplifier's input pair), and the cell's low node, lifted through its access device
+    from the held line, tips it a few ns later: at tt, step 0, the good cell is still
+    storing at 5.5 ns (bitline 535 mV) and written by 10 ns. The one-column check of the
+    review read the levels at 3 ns with 10 fF on DL. In a scratch whole-macro run at tt,
+    step 2 (the present umars_io and control with TM tied low at them, TM and a decoded
+    TS fed to the drivers), both weak cells and all six good cells of their words flipped
+    within the 100 MHz, 60% duty window. A scratch scan on the same column, one NMOS of W
+    0.42 um in step 0's place, settled, nominal: the good cell holds from L 3 um at tt
+    (level less trip 44 mV; 96 at 4, 161 at 6), 5 at ss (10 mV; 68 at 8, 91 at 10), 3 at
+    fs (3 mV; 43 at 4, 144 at 10) and 2.31 at sf (63 mV at 3, 111 at 4), while the bench's
+    weak cell still flips up to 6 um at tt and sf and 10 at fs and ss; the seeds' sigma
+    of that margin is 13-16 mV, so four sigma needs about 60 mV: about L 4-6 at tt, 8-10
+    at ss, 5-10 at fs, 3-6 at sf and 1.3-1.6 at ff. Steps 5-7 write good cells at every
+    corner. Not fixed: the ladder is umars_wdrv's; open in signoff/pending.
+64. **The holder keeps the held line well below VDD** (same runs): against the selected
+    cell's read current through the column mux, the 0.42/0.15 PMOS on the data line holds
+    the bitline at 1.21-1.36 V at tt, 1.08-1.26 V at fs, 1.17-1.24 V at sf, 1.52-1.60 V at
+    ff and 0.63-0.67 V at ss (scratch scan above, the good cell holding), where review U5
+    asks VDD. A lower held line weakens the write, so the steps' thresholds hang on the
+    holder at each corner as well. Not fixed: umars_wdrv's; open in signoff/pending.

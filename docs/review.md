@@ -84,10 +84,21 @@ other block schematic.
 | finding | what answers it | result |
 |---|---|---|
 | T1 a PMOS short opens before the stress settles | The datasheet's test-mode section works out the pair's levels from the cells' currents at ss and fs before sizing: shorted, the pair takes the mean of its lines whatever the ratio, and a PMOS short opens about 0.14 ns after closing at ss with n = 8; so there is no short at all, and the stress is the unshorted one. The stress bench prints the lowest level of both lines of a weak cell's column during the stress at every corner (stress_pair_low, stress_pair_high). | whole sign-off run: the majority's line of a weak cell's column falls to -300 to -21 mV and the minority's stays at 1317 to 1620 mV over the corners (stress bench); a PMOS short would have opened |
-| T2 a short that holds erases the ratio | No short; the wordlines' end is timed internally: STS (umars_io's data-clock pulse in a stress cycle) opens the window through the access latch's guard input, and STT, three kit delay cells later, closes it; CLK fall is only the outer limit. The sweep (make sweep, docs/stress_sweep.md) tabulates the detection threshold against k and n at every corner. | window measured, longest wordline far-end on-time 305 ps (ff) to 742 ps (ss) in the whole run; the sweep moves with k at ss and fs and is flat at tt and sf (no threshold above the cells a read alone flips), recorded with its cause in docs/stress_sweep.md |
+| T2 a short that holds erases the ratio | No short; the wordlines' end is timed internally: STS (umars_io's data-clock pulse in a stress cycle) opens the window through the access latch's guard input, and STT, three kit delay cells later, closes it; CLK fall is only the outer limit. The sweep of the first test mode (make sweep at the time) tabulated the detection threshold against k and n at every corner. | window measured, longest wordline far-end on-time 305 ps (ff) to 742 ps (ss) in the whole run; the sweep moves with k at ss and fs and is flat at tt and sf (no threshold above the cells a read alone flips), recorded with its cause in docs/failures.md 61; the first test mode, its bench and that record were removed for the weak write (U1) |
 | T3 one stress reaches an eighth to a quarter of the places | The stress bench runs each corner's setting with the background and with its complement (two runs, by initial conditions), over the row groups that hold its two weak cells, which store opposite values; both must flip and read back flipped, and no good cell may flip. | whole sign-off run: no good cell flips at any corner, nor with 3 seeds at sf and fs; neither weak cell is detected at any corner (signoff/pending: umars:spec:stress_weak_detected; docs/failures.md 61) |
 | T4 CI cannot reach 30 minutes as planned | As S11. | Not met: `.ci/run` in a clean clone of 096fe9d took 47.0 minutes and 277 CPU-minutes with eight simulations at once (rows 31.0 minutes, planted faults 13.2), the stress bench adding about 45 CPU-minutes; signoff/pending: ci-time |
 | T5 a kill device in every row driver costs more than it saves | Not built yet: with the fourth energy attempt, every kill change priced with K's own load. | open: signoff/pending, energy-fourth-attempt |
 | T6 the address rails would slow every read | The mask acts in the predecoders' own stage (umars_predec), on the mask lines M = DQ & TM, which never move in normal use; umars_io's address path is as before; TM enters the select decode only on the high bit's literals, so every select is still a 2-input gate. Measured before and after on the same benches: read access at tt and ss (read bench, both states of the control's toggle flop), read energy at tt (pattern bench). | read energy at tt 4.6028 -> 4.6096 pJ (+6.8 fJ; pattern bench, signoff sim on 60ca989 against the whole run); access at tt 2.0922 -> 2.0751 ns and at ss 3.3604 -> 3.3381 ns, 17 and 22 ps sooner, not within 10 ps (signoff/pending: test-mode-read-path); the stock flow's worst setup slack 0.11 ns at slow (0.05 before) |
 | T7 the weak cell must sit in the same array view | benches/stress.py copies the array netlist the run uses and puts R_weak between two cells' storage nodes in the copy; nothing in the product switches it. | answered on the schematic array; the drawn array comes next |
 | T8 a select still on in a stress | Every select is off while TM is high (umars_io's decode; the logic bench checks SEL and SEL_B in every stress cycle, and a slip that leaves one on is caught in its tests); the stress bench's columns all carry the same load. | logic bench: 0 failures over 631 stress cycles (benches/logic.sh at tt, model) |
+
+## Review of the first test mode and of CI's cost (U1-U9)
+
+| finding | what answers it | result |
+|---|---|---|
+| U1 the timed ratio stress cannot be programmed | The first test mode, its stress bench, sweep, tests and fault are gone; the weak write replaces it. benches/stress.py weak-writes two weak cells' words at the corner's step on the whole macro (rows stress_weak_detected, stress_no_false_flip at every corner); `make sweep` (tools/weak_sweep.py, docs/weak_sweep.md) tabulates every step's detection threshold at every corner on one column. | sweep: the threshold moves with the step only at ff (119 to 960 kohm over steps 0-4); flat at tt, ss and fs (every step writes the good cell) and at sf (only step 0 has one), failures 63; the whole-macro rows wait for the new umars_top |
+| U5 the weak write is partly a race | benches/stress.py feeds the write drivers of slices 2 and 3 their WDEN about 300 ps late (a resistor and load in the bench's copy of umars_top; the control's own WDEN and the product untouched), so each run weak-writes good cells on time and late (row stress_no_false_flip_late); the one-column bench holds the wordline up 20 ns and prints the pulled line's drift over the last 2 ns, and the sweep marks each step settled and within the 5.5 ns of a 100 MHz write. | not met: settled, the line sits below the good cell's trip at every step at tt, ss and fs and at steps 1-7 at sf; it reaches it only after the 3 ns that the check looked at (failures 63); the held line stays at 0.63-1.60 V, not VDD (failures 64) |
+| U6 four steps of 1.5 cannot reach every window | The sweep marks every step of the eight at every corner detect, hold or write-good. | the built ladder (L 2.31-0.57 um) is too strong: only ff has detecting steps (2-4); a scratch scan puts the settled windows at about L 4-6 um at tt, 8-10 at ss, 5-10 at fs, 3-6 at sf, 1.3-1.6 at ff (failures 63) |
+| U7 a step named per corner cannot be set on a tester | docs/weak_sweep.md's table by test condition: a step valid on every process at a condition, else the per-die search (from step 0 up, the step below the first that writes more than 2% of the good cells, the 40 seeds' share) shown to reach a detecting step at every corner. | 1.98 V, 125 C: steps 2 and 3, the search takes 3; 1.8 V 27 C, 1.62 V -40 C and 1.62 V 125 C: no step, and the search reaches none (step 0 already writes seeds) |
+| U8 good cells with mismatch barely sampled | benches/weak_column.py: the cell on its column with 40 fixed seeds at the corner's step, settled; rows weak_seeds_written (none) and weak_seeds_4sigma (settled level less the seed's write trip, mean less four sigma, taken by the bench). | not met at tt, ss, sf, fs: no step holds the seeds there (failures 63); at ff, step 3: see signoff/pending |
+
