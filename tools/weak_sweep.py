@@ -207,7 +207,7 @@ At each corner and step: a weak write of 0 into a cell storing 1, the wordline a
 the bench), nominal devices. Settled: write-good where the good cell is written, detect
 where the bench's weak cell flips and the good one does not, hold where neither. The
 threshold is the largest R_weak that the step flips, by ten halvings between 80 kohm and
-10 Mohm (0.6% in R); the read SNM left is the snm bench's weak-cell figure at that R_weak.
+10 Mohm (0.5% in R); the read SNM left is the snm bench's weak-cell figure at that R_weak.
 "Within 5.5 ns": the same write read at 5.5 ns, the wordline's time up in a write at 100 MHz
 and 60% duty. Good cell: its pulled line's settled level, its write trip (BL forced down
 with BLB forced at the held line's level) and that held level; where the cell was written,
