@@ -294,67 +294,67 @@ C {lab_pin.sym} -20 5180 0 0 {name=l150 lab=HRB}
 C {lab_pin.sym} 20 5210 0 1 {name=l151 lab=DLB}
 C {lab_pin.sym} 20 5180 0 1 {name=l152 lab=VDD}
 T {M38 0.42/0.15: holds DLB at VDD while the ladder pulls DL: as M37} 110 5155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5320 0 0 {name=M39 W=0.42 L=7.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 5320 0 0 {name=M39 W=0.42 L=11.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 5290 0 1 {name=l153 lab=LAD}
 C {lab_pin.sym} -20 5320 0 0 {name=l154 lab=TW0}
 C {lab_pin.sym} 20 5350 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 20 5320 0 1 {name=l156 lab=VSS}
-T {M39 0.42/7.9: ladder step 0 (weakest): long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 5295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5460 0 0 {name=M40 W=0.42 L=5.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M39 0.42/11.9: ladder step 0 (weakest): long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 5295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5460 0 0 {name=M40 W=0.42 L=8.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 5430 0 1 {name=l157 lab=LAD}
 C {lab_pin.sym} -20 5460 0 0 {name=l158 lab=TW1}
 C {lab_pin.sym} 20 5490 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 20 5460 0 1 {name=l160 lab=VSS}
-T {M40 0.42/5.65: ladder step 1: long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 5435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5600 0 0 {name=M41 W=0.42 L=4.03 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M40 0.42/8.8: ladder step 1: long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 5435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5600 0 0 {name=M41 W=0.42 L=6.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 5570 0 1 {name=l161 lab=LAD}
 C {lab_pin.sym} -20 5600 0 0 {name=l162 lab=TW2}
 C {lab_pin.sym} 20 5630 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 5600 0 1 {name=l164 lab=VSS}
-T {M41 0.42/4.03: ladder step 2: long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 5575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5740 0 0 {name=M42 W=0.42 L=2.88 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M41 0.42/6.5: ladder step 2: long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 5575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5740 0 0 {name=M42 W=0.42 L=4.82 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 5710 0 1 {name=l165 lab=LAD}
 C {lab_pin.sym} -20 5740 0 0 {name=l166 lab=TW3}
 C {lab_pin.sym} 20 5770 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 20 5740 0 1 {name=l168 lab=VSS}
-T {M42 0.42/2.88: ladder step 3: long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 5715 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5880 0 0 {name=M43 W=0.42 L=2.06 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M42 0.42/4.82: ladder step 3: long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 5715 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5880 0 0 {name=M43 W=0.42 L=3.57 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 5850 0 1 {name=l169 lab=LAD}
 C {lab_pin.sym} -20 5880 0 0 {name=l170 lab=TW4}
 C {lab_pin.sym} 20 5910 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 20 5880 0 1 {name=l172 lab=VSS}
-T {M43 0.42/2.06: ladder step 4: long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 5855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6020 0 0 {name=M44 W=0.42 L=1.47 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M43 0.42/3.57: ladder step 4: long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 5855 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6020 0 0 {name=M44 W=0.42 L=2.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 5990 0 1 {name=l173 lab=LAD}
 C {lab_pin.sym} -20 6020 0 0 {name=l174 lab=TW5}
 C {lab_pin.sym} 20 6050 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 20 6020 0 1 {name=l176 lab=VSS}
-T {M44 0.42/1.47: ladder step 5: long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 5995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6160 0 0 {name=M45 W=0.42 L=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M44 0.42/2.64: ladder step 5: long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 5995 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6160 0 0 {name=M45 W=0.42 L=1.96 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 6130 0 1 {name=l177 lab=LAD}
 C {lab_pin.sym} -20 6160 0 0 {name=l178 lab=TW6}
 C {lab_pin.sym} 20 6190 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 20 6160 0 1 {name=l180 lab=VSS}
-T {M45 0.42/1.05: ladder step 6: long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 6135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6300 0 0 {name=M46 W=0.42 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M45 0.42/1.96: ladder step 6: long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 6135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6300 0 0 {name=M46 W=0.42 L=1.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 6270 0 1 {name=l181 lab=LAD}
 C {lab_pin.sym} -20 6300 0 0 {name=l182 lab=TW7}
 C {lab_pin.sym} 20 6330 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 20 6300 0 1 {name=l184 lab=VSS}
-T {M46 0.42/0.75: ladder step 7 (strongest): long channel, 1.4 apart in L, so that the
-settled detect bands of every corner hold a step (failures 64)} 110 6275 0 0 0.2 0.2 {}
+T {M46 0.42/1.45: ladder step 7 (strongest): long channel, about 1.35 apart in L, so that
+the settled detect band of every corner holds a step (failures 65)} 110 6275 0 0 0.2 0.2 {}
