@@ -59,7 +59,10 @@ import weak_column  # noqa: E402  (the step of each corner)
 
 ROWS = COLS = 16
 SIM_TIMEOUT = 1800     # s, for the run
-DUTY = 0.6             # CLK high: the longest write window at 100 MHz
+DUTY = 0.6             # CLK high in the idle and read cycles
+# a weak write's own cycle: CLK high 20 ns, so that the pulled line settles (docs/failures.md
+# 64); every other cycle at 100 MHz
+WEAK_PERIOD, WEAK_DUTY = 40e-9, 0.5
 STATE_BEFORE = 0.5e-9  # s: the cells are read this long before the first read's CLK rise
 LEVEL_BEFORE = 50e-12  # s: the settled level is taken this long before the wordline falls
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -108,6 +111,7 @@ class Cycle:
     tm: int = 0
     ts: int = 0
     duty: float = DUTY
+    period: float = schedule.PERIOD
 
     @property
     def cs(self):
@@ -125,9 +129,19 @@ def cycles(step, weak):
     for row, col in weak:
         addr, _ = word(row, col)
         complement = sum((1 - background(r, c)) << (c >> 2) for r, c in word_cells(row, col))
-        out.append(Cycle("W", addr, complement, tm=1, ts=step))
+        out.append(Cycle("W", addr, complement, tm=1, ts=step, duty=WEAK_DUTY, period=WEAK_PERIOD))
     out.append(Cycle("N", 0, 0, tm=0))
     out += [Cycle("R", word(row, col)[0]) for row, col in weak]
+    return out
+
+
+def starts(cyc):
+    """Each cycle's CLK rise, and the end of the last cycle: cycles of their own periods."""
+    out = [schedule.cycle_start(0)]
+    for c in cyc:
+        if not c.period > 0:
+            raise MeasError(f"a cycle's period is {c.period}")
+        out.append(out[-1] + c.period)
     return out
 
 
@@ -137,14 +151,15 @@ def levels(cyc):
     pins = {p: [(0.0, 0)] for p in ("CLK", "CS", "WE", "TM", "TS0", "TS1", "TS2")}
     pins |= {f"A{b}": [(0.0, 0)] for b in range(6)} | {f"D{b}": [(0.0, 0)] for b in range(4)}
     setup = schedule.cycle_start(0) - (1 - schedule.INPUT_AT) * schedule.PERIOD
+    rise = starts(cyc)
     for index, c in enumerate(cyc):
         if not 0 <= c.ts <= 7:
             raise MeasError(f"cycle {index}: TS = {c.ts} is not a step 0..7")
         if index and (c.tm, c.ts) != (cyc[index - 1].tm, cyc[index - 1].ts) and "N" not in (c.op, cyc[index - 1].op):
             raise MeasError(f"cycle {index}: TM or TS changes between two accesses")
-        start = schedule.cycle_start(index)
-        change = setup if index == 0 else schedule.cycle_start(index - 1) + schedule.INPUT_AT * schedule.PERIOD
-        pins["CLK"] += [(start, 1), (start + c.duty * schedule.PERIOD, 0)]
+        start = rise[index]
+        change = setup if index == 0 else rise[index - 1] + schedule.INPUT_AT * cyc[index - 1].period
+        pins["CLK"] += [(start, 1), (start + c.duty * c.period, 0)]
         for pin, value in (("CS", c.cs), ("WE", c.we), ("TM", c.tm)):
             pins[pin].append((change, value))
         for b in range(3):
@@ -158,7 +173,7 @@ def levels(cyc):
 
 
 def stim_text(cyc):
-    lines = [f"* written by benches/stress.py: {len(cyc)} cycles", f".param tstop={schedule.end_time(cyc):.4e}"]
+    lines = [f"* written by benches/stress.py: {len(cyc)} cycles", f".param tstop={starts(cyc)[-1]:.4e}"]
     for pin, points in levels(cyc).items():
         node = pin.lower()
         words = gen_stimuli.pwl(points)
@@ -258,7 +273,7 @@ def state_time(cyc):
     first = next((i for i, c in enumerate(cyc) if c.op == "R"), None)
     if first is None:
         raise MeasError("no read cycle")
-    return schedule.cycle_start(first) - STATE_BEFORE
+    return starts(cyc)[first] - STATE_BEFORE
 
 
 def columns(weak):

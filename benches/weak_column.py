@@ -41,12 +41,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from snm_seeds import mismatch_header  # noqa: E402  (the same header edit as R13's seeds)
 
-# The step TS a corner's weak write uses (0 the weakest, L 2.31 um; 7 the strongest, L 0.57).
+# The step TS a corner's weak write uses (0 the weakest, L 11.9 um; 7 the strongest, L 1.45).
 # From the sweep (docs/weak_sweep.md): at ff steps 2 and 3 detect the bench's weak cell and
 # hold the 40 seeds, and the per-die search takes 3; at tt, ss, sf and fs every step writes
 # good seeds once the line has settled, step 0 the fewest, so step 0 stands there.
 STEPS = {"tt": 0, "ss": 0, "ff": 3, "sf": 0, "fs": 0}
-LADDER_L_UM = (2.31, 1.89, 1.55, 1.27, 1.04, 0.85, 0.70, 0.57)   # umars_wdrv, for the tables
+LADDER_L_UM = (11.9, 8.8, 6.5, 4.82, 3.57, 2.64, 1.96, 1.45)   # umars_wdrv, for the tables
 SEEDS = range(1, 41)   # the sign-off's samples 1..40
 CELLS = 16             # cells on the bitlines, as in umars_array
 C_WIRE = "9.6f"        # a bitline's wire: umars_array's 16 segments of 0.60 fF
@@ -220,9 +220,11 @@ def deck(title, header, netlist, vdd, steps, r_weak=None, r_values=(None,)):
 RESULT_KEYS = ("level", "level0", "held", "level_window", "dq_start", "dq_window", "dq_end", "trip", "dq_trip0")
 
 
-def parse(log, vdd, trip=True):
+def parse(log, vdd, trip=True, unstored_ok=False):
     """[{step, r, figures...}] from a log's RESULT lines; a missing or unmeasured value fails,
-    as does a cell that does not store 1 before the write, or (with trip) at the trip's start."""
+    as does a cell that does not store 1 before the write (unless unstored_ok: a weak cell
+    of the sweep whose R_weak leaves it no stable 1, marked 'unstored'), or (with trip) at
+    the trip's start."""
     out = []
     for line in log.splitlines():
         if not line.startswith("RESULT "):
@@ -237,7 +239,8 @@ def parse(log, vdd, trip=True):
         for key in RESULT_KEYS:
             if not abs(row[key]) < 100:
                 raise BenchError(f"step {row['step']}: {key} was not measured ({row[key]:g})")
-        if row["dq_start"] < vdd / 2:
+        row["unstored"] = row["dq_start"] < vdd / 2
+        if row["unstored"] and not unstored_ok:
             raise BenchError(f"step {row['step']}: the cell does not store 1 before the weak write")
         if trip and row["dq_trip0"] < vdd / 2:
             raise BenchError(f"step {row['step']}: the trip's sweep did not start with the cell storing 1")
@@ -253,7 +256,8 @@ def judge(row, vdd):
     at 0 V did not flip it)."""
     held = row["dq_end"] >= vdd / 2
     trip = max(row["trip"], 0.0)
-    return {"written": not held, "flipped": row["dq_end"] <= -vdd / 2,
+    # a weak cell that cannot store the 1 at all fails any test: it counts as flipped
+    return {"written": not held, "flipped": row["dq_end"] <= -vdd / 2 or row.get("unstored", False),
             "written_window": row["dq_window"] < vdd / 2, "margin": row["level"] - trip, "trip": trip}
 
 
@@ -433,7 +437,8 @@ def sweep(folder, header, netlist, corner, vdd):
         text = deck(f"UMARS weak-write sweep, {corner}, step {step}, R_weak {r:.6g}", header, netlist, vdd,
                     [step], r_weak=r)
         # a weak cell need not hold its 1 with the wordline up: its trip is not used
-        return parse(run(folder / "nominal", f"s{step}_{count[0]}", text), vdd, trip=r >= 1e12)[0]
+        return parse(run(folder / "nominal", f"s{step}_{count[0]}", text), vdd, trip=r >= 1e12,
+                     unstored_ok=r < 1e12)[0]
 
     steps = []
     for step in range(8):

@@ -46,7 +46,9 @@ def test_cycles_weak_write_the_complement_then_idle_with_tm_low_then_read():
     assert cyc[0].addr == 22 and cyc[0].data == 0b0000      # A's word stores 1111
     assert cyc[1].addr == 40 and cyc[1].data == 0b1111      # B's word stores 0000
     assert [c.addr for c in cyc[3:]] == [22, 40]
-    assert s.state_time(cyc) == pytest.approx(schedule.cycle_start(3) - s.STATE_BEFORE)
+    # two weak-write cycles of their own period, then the idle cycle at 100 MHz
+    assert s.state_time(cyc) == pytest.approx(schedule.cycle_start(0) + 2 * s.WEAK_PERIOD + schedule.PERIOD
+                                              - s.STATE_BEFORE)
     with pytest.raises(MeasError):
         s.state_time(cyc[:3])
 
@@ -59,7 +61,8 @@ def test_levels_set_ts_and_tm_and_refuse_a_change_between_accesses():
     assert pins["TS1"][1] == (pytest.approx(first), 0)
     assert pins["TS2"][1] == (pytest.approx(first), 1)
     tm_fall = [t for (t, v), (_, before) in zip(pins["TM"][1:], pins["TM"][:-1]) if v == 0 and before == 1]
-    assert tm_fall == [pytest.approx(schedule.cycle_start(1) + schedule.INPUT_AT * schedule.PERIOD)]
+    # into the idle cycle: 0.7 of the second weak write's own 40 ns period after its rise
+    assert tm_fall == [pytest.approx(schedule.cycle_start(0) + s.WEAK_PERIOD + schedule.INPUT_AT * s.WEAK_PERIOD)]
     assert pins["WE"][1][1] == 1 and pins["CS"][1][1] == 1
     with pytest.raises(MeasError):
         s.levels([s.Cycle("W", 0, 0, tm=1, ts=2), s.Cycle("R", 0, tm=0)])
@@ -312,3 +315,23 @@ def test_measure_counts_flips_by_kind_on_a_written_run(tmp_path):
     assert f["held_least_mv"] == pytest.approx(1250)
     assert f["wden_after_wl_ps"] == pytest.approx(-300, abs=20)
     assert f["wden_late_after_wl_ps"] == pytest.approx(50, abs=20)
+
+
+def test_a_weak_write_has_clk_high_20_ns_and_the_next_cycle_starts_after_its_period():
+    cyc = s.cycles(3, s.WEAK)
+    pins = s.levels(cyc)
+    clk = pins["CLK"]
+    rises = [t for (t, v), (_, before) in zip(clk[1:], clk[:-1]) if v == 1 and before == 0]
+    falls = [t for (t, v), (_, before) in zip(clk[1:], clk[:-1]) if v == 0 and before == 1]
+    assert falls[0] - rises[0] == pytest.approx(20e-9)
+    assert rises[1] - rises[0] == pytest.approx(40e-9)
+    assert rises[3] - rises[2] == pytest.approx(schedule.PERIOD)      # idle, then a read at 100 MHz
+    # the inputs of the idle cycle change after the weak write's CLK fall, not 7 ns after its rise
+    tm = pins["TM"]
+    assert [t for t, v in tm if v == 0 and t > 0][0] == pytest.approx(rises[1] + 0.7 * 40e-9)
+
+
+def test_a_cycle_of_no_length_is_refused():
+    bad = [s.Cycle("W", 0, 0, tm=1, ts=0, period=0.0)]
+    with pytest.raises(s.MeasError, match="period"):
+        s.levels(bad)

@@ -71,7 +71,8 @@ def test_a_weak_deck_holds_its_resistor():
 def test_the_parser_reads_each_value():
     rows = w.parse("noise\n" + result(step=3, level=0.612, trip=0.531) + "\n", VDD)
     assert rows == [{"step": 3, "r": None, "level": 0.612, "level0": 0.601, "held": 1.70, "level_window": 0.62,
-                     "dq_start": 1.8, "dq_window": 1.5, "dq_end": 1.8, "trip": 0.531, "dq_trip0": 1.5}]
+                     "dq_start": 1.8, "dq_window": 1.5, "dq_end": 1.8, "trip": 0.531, "dq_trip0": 1.5,
+                     "unstored": False}]
     assert w.parse(result(r="164500"), VDD)[0]["r"] == pytest.approx(164.5e3)
 
 
@@ -190,3 +191,15 @@ def test_missing_environment_fails_plainly(tmp_path):
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_a_weak_cell_that_stores_no_1_counts_as_flipped_in_the_sweep_and_fails_elsewhere():
+    vdd = 1.62
+    line = ("RESULT step=0 r=1.645e5 level=0.5 level0=0.5 held=1.2 level_window=0.5 dq_start=-1.0 "
+            "dq_window=-1.0 dq_end=-1.0 trip=0.4 dq_trip0=1.0")
+    with pytest.raises(w.BenchError, match="does not store 1"):
+        w.parse(line, vdd)
+    row = w.parse(line, vdd, trip=False, unstored_ok=True)[0]
+    assert row["unstored"] and w.judge(row, vdd)["flipped"]
+    good = w.parse(line.replace("dq_start=-1.0", "dq_start=1.0").replace("dq_end=-1.0", "dq_end=1.0"), vdd)[0]
+    assert not good["unstored"] and not w.judge(good, vdd)["flipped"]
