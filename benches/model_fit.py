@@ -618,12 +618,12 @@ def offset_deck(vdd, nodes):
     after SAE (the ends of the range must resolve fully)."""
     lo, hi = OFFSET_RANGE
     ol, orr = (f"v(xs.{n})" for n in nodes)
-    return f""".param vin=0
-vdd vdd 0 {vdd}
+    return f"""vdd vdd 0 {vdd}
 vpch pch_b 0 {vdd}
 vsel sel_on 0 {vdd}
-vbl bs 0 {{{vdd - 0.05}+vin/2}}
-vblb bbs 0 {{{vdd - 0.05}-vin/2}}
+* the input pair's sources, set by each trial
+vbl bs 0 {vdd - 0.05}
+vblb bbs 0 {vdd - 0.05}
 rbl bs bl 10k
 rblb bbs blb 10k
 xlb bl 0 bl_load
@@ -645,6 +645,8 @@ setplot const
 let lo = {lo}
 let hi = {hi}
 let vt = 0
+let v_bl = 0
+let v_blb = 0
 let k = -2
 while k < {OFFSET_STEPS}
   setplot const
@@ -657,8 +659,12 @@ while k < {OFFSET_STEPS}
       let const.vt = (lo + hi)/2
     end
   end
-  alterparam vin = $&const.vt
-  reset
+  * the sources altered in place, so that the next tran starts from a new operating point:
+  * alterparam and reset would rebuild the circuit, 40% of the bench's offset time
+  let const.v_bl = {vdd - 0.05} + const.vt/2
+  let const.v_blb = {vdd - 0.05} - const.vt/2
+  alter vbl dc = const.v_bl
+  alter vblb dc = const.v_blb
   tran 5p {OFFSET_TSTOP:.3e} 0 {OFFSET_TMAX:.3e}
   meas tran vol find {ol} at={OFFSET_JUDGE:.3e}
   meas tran vor find {orr} at={OFFSET_JUDGE:.3e}
