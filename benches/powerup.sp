@@ -28,6 +28,10 @@ cqa3 qa3 0 20f
 .ic v(xa.dl0)={forced*vdd} v(xa.dlb0)={forced*vdd} v(xa.dl1)={forced*vdd} v(xa.dlb1)={forced*vdd}
 + v(xa.dl2)={forced*vdd} v(xa.dlb2)={forced*vdd} v(xa.dl3)={forced*vdd} v(xa.dlb3)={forced*vdd}
 .save v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(xa.pch_b)
+* bypass: a device whose terminal voltages moved less than the tolerances since the last
+* iteration is not re-evaluated; its figures are bits and the time to
+* precharge (signoff sim at tt: 29% less CPU, pch_on_ns 0.3346 against 0.3347)
+.option bypass=1
 .tran 20p {tstop} 0 200p
 .control
 set num_threads=1
