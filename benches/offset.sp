@@ -120,7 +120,9 @@ let slow = 0
 * where Q settles to whatever its keeper takes.
 alterparam vin=-0.1
 reset
-tran 5p 30n
+* largest step 10 ps (5 ps by default from the print step): 20% less CPU a run, t_sa
+* within 0.3 ps at tt and ss; the search's trials keep 5 ps, which their decisions need
+tran 5p 30n 0 10p
 meas tran vsup find v(vdd) at=5n
 let vhalf = vsup/2
 let const.vh = vhalf
