@@ -186,7 +186,9 @@ while k < 9
   end
   alterparam vin = $&const.vt
   reset
-  tran 5p 8.9n
+  * largest step 20 ps in a trial: 48% less CPU; over 40 seeds at tt 14 seeds move by one
+  * 0.4 mV search step (mean 2.234 -> 2.353 mV, sigma 4.337 -> 4.409 against 8)
+  tran 5p 8.9n 0 20p
   meas tran qd find v(q) at=8.9n
   meas tran vol find v(xdut.xsa.ol) at=8.9n
   meas tran vor find v(xdut.xsa.or) at=8.9n

@@ -21,6 +21,10 @@ cq3 q3 0 20f
 .save v(xtop.dl0) v(xtop.dl1) v(xtop.dl2) v(xtop.dl3) v(xtop.dlb0) v(xtop.dlb1) v(xtop.dlb2) v(xtop.dlb3)
 .save v(xtop.xarr.wlf_0) v(xtop.xarr.wlf_1) v(xtop.xarr.wlf_2) v(xtop.xarr.wlf_3) v(xtop.xarr.wlf_4) v(xtop.xarr.wlf_5) v(xtop.xarr.wlf_6) v(xtop.xarr.wlf_7)
 .save v(xtop.xarr.wlf_8) v(xtop.xarr.wlf_9) v(xtop.xarr.wlf_10) v(xtop.xarr.wlf_11) v(xtop.xarr.wlf_12) v(xtop.xarr.wlf_13) v(xtop.xarr.wlf_14) v(xtop.xarr.wlf_15)
+* bypass: a device whose terminal voltages moved less than the tolerances since the last
+* iteration is not re-evaluated (signoff sim at ff, 3 seeds: 34% less CPU, 0 errors, the
+* unselected wordline 8.49 -> 8.44 mV against 162)
+.option bypass=1
 .tran 20p {tstop} 0 200p
 .control
 set num_threads=1
