@@ -8,7 +8,8 @@ The column: a cell storing 1 on the slice's column 0 with 15 more cells on its b
 (wordlines low), the bitline wire of umars_array, the slice (precharge, mux, the sense
 amplifier's load on DL/DLB) and umars_wdrv, all from the sign-off's netlist, mismatch on.
 A weak write of 0 at the corner's step TS (STEPS): precharge off, the wordline and WDEN up
-together for T_SETTLE, long enough for the pulled bitline to settle, then down. Then, in the
+together for T_SETTLE, as in a weak write with CLK high 20 ns (the datasheet's condition,
+long enough for the pulled bitline to settle), then down. Then, in the
 same run and so with the same draws, the seed's write trip: WL up, the driver off, BLB
 forced to 0 V for a moment to set the cell's 1, then to the level that the weak write held
 it at, and BL forced and ramped down slowly from VDD, twice (the second ramp over 100 mV
@@ -21,8 +22,8 @@ mean less four sigma (U8 asks four; signoff's row statistics stop at three, so t
 takes it over its own 40 seeds, as benches/snm_seeds.py does for R13), the least margin,
 the mean settled level and trip, the lowest held level, the largest drift of BL over the
 window's last 2 ns (how settled the level is; a written seed's lines are at 0 V and VDD by
-then), and the seeds written within T_WINDOW (the wordline's time up in a write at 60%
-duty: the product's own window).
+then), and the seeds written within T_WINDOW (the wordline's time up in a write at 100 MHz
+and 60% duty, printed to show what a weak write at the full clock would do).
 
 With WEAK_SWEEP set (make sweep, tools/weak_sweep.py) the bench runs the sweep instead: see
 sweep() below.
@@ -54,8 +55,8 @@ RSRC = 200             # ohm, source impedance of every input, as benches/gen_st
 EDGE = 0.1e-9
 T_PCH = 0.4e-9         # precharge off
 T_ON = 0.8e-9          # wordline and WDEN up
-T_SETTLE = 20e-9       # wordline up: the pulled bitline settles (or the cell flips) within it
-T_WINDOW = 5.5e-9      # wordline up in the product's write at 60% duty: CLK high 6 ns, less CLK to WLEN
+T_SETTLE = 20e-9       # wordline up in a weak write (CLK high 20 ns): the line settles within it
+T_WINDOW = 5.5e-9      # wordline up in a write at 100 MHz, 60% duty: CLK high 6 ns, less CLK to WLEN
 T_DRIFT = 2e-9         # the level's drift is taken over the window's last 2 ns
 T_AFTER = 1.0e-9       # after the wordline falls, the cell's state is read
 T_SET = 1e-9           # the trip's start: BLB forced to 0 V writes the cell's 1 whatever the
