@@ -9,6 +9,8 @@ The cycles are schedule.read_cycles(). Prints:
                    to Q crossing VDD/2 (the last crossing toward the data before the
                    sample); access_rise_ns and access_fall_ns by edge of Q. Every bit of
                    a timed read must flip: a missing crossing is an error, never a skip.
+                   Each kind of timed read must be timed in both states of the control's
+                   toggle flop (schedule.one_state_kinds), or the run fails.
   dvbl_mv          least bitline differential of the selected column, at SAE rising
                    through VDD/2, signed so that positive helps the data read
   dvdl_mv          the same on the slice's data lines
@@ -145,6 +147,14 @@ def measure(folder, vdd, cycles=None):
         raise m.MeasError("the timed reads time only one edge of Q; the schedule must flip Q both ways")
     if not writes:
         raise m.MeasError("the schedule has no write")
+    try:
+        lonely = schedule.one_state_kinds(cycles)
+    except ValueError as error:
+        raise m.MeasError(str(error)) from None
+    if lonely:
+        raise m.MeasError(f"timed reads in cycles {'; '.join(', '.join(map(str, reads)) for reads in lonely)} "
+                          "(by kind): each kind timed in one state of the control's toggle flop only (it toggles every cycle); "
+                          "the schedule must time each kind at an even and at an odd cycle")
     start, end = windows[0][0], windows[-1][1]
     after = (wave.t >= start) & (wave.t <= end)
     clk_wlen, t_rep, t_det, wl_on = zip(*loops)

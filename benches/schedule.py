@@ -85,17 +85,25 @@ def read_cycles():
     by a read of the complementary address holding the opposite data; idle cycles (CS low,
     WE high, new address and data) after a read and after a write; then, at 60% duty, a
     write of one row followed at once by a read of another row of the same columns holding
-    the opposite data, in both polarities."""
+    the opposite data, in both polarities. Each of these four kinds of timed read is timed
+    in both states of the control's toggle flop (one_state_kinds)."""
     c = []
     for value in (1, 0, 1):
         d, o = value * 0xF, (1 - value) * 0xF
         if value == 0:
-            # one idle cycle, so that the timed reads take both states of the control's
-            # toggling address-delay flop, with Q rising and with Q falling, whatever state
-            # it powers up in (its two edges differ by about 35 ps at tt)
+            # one idle cycle, so that the two W1 R1 take the two states of the flop
             c += [Cycle("N", COMPLEMENT, o, 0.4)]
         c += [Cycle("W", COMPLEMENT, o, 0.4), Cycle("W", LONGEST, d, 0.4),
               Cycle("R", COMPLEMENT, o, 0.4), Cycle("R", LONGEST, d, 0.4, timed=True)]
+        if value == 0:
+            # R0 and the two reads at 60% duty once more, each in the state opposite to its
+            # other timing; the first write shifts them by one cycle, and the eight cycles
+            # leave the state of the cycles after them as it was
+            c += [Cycle("W", SAME_COLUMN, 0xF, 0.4),
+                  Cycle("R", COMPLEMENT, 0xF, 0.4), Cycle("R", LONGEST, 0x0, 0.4, timed=True),
+                  Cycle("W", LONGEST, 0x0, 0.6), Cycle("R", SAME_COLUMN, 0xF, 0.6, timed=True),
+                  Cycle("W", SAME_COLUMN, 0x0, 0.6), Cycle("W", LONGEST, 0xF, 0.6),
+                  Cycle("R", SAME_COLUMN, 0x0, 0.6, timed=True)]
     # After the loop LONGEST holds 1111 and COMPLEMENT 0000; Q is 1111.
     c += [Cycle("N", COMPLEMENT, 0xF, 0.4),          # idle after a read: must not write
           Cycle("R", COMPLEMENT, 0x0, 0.4),          # still 0000; Q turns over
@@ -109,6 +117,33 @@ def read_cycles():
           Cycle("R", SAME_COLUMN, 0x0, 0.6, timed=True)]
     c += [Cycle("N", LONGEST, 0x0, 0.4, we=0)]       # a quiet last cycle to end on
     return c
+
+
+def toggle_state(index, power_up):
+    """The state of the control's address-delay flop (umars_ctrl's xff, its D its own
+    inverse) in cycle `index`, after a power-up in state `power_up`. It toggles at every
+    CLK rise, idle cycles too, and its two states' edges move WLEN by 10-35 ps at tt."""
+    return (power_up + index + 1) % 2
+
+
+def timed_kind(cycles, index):
+    """What a timed read repeats: the op, address, data and duty of the cycle before it,
+    then its own address, data and duty."""
+    if index < 1:
+        raise ValueError(f"cycle {index}: a timed read needs a cycle before it")
+    before, cycle = cycles[index - 1], cycles[index]
+    return (before.op, before.addr, before.data, before.duty, cycle.addr, cycle.data, cycle.duty)
+
+
+def one_state_kinds(cycles):
+    """[[cycle, ...], ...]: the timed reads of each kind that is timed in one state of the
+    toggle flop only. The flop powers up in either state, so a figure over the timed reads
+    holds only when each kind is timed at an even and at an odd cycle."""
+    found = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.timed:
+            found.setdefault(timed_kind(cycles, index), []).append(index)
+    return sorted(reads for reads in found.values() if len({toggle_state(k, 0) for k in reads}) < 2)
 
 
 def race_cycles():

@@ -519,6 +519,23 @@ def test_read_rbl_undershoot_and_late_precharge(tmp_path):
     assert f["pch_write_slack_ns"] == pytest.approx(10.05 - 6.0 - 2.55, abs=1e-6)
 
 
+def test_read_kind_timed_in_one_state_of_the_toggle_flop_fails(tmp_path):
+    # The same waveform, with one timed read no longer timed: its kind is left in one
+    # state of the control's toggle flop, and the run fails naming the read left.
+    import read_post
+    from dataclasses import replace
+    cycles = schedule.read_cycles()
+    write(tmp_path, "read.dat", macro(cycles), cycles)
+    assert read_post.measure(str(tmp_path), VDD, cycles)["access_ns"] == pytest.approx(1.5, abs=1e-6)
+    for k in timed_reads():
+        fewer = list(cycles)
+        fewer[k] = replace(cycles[k], timed=False)
+        left = [j for j in timed_reads() if j != k and schedule.timed_kind(cycles, j) == schedule.timed_kind(cycles, k)]
+        assert len(left) == 1
+        with pytest.raises(m.MeasError, match=rf"cycles {left[0]} \(by kind\).*one state of the control's toggle flop"):
+            read_post.measure(str(tmp_path), VDD, fewer)
+
+
 def test_read_rbl_that_never_falls_fails(tmp_path):
     k = timed_reads()[2]
     sig, cycles, _ = read(tmp_path)
