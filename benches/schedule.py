@@ -122,7 +122,8 @@ def read_cycles():
 def toggle_state(index, power_up):
     """The state of the control's address-delay flop (umars_ctrl's xff, its D its own
     inverse) in cycle `index`, after a power-up in state `power_up`. It toggles at every
-    CLK rise, idle cycles too, and its two states' edges move WLEN by 10-35 ps at tt."""
+    CLK rise, idle cycles too; WLEN rises 30-40 ps later in one state than in the other
+    (read bench at tt, schematic control)."""
     return (power_up + index + 1) % 2
 
 

@@ -49,12 +49,34 @@ def test_every_kind_timed_in_both_states_of_the_toggle_flop(power_up):
     assert schedule.one_state_kinds(cycles) == []
 
 
-def test_the_flop_toggles_on_every_cycle_idle_ones_too():
+def cards(path):
+    """The lines of a SPICE file with continuations joined, split into words."""
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return [line.split() for line in joined]
+
+
+def test_the_flop_toggles_on_every_clk_rise_idle_cycles_too():
+    # toggle_state counts every cycle: the control's flop must be a kit D flop fed its own
+    # inverse and clocked by the macro's CLK itself, not by a clock gated on CS.
+    ctrl = cards(ROOT / "build" / "xschem" / "umars_ctrl.spice")   # made by `make`
+    ports = next(words[2:] for words in ctrl if words[0] == ".subckt")
+    inverters = {words[-2]: words[1] for words in ctrl if words[-1] == "sky130_fd_sc_hd__inv_1"}
+    toggles = [words for words in ctrl if words[-1] == "sky130_fd_sc_hd__dfxtp_1"
+               and inverters.get(words[2]) == words[-2]]           # CLK D ... Q; D = !Q
+    assert len(toggles) == 1
+    assert toggles[0][1] == "CLK" == ports[0]
+    top = cards(ROOT / "spice" / "umars_top.spice")
+    assert [words[1] for words in top if words[-1] == "umars_ctrl"] == ["CLK"]
+    assert next(words for words in top if words[:2] == [".subckt", "umars_top"])[2] == "CLK"
     cycles = schedule.read_cycles()
-    idle = [k for k, c in enumerate(cycles) if c.op == "N"]
-    assert idle
-    for k in idle:
-        assert schedule.toggle_state(k + 1, 0) != schedule.toggle_state(k, 0)
+    assert any(c.op == "N" for c in cycles)
+    assert all(schedule.toggle_state(k + 1, p) != schedule.toggle_state(k, p)
+               for k in range(len(cycles)) for p in (0, 1))
     assert {schedule.toggle_state(0, 0), schedule.toggle_state(0, 1)} == {0, 1}
 
 
