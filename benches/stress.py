@@ -434,13 +434,31 @@ def write_figures(wave, cyc, windows, weak, vdd):
     return pulled, held, skews, late_skews
 
 
+def cycle_windows(wave, cyc, vdd):
+    """(start, end) of each cycle, from its CLK rise through VDD/2 near the schedule's, for
+    that cycle's own period; the last ends no later than the time axis."""
+    rise = starts(cyc)
+    if wave.t[0] > rise[0] - schedule.PERIOD / 4 or wave.t[-1] < rise[-1] * (1 - 1e-9):
+        raise MeasError(f"the waves cover {wave.t[0] * 1e9:.3f} to {wave.t[-1] * 1e9:.3f} ns, but the "
+                        f"schedule runs from {rise[0] * 1e9:.3f} to {rise[-1] * 1e9:.3f} ns")
+    out = []
+    for k, c in enumerate(cyc):
+        found = m.crossings(wave.t, wave.col("clk"), vdd / 2, rise[k] - schedule.PERIOD / 4,
+                            rise[k] + schedule.PERIOD / 4, +1)
+        if len(found) == 0:
+            raise MeasError(f"cycle {k}: no CLK rise through VDD/2 near {rise[k] * 1e9:.3f} ns")
+        start = float(found[0])
+        out.append((start, min(start + c.period, float(wave.t[-1]))))
+    return out
+
+
 def measure(folder, log_text, cyc, weak, vdd):
     states = cell_states(log_text, vdd)
     weak_flipped, good = flips(states, set(weak))
     names = ["clk", "wden", "wden_late"] + [f"q{b}" for b in range(schedule.BITS)]
     names += [f"wlf_{r}" for r, _ in weak] + [f"{s}{c}" for c in columns(weak) for s in ("bl", "blb")]
     wave = m.read_wave(str(Path(folder) / "stress.dat"), names)
-    windows = m.cycle_windows(wave, cyc, vdd)
+    windows = cycle_windows(wave, cyc, vdd)
     seen, wrong = reads(wave, cyc, windows, weak, states, vdd)
     pulled, held, skews, late_skews = write_figures(wave, cyc, windows, weak, vdd)
     in_words = {cell for w in weak for cell in word_cells(*w)} - set(weak)

@@ -196,7 +196,8 @@ def made_up(cyc, pulled, held, wden_lead=0.3e-9, late_lead=-0.05e-9, q=None):
     rises wden_lead before it and WDEN_LATE late_lead before it; the good columns of the
     word settle at pulled[j][col] and their held lines dip to held[j][col]; Q of read j is
     q[j] (else the background word)."""
-    t = np.arange(0, schedule.end_time(cyc) + 1e-12, 10e-12)
+    rise = s.starts(cyc)
+    t = np.arange(0, rise[-1] + 1e-12, 10e-12)
     cols = {"clk": np.zeros_like(t), "wden": np.zeros_like(t), "wden_late": np.zeros_like(t)}
     for b in range(4):
         cols[f"q{b}"] = np.zeros_like(t)
@@ -207,8 +208,8 @@ def made_up(cyc, pulled, held, wden_lead=0.3e-9, late_lead=-0.05e-9, q=None):
         cols[f"blb{c}"] = np.full_like(t, VDD)
     j = reads = 0
     for k, c in enumerate(cyc):
-        t0 = schedule.cycle_start(k)
-        cols["clk"][(t >= t0) & (t < t0 + c.duty * schedule.PERIOD)] = VDD
+        t0 = rise[k]
+        cols["clk"][(t >= t0) & (t < t0 + c.duty * c.period)] = VDD
         if c.op == "W":
             cell = s.WEAK[j]
             on = (t >= t0 + 1e-9) & (t < t0 + 6.5e-9)
@@ -242,7 +243,7 @@ def test_write_figures_take_levels_and_skew_in_either_order():
     cyc = s.cycles(2, s.WEAK)
     for a, b in (((0.61, 0.65, 0.70), (0.66, 0.68, 0.72)), ((0.66, 0.68, 0.72), (0.61, 0.65, 0.70))):
         wave = made_up(cyc, word_levels(a, b), word_levels((1.5, 1.3, 1.6), (1.7, 1.25, 1.4)))
-        windows = m.cycle_windows(wave, cyc, VDD)
+        windows = s.cycle_windows(wave, cyc, VDD)
         pulled, held, skews, late = s.write_figures(wave, cyc, windows, s.WEAK, VDD)
         assert min(pulled) == pytest.approx(0.61) and max(pulled) == pytest.approx(0.72)
         assert min(held) == pytest.approx(1.25)
@@ -254,7 +255,7 @@ def test_write_figures_tell_wden_after_the_wordline_from_before():
     cyc = s.cycles(2, s.WEAK)
     wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
                    wden_lead=-0.2e-9, late_lead=0.1e-9)
-    pulled, held, skews, late = s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD)
+    pulled, held, skews, late = s.write_figures(wave, cyc, s.cycle_windows(wave, cyc, VDD), s.WEAK, VDD)
     assert skews == [pytest.approx(0.2e-9, abs=20e-12)] * 2
     assert late == [pytest.approx(-0.1e-9, abs=20e-12)] * 2
 
@@ -264,7 +265,7 @@ def test_write_figures_fail_without_a_wordline():
     wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3))
     wave.columns["wlf_10"][:] = 0
     with pytest.raises(MeasError):
-        s.write_figures(wave, cyc, m.cycle_windows(wave, cyc, VDD), s.WEAK, VDD)
+        s.write_figures(wave, cyc, s.cycle_windows(wave, cyc, VDD), s.WEAK, VDD)
 
 
 def test_reads_see_both_weak_cells_flipped_and_count_bits_unlike_their_cells():
@@ -273,7 +274,7 @@ def test_reads_see_both_weak_cells_flipped_and_count_bits_unlike_their_cells():
     wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
                    q=[[1, 0, 1, 1], [0, 0, 1, 0]])
     states = s.cell_states(dump(flipped=set(s.WEAK)), VDD)
-    windows = m.cycle_windows(wave, cyc, VDD)
+    windows = s.cycle_windows(wave, cyc, VDD)
     assert s.reads(wave, cyc, windows, s.WEAK, states, VDD) == (set(s.WEAK), 0)
     # A read back as stored, though its node flipped: not seen, and one bit unlike its cell
     wave = made_up(cyc, word_levels((0.6,) * 3, (0.6,) * 3), word_levels((1.5,) * 3, (1.5,) * 3),
