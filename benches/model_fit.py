@@ -36,12 +36,11 @@ from umars_meas import MeasError  # noqa: E402
 PARAMS = ("i_read_ua", "i_rep_ua", "c_bl_ff", "c_rbl_ff", "v_trip_v", "n_rep", "t_clk2wl_ps",
           "t_det_ps", "k_dl", "t_sa_ps", "t_out_ps", "sigma_os_mv", "mean_os_mv", "weak_write_step")
 # The weakest weak-write step (TS) that writes a good cell, 8 where none does, by corner:
-# a one-column check of the bitcell, precharge, mux and umars_wdrv netlists (16 cells on
-# the line, the wordline up 19 ns as in a weak write with CLK high 20 ns, nominal devices),
-# each step against a good cell and a half-SNM weak cell (R_weak 164.5 kohm; the datasheet's
-# test-mode table). Not a block run of this bench: a corner that it
+# the sweep (make sweep, docs/weak_sweep.md: benches/weak_column.py's column with the slice
+# extracted, the wordline up 20 ns as in a weak write with CLK high 20 ns, nominal devices),
+# each step against a good cell. Not a block run of this bench: a corner that it
 # does not name has no value, and the bench fails there.
-WEAK_WRITE_STEP = {"tt": 5, "ss": 2, "ff": 8, "sf": 3, "fs": 6}
+WEAK_WRITE_STEP = {"tt": 6, "ss": 3, "ff": 8, "sf": 6, "fs": 5}
 SAMPLES = 40          # mismatch samples of the offset
 K_SIGMA = 1.23        # 95% upper bound of a 40-sample sigma (R14)
 DV_BL_FIT = 0.25      # V: bitline swing over which I_read and C_BL are taken

@@ -43,10 +43,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from snm_seeds import mismatch_header  # noqa: E402  (the same header edit as R13's seeds)
 
 # The step TS a corner's weak write uses (0 the weakest, L 11.9 um; 7 the strongest, L 1.45).
-# From the sweep (docs/weak_sweep.md): at ff steps 2 and 3 detect the bench's weak cell and
-# hold the 40 seeds, and the per-die search takes 3; at tt, ss, sf and fs every step writes
-# good seeds once the line has settled, step 0 the fewest, so step 0 stands there.
-STEPS = {"tt": 3, "ss": 1, "ff": 7, "sf": 3, "fs": 2}
+# From the sweep (docs/weak_sweep.md): a step that detects the bench's weak cell and holds the
+# 40 seeds with the most margin left on both sides; ss and fs, which share 1.62 V and -40 C,
+# take the same step, valid on both (tt detects at 3-5, ss 0-2, ff 7, sf 2-5, fs 0-4).
+STEPS = {"tt": 3, "ss": 1, "ff": 7, "sf": 3, "fs": 1}
 LADDER_L_UM = (11.9, 8.8, 6.5, 4.82, 3.57, 2.64, 1.96, 1.45)   # umars_wdrv, for the tables
 SEEDS = range(1, 41)   # the sign-off's samples 1..40
 CELLS = 16             # cells on the bitlines, as in umars_array

@@ -48,8 +48,8 @@ def test_clean_copy_passes(copy):
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0
     assert figures["addresses_covered"] == 64 and figures["selects_covered"] == 4
-    # typical.params holds the tt step, 5: weak writes both held and written
-    assert "weak_write_step 5" in result.stdout
+    # typical.params holds the tt step, 6: weak writes both held and written
+    assert "weak_write_step 6" in result.stdout
     assert figures["weak_steps_covered"] == 8
     assert figures["weak_writes_held"] > 0 and figures["weak_writes_written"] > 0
     assert figures["reads_with_tm"] > 0 and figures["returns_to_normal_writes"] > 0
@@ -141,7 +141,7 @@ def test_missing_weak_write_step_stops_the_model(copy, tmp_path):
 def test_a_step_at_either_end_holds_or_writes_every_weak_write(copy, tmp_path, step, held, written):
     # ff's 8: no step writes a good cell; 0: every step does
     params = tmp_path / "edge.params"
-    params.write_text((copy / PARAMS).read_text().replace("weak_write_step  5", f"weak_write_step  {step}"))
+    params.write_text((copy / PARAMS).read_text().replace("weak_write_step  6", f"weak_write_step  {step}"))
     result, figures = run(copy, str(params), str(copy / "out"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0

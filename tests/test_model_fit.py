@@ -285,7 +285,7 @@ def test_write_params_round_trip(tmp_path):
 
 
 def test_weak_write_step_by_corner():
-    assert [f.weak_write_step(c) for c in ("tt", "ss", "ff", "sf", "fs")] == [5, 2, 8, 3, 6]
+    assert [f.weak_write_step(c) for c in ("tt", "ss", "ff", "sf", "fs")] == [6, 3, 8, 6, 5]
 
 
 def test_weak_write_step_fails_on_a_corner_not_in_the_table():

@@ -30,107 +30,107 @@ by mean less four sigma.
 
 | condition | corners | steps valid on every corner | per-die search: step taken at each corner, detecting |
 |---|---|---|---|
-| 1.8 V, 27 C | tt | none | tt: none |
-| 1.62 V, -40 C | ss, fs | none | ss: none; fs: none |
-| 1.98 V, 125 C | ff | 2, 3 | ff: 3, yes |
-| 1.62 V, 125 C | sf | none | sf: none |
+| 1.8 V, 27 C | tt | 3, 4 | tt: 4, yes |
+| 1.62 V, -40 C | ss, fs | 0, 1 | ss: 2, yes; fs: 4, yes |
+| 1.98 V, 125 C | ff | 7 | ff: 7, yes |
+| 1.62 V, 125 C | sf | 2, 3, 4 | sf: 5, yes |
 
 ## tt: 1.8 V, 27 C
 
-Run: build/sweep/tt/spec/weak_column/tt (2026-12-24 16:01 UTC).
+Run: build/sweep/tt/spec/weak_column/tt (2026-12-24 17:03 UTC).
 The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 184.5 mV here.
-The benches' step here is 0.
-
-| step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.31 | write-good | all (good cell written) | - | written; 538; - | no; yes | 75; 8 | -404; 244.4; -1381 |
-| 1 | 1.89 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 95 | -537; 14.9; -597 |
-| 2 | 1.55 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 14.9; -597 |
-| 3 | 1.27 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 14.8; -597 |
-| 4 | 1.04 | write-good | all (good cell written) | - | written; 537; - | yes; yes | 100; 100 | -537; 14.8; -597 |
-| 5 | 0.85 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 14.9; -597 |
-| 6 | 0.70 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 14.9; -597 |
-| 7 | 0.57 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 14.8; -597 |
-
-Threshold against the step: **flat**: every step writes every cell, the good one too: the weakest step's settled level is below the good cell's trip.
-Per-die search (share 2%): the weakest step already writes more than that share of the seeds, so it reaches no step.
-
-## ss: 1.62 V, -40 C
-
-Run: build/sweep/ss/spec/weak_column/ss (2026-12-24 16:20 UTC).
-The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 0.0 mV here.
-The benches' step here is 0.
-
-| step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 2.31 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 98 | -537; 13.6; -592 |
-| 1 | 1.89 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
-| 2 | 1.55 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
-| 3 | 1.27 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.7; -592 |
-| 4 | 1.04 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
-| 5 | 0.85 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.7; -592 |
-| 6 | 0.70 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
-| 7 | 0.57 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
-
-Threshold against the step: **flat**: every step writes every cell, the good one too: the weakest step's settled level is below the good cell's trip.
-Per-die search (share 2%): the weakest step already writes more than that share of the seeds, so it reaches no step.
-
-## ff: 1.98 V, 125 C
-
-Run: build/sweep/ff/spec/weak_column/ff (2026-12-24 16:12 UTC).
-The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 271.2 mV here.
 The benches' step here is 3.
 
 | step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.31 | hold | 119.4 | 231.9 | 661; 451; 1542 | no; no | 0; 0 | 213; 12.9; 161 |
-| 1 | 1.89 | hold | 154.1 | 264.1 | 616; 451; 1551 | no; no | 0; 0 | 167; 13.5; 112 |
-| 2 | 1.55 | detect | 216.4 | 296.7 | 570; 451; 1562 | no; yes | 0; 0 | 121; 13.8; 66 |
-| 3 | 1.27 | detect | 358.3 | 329.4 | 526; 452; 1577 | no; yes | 0; 0 | 77; 14.2; 20 |
-| 4 | 1.04 | detect | 960.0 | 361.1 | 484; 452; 1600 | no; yes | 5; 10 | 10; 114.4; -448 |
-| 5 | 0.85 | write-good | all (good cell written) | - | written; 458; - | yes; yes | 80; 95 | -365; 193.7; -1140 |
-| 6 | 0.70 | write-good | all (good cell written) | - | written; 458; - | yes; yes | 100; 100 | -456; 15.6; -518 |
-| 7 | 0.57 | write-good | all (good cell written) | - | written; 458; - | yes; yes | 100; 100 | -456; 15.5; -518 |
+| 0 | 11.90 | hold | 113.9 | 103.6 | 784; 530; 1196 | no; no | 0; 0 | 256; 11.4; 210 |
+| 1 | 8.80 | hold | 131.9 | 138.7 | 745; 530; 1204 | no; no | 0; 0 | 217; 11.6; 171 |
+| 2 | 6.50 | hold | 162.3 | 181.9 | 703; 530; 1216 | no; no | 0; 0 | 175; 11.8; 128 |
+| 3 | 4.82 | detect | 219.4 | 231.7 | 657; 531; 1232 | no; no | 0; 0 | 128; 11.9; 81 |
+| 4 | 3.57 | detect | 368.6 | 288.4 | 607; 531; 1258 | no; no | 0; 0 | 78; 12.0; 30 |
+| 5 | 2.64 | detect | 1620.2 | 351.0 | 553; 532; 1309 | no; yes | 8; 0 | -19; 156.0; -643 |
+| 6 | 1.96 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 92 | -537; 14.9; -597 |
+| 7 | 1.45 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 14.8; -597 |
 
 Threshold against the step: **moves**: the threshold rises with the step.
-Per-die search (share 2%): ended by step 4, takes step 3, which detects the bench's weak cell.
+Per-die search (share 2%): ended by step 5, takes step 4, which detects the bench's weak cell.
+
+## ss: 1.62 V, -40 C
+
+Run: build/sweep/ss/spec/weak_column/ss (2026-12-24 17:05 UTC).
+The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 0.0 mV here.
+The benches' step here is 1.
+
+| step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 11.90 | detect | 350.0 | 99.4 | 618; 510; 624 | no; no | 0; 0 | 110; 11.5; 64 |
+| 1 | 8.80 | detect | 491.4 | 144.2 | 588; 511; 630 | no; no | 0; 0 | 80; 11.8; 33 |
+| 2 | 6.50 | detect | 920.1 | 208.3 | 556; 512; 642 | no; no | 0; 0 | 46; 12.3; -3 |
+| 3 | 4.82 | write-good | all (good cell written) | - | written; 537; - | no; no | 48; 0 | -248; 283.4; -1382 |
+| 4 | 3.57 | write-good | all (good cell written) | - | written; 538; - | no; no | 100; 0 | -537; 13.7; -592 |
+| 5 | 2.64 | write-good | all (good cell written) | - | written; 538; - | yes; no | 100; 75 | -537; 13.6; -592 |
+| 6 | 1.96 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
+| 7 | 1.45 | write-good | all (good cell written) | - | written; 538; - | yes; yes | 100; 100 | -537; 13.6; -592 |
+
+Threshold against the step: **moves**: the threshold rises with the step.
+Per-die search (share 2%): ended by step 3, takes step 2, which detects the bench's weak cell.
+
+## ff: 1.98 V, 125 C
+
+Run: build/sweep/ff/spec/weak_column/ff (2026-12-24 17:03 UTC).
+The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 271.2 mV here.
+The benches' step here is 7.
+
+| step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 11.90 | hold | none | - | 980; 450; 1510 | no; no | 0; 0 | 532; 12.1; 483 |
+| 1 | 8.80 | hold | none | - | 934; 450; 1513 | no; no | 0; 0 | 486; 12.3; 436 |
+| 2 | 6.50 | hold | none | - | 881; 450; 1517 | no; no | 0; 0 | 433; 12.3; 383 |
+| 3 | 4.82 | hold | none | - | 823; 450; 1522 | no; no | 0; 0 | 374; 12.4; 325 |
+| 4 | 3.57 | hold | 82.3 | 169.3 | 759; 450; 1528 | no; no | 0; 0 | 311; 12.5; 261 |
+| 5 | 2.64 | hold | 104.7 | 212.0 | 692; 450; 1537 | no; no | 0; 0 | 243; 12.9; 191 |
+| 6 | 1.96 | hold | 146.3 | 258.1 | 624; 451; 1549 | no; no | 0; 0 | 175; 13.2; 122 |
+| 7 | 1.45 | detect | 250.4 | 307.9 | 555; 451; 1567 | no; yes | 0; 0 | 106; 14.4; 48 |
+
+Threshold against the step: **moves**: the threshold rises with the step.
+Per-die search (share 2%): ended by no step, takes step 7, which detects the bench's weak cell.
 
 ## sf: 1.62 V, 125 C
 
-Run: build/sweep/sf/spec/weak_column/sf (2026-12-24 16:20 UTC).
+Run: build/sweep/sf/spec/weak_column/sf (2026-12-24 17:03 UTC).
 The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 104.7 mV here.
-The benches' step here is 0.
+The benches' step here is 3.
 
 | step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.31 | detect | 3019.0 | 289.6 | 509; 492; 1240 | no; yes | 10; 0 | -33; 165.1; -693 |
-| 1 | 1.89 | write-good | all (good cell written) | - | written; 498; - | no; yes | 95; 5 | -470; 114.8; -929 |
-| 2 | 1.55 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 95 | -497; 15.6; -559 |
-| 3 | 1.27 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 100 | -497; 15.6; -559 |
-| 4 | 1.04 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 100 | -497; 15.6; -559 |
-| 5 | 0.85 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 100 | -497; 15.6; -559 |
-| 6 | 0.70 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 100 | -497; 15.6; -559 |
-| 7 | 0.57 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 100 | -497; 15.6; -559 |
+| 0 | 11.90 | hold | 138.9 | 70.6 | 751; 490; 1154 | no; no | 0; 0 | 263; 12.5; 213 |
+| 1 | 8.80 | hold | 159.2 | 98.5 | 716; 490; 1159 | no; no | 0; 0 | 227; 12.6; 177 |
+| 2 | 6.50 | detect | 193.2 | 133.2 | 676; 490; 1167 | no; no | 0; 0 | 187; 12.7; 136 |
+| 3 | 4.82 | detect | 254.0 | 173.0 | 632; 491; 1177 | no; no | 0; 0 | 143; 12.8; 92 |
+| 4 | 3.57 | detect | 393.8 | 218.3 | 583; 491; 1192 | no; no | 0; 0 | 94; 12.9; 42 |
+| 5 | 2.64 | detect | 978.3 | 267.4 | 532; 492; 1218 | no; no | 0; 0 | 43; 13.6; -12 |
+| 6 | 1.96 | write-good | all (good cell written) | - | written; 498; - | no; yes | 88; 0 | -436; 172.9; -1127 |
+| 7 | 1.45 | write-good | all (good cell written) | - | written; 498; - | yes; yes | 100; 100 | -497; 15.6; -559 |
 
-Threshold against the step: **flat**: only step 0 has a threshold: from step 1 the settled level is below the good cell's trip.
-Per-die search (share 2%): the weakest step already writes more than that share of the seeds, so it reaches no step.
+Threshold against the step: **moves**: the threshold rises with the step.
+Per-die search (share 2%): ended by step 6, takes step 5, which detects the bench's weak cell.
 
 ## fs: 1.62 V, -40 C
 
-Run: build/sweep/fs/spec/weak_column/fs (2026-12-24 16:09 UTC).
+Run: build/sweep/fs/spec/weak_column/fs (2026-12-24 17:03 UTC).
 The bench's weak cell, R_weak 164.5 kohm, keeps a read SNM of 90.0 mV here.
-The benches' step here is 0.
+The benches' step here is 1.
 
 | step | L, um | settled | threshold R_weak, kohm | read SNM left, mV | good cell: level, mV; trip, mV; held line, mV | within 5.5 ns: good written; weak flipped | 40 seeds: written, %; by 5.5 ns, % | margin mean; sigma; mean - 4 sigma, mV |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.31 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 55 | -441; 13.1; -493 |
-| 1 | 1.89 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 98 | -441; 13.1; -493 |
-| 2 | 1.55 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.1; -493 |
-| 3 | 1.27 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.2; -493 |
-| 4 | 1.04 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.2; -493 |
-| 5 | 0.85 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.2; -493 |
-| 6 | 0.70 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.1; -493 |
-| 7 | 0.57 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.1; -493 |
+| 0 | 11.90 | detect | 167.7 | 93.9 | 596; 436; 1071 | no; no | 0; 0 | 162; 10.4; 121 |
+| 1 | 8.80 | detect | 199.7 | 127.4 | 567; 437; 1084 | no; no | 0; 0 | 133; 10.6; 91 |
+| 2 | 6.50 | detect | 258.8 | 171.3 | 535; 437; 1102 | no; no | 0; 0 | 101; 10.7; 58 |
+| 3 | 4.82 | detect | 390.1 | 228.4 | 502; 437; 1127 | no; no | 0; 0 | 68; 10.9; 24 |
+| 4 | 3.57 | detect | 978.3 | 315.4 | 465; 438; 1169 | no; no | 0; 0 | 30; 11.2; -15 |
+| 5 | 2.64 | write-good | all (good cell written) | - | written; 441; - | no; yes | 92; 2 | -408; 121.9; -896 |
+| 6 | 1.96 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 98 | -441; 13.2; -493 |
+| 7 | 1.45 | write-good | all (good cell written) | - | written; 441; - | yes; yes | 100; 100 | -441; 13.1; -493 |
 
-Threshold against the step: **flat**: every step writes every cell, the good one too: the weakest step's settled level is below the good cell's trip.
-Per-die search (share 2%): the weakest step already writes more than that share of the seeds, so it reaches no step.
+Threshold against the step: **moves**: the threshold rises with the step.
+Per-die search (share 2%): ended by step 5, takes step 4, which detects the bench's weak cell.
