@@ -131,56 +131,65 @@ hundred mV) in its linear region, so the line settles where
 L_s = 2 L_acc ((VDD - V_tn)V - V^2/2) / (VDD - V - V_tn,acc)^2: at tt (V_tn about 0.45 V,
 0.55 V for the access device with its source at 0.5 V) a level of 0.5 V needs L_s about
 2.0 um, before the series device and the mux, which lower the level a little. A good cell
-holds while V stays above its write trip, a weak cell flips when V falls below its own;
-the trips with the other line held as in a weak write (one bitcell, the bitline forced and
-swept down, DC, nominal devices):
+holds while V stays above its write trip, a weak cell flips when V falls below its own.
+The good cell's trip and the held line's level as the sweep measures them (make sweep,
+docs/weak_sweep.md: one column of the macro, the slice extracted, the trip taken with BL
+forced down slowly and BLB forced at the level the weak write held it at; nominal devices):
 
-| corner | good cell's trip, mV | half-SNM weak cell's trip, mV | held line's level in a weak write, mV |
-|---|---|---|---|
-| tt | 485 | 629 | 1360 |
-| ss | 485 | none: the weak cell has one stable state at ss (failures 62) | 750 |
-| ff | 367 | 493 | 1670 |
-| sf | 585 | 757 | 910 |
-| fs | 311 | 467 | 1390 |
+| corner | good cell's trip, mV | held line in a weak write that holds the good cell, mV |
+|---|---|---|
+| tt | 530 | 1196-1309 |
+| ss | 510 | 624-642 |
+| ff | 450 | 1510-1567 |
+| sf | 490 | 1154-1218 |
+| fs | 436 | 1071-1169 |
 
 The held line reaches VDD only where the mux's PMOS conducts well: at 1.62 V and -40 C
-(ss) it sits near 0.75 V, which helps the cell hold its state and so weakens the stress.
+(ss) it sits near 0.63 V, which helps the cell hold its state and so weakens the stress
+(signoff/pending: weak-write-held-line).
 
-**The level is not reached within a write (failures 64).** The line falls from VDD on a few
-tens of uA and a cell near its trip flips slowly, so in a 4-5 ns window the outcome depends
-on the window as well as the step. On one column (the bitcell, precharge, mux and
-umars_wdrv netlists, 16 cells on the line, nominal devices), the lengths that detect the
-half-SNM weak cell and hold a good one:
+**The level is not reached within a write at 100 MHz (failures 64).** The line falls from VDD
+on a few tens of uA and a cell near its trip flips slowly, so in a 4-5 ns window the
+outcome depends on the window as well as the step: on one column (the bitcell, precharge,
+mux and umars_wdrv netlists, 16 cells on the line, nominal devices), the lengths that
+detect the half-SNM weak cell and hold a good one were, with the wordline up 4 ns, 5 ns and
+40 ns: tt 1.36-1.85, 1.59-2.33, 2.0-4.0 um; ff 0.58-1.0, 0.58-1.08, 0.63-1.08; sf
+1.47-1.85, 1.85-2.52, 3.7 and over. A weak write is therefore specified with **CLK high for
+20 ns or more** in its own cycle (a 25 MHz test clock in the weak-write cycles; reads and
+other writes as usual), which lets the line settle, and the ladder's steps (L 11.9 to 1.45
+um) are spaced for the settled bands.
 
-| corner | wordline up 4 ns | 5 ns | 40 ns (settled) |
-|---|---|---|---|
-| tt | 1.36-1.85 um | 1.59-2.33 | 2.0-4.0 |
-| ss | 1.26-4.66 | 1.71 and over | 4.66 and over |
-| ff | 0.58-1.0 | 0.58-1.08 | 0.63-1.08 |
-| sf | 1.47-1.85 | 1.85-2.52 | 3.7 and over |
-| fs | 0.74-1.17 | 0.93-1.59 | 1.17-4.3 |
+**Each step at each corner** (the sweep, wordline up 20 ns, nominal devices): detect (flips
+the half-SNM weak cell and holds a good one), hold (holds both) or write-good (writes the
+good cell), with the good cell's settled line level in mV. The detection threshold (the
+largest R_weak that a step flips) rises with the step at every corner; docs/weak_sweep.md
+has it, the read SNM that it leaves, and the 40 mismatch seeds' margins.
 
-A nanosecond of window moves a band by about a third in L, so the outcome at 100 MHz would
-hang on CLK's duty and on the wordline's time against WDEN. A weak write is therefore
-specified with CLK high for 20 ns or more in its own cycle (a 25 MHz test clock in the
-weak-write cycles; reads and other writes as usual), which lets the line settle: with the
-wordline up 19 ns the bands are those of 40 ns but at their edges. The ladder's steps are
-spaced for the settled bands. The one-column check with the driver itself and the
-wordline up 19 ns, each step marked detect (flips the half-SNM weak cell and holds a good
-one), hold (holds both) or write-good (writes the good cell), with the good cell's settled
-line level in mV:
-
-| step (L, um) | 0 (7.9) | 1 (5.65) | 2 (4.03) | 3 (2.88) | 4 (2.06) | 5 (1.47) | 6 (1.05) | 7 (0.75) |
+| step (L, um) | 0 (11.9) | 1 (8.8) | 2 (6.5) | 3 (4.82) | 4 (3.57) | 5 (2.64) | 6 (1.96) | 7 (1.45) |
 |---|---|---|---|---|---|---|---|---|
-| tt | hold 732 | hold 683 | detect 628 | detect 568 | detect 504 | write-good | write-good | write-good |
-| ss | detect 549 | detect 510 | write-good | write-good | write-good | write-good | write-good | write-good |
-| ff | hold 946 | hold 885 | hold 816 | hold 737 | hold 655 | hold 567 | detect 481 | detect 413 |
-| sf | detect 724 | detect 675 | detect 622 | write-good | write-good | write-good | write-good | write-good |
-| fs | hold 538 | hold 500 | detect 462 | detect 421 | detect 379 | detect 339 | write-good | write-good |
+| tt | hold 784 | hold 745 | hold 703 | detect 657 | detect 607 | detect 553 | write-good | write-good |
+| ss | detect 618 | detect 588 | detect 556 | write-good | write-good | write-good | write-good | write-good |
+| ff | hold 980 | hold 934 | hold 881 | hold 823 | hold 759 | hold 692 | hold 624 | detect 555 |
+| sf | hold 751 | hold 716 | detect 676 | detect 632 | detect 583 | detect 532 | write-good | write-good |
+| fs | detect 596 | detect 567 | detect 535 | detect 502 | detect 465 | write-good | write-good | write-good |
 
-Each level lies between the good cell's trip and the weak cell's in the trips' table where
-the step detects. The steps by test condition (a tester sets supply and temperature, not
-process), and the stress bench's confirmation on the whole macro, are below.
+**Steps by test condition.** A tester sets supply and temperature, not process. A step is
+valid at a condition where, on every process there, it detects the half-SNM weak cell and
+writes none of 40 mismatch seeds of a good cell, whose level less trip stays above zero by
+mean less four sigma (the sweep):
+
+| condition | processes | valid steps | step used by the benches |
+|---|---|---|---|
+| 1.8 V, 27 C | tt | 3, 4 | 3 |
+| 1.62 V, -40 C | ss, fs | 0, 1 | 1 |
+| 1.98 V, 125 C | ff | 7 | 7 |
+| 1.62 V, 125 C | sf | 2, 3, 4 | 3 |
+
+Every condition has a step valid on every process there, so no per-die search is needed;
+the sweep also gives the search's outcome (weak writes from step 0 up, the step below the
+first that writes any of the 40 seeds), which reaches a detecting step at every corner. On
+the whole macro, the stress bench weak-writes the words of two weak cells of opposite
+values at each corner's step and reads them back: the results table gives its rows.
 
 ## Timing
 
