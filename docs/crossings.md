@@ -36,7 +36,7 @@ What the runs show:
   1.22 ns before the next edge after a 60%-duty write (1.90 with signoff's models). The
   1 ns bar holds on both model sets, but with a thinner margin on the kit library's.
 
-## With the test mode
+## With the first test mode
 
 The read bench and the stress bench at the four crossings, on the tree with the test mode
 (`signoff sim crossings/umars_crossings.toml stress read --out build/crossings/tm -j 4`;
@@ -54,3 +54,7 @@ Every read row holds; ff_hot_low is still the least dV_BL (173 mV). The stress f
 cell at any crossing and, as at the signed-off corners, finds neither weak cell
 (signoff/pending: umars:spec:stress_weak_detected). The kit library's slow corner was not
 rerun with the test mode.
+
+The first test mode is gone (docs/failures.md 63). The crossings have not been rerun with
+the weak write: `make crossings` runs the present stress bench at each crossing, and its
+figures are to come.

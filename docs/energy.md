@@ -52,7 +52,7 @@ mux turned off as SAE rises (about -80 fJ a slice by a charge-sharing estimate),
 control lines' drivers resized to the extracted loads. Together they would leave about
 3 pJ by these estimates, still twice the limit.
 
-## The test mode's cost on a read
+## The first test mode's cost on a read
 
 Measured before and after the test mode on the same bench, one run each (`signoff sim
 signoff/umars.toml pattern --corner tt`; before: the tree of commit 60ca989), the slice
@@ -77,3 +77,22 @@ before the mask at tt and ss. It is not in the macro: its masked lines rise slow
 stress (four lines of one predecoder reach 0.77 V after 1 ns at ss, against 1.31 V as
 built), which the stress window would have to absorb, and the race bench has not been run
 on it.
+
+## The weak write's cost on a read
+
+The first test mode is gone (docs/failures.md 63); the weak write adds no device to the
+read path but one series NMOS and one PMOS holder's drain on each data line (review U9).
+Measured at tt, one run each, the slice extracted, every other block schematic:
+
+| bench | before the first test mode (commit 60ca989) | with the weak write | change |
+|---|---|---|---|
+| pattern, read energy a read (`signoff sim signoff/umars.toml pattern --corner tt`) | 4602.8 fJ | 4596.8 fJ | -6.0 fJ |
+| slice block bench (benches/slice_read.sp in a scratch copy), the slice's energy a read, with the first driver's and the new driver's devices on DL and DLB | 894.97 fJ | 895.04 fJ | +0.07 fJ |
+
+The slice's cost is this small because a read's data-line dip is set by the sense
+amplifier's kickback charge, which is fixed: the extra drains make the dip shallower and
+add no restore energy. The pattern figure by group: umars_io 399 fJ, control 1463, row
+decoder 621, array and replica 78, slices 2035; the 6 fJ less than before is within the
+spread that the control's toggle flop's start state gives a run (the group table above).
+The pattern bench now runs with device bypass (CI cost, review U2), which adds 2.0 fJ at tt
+(signoff sim at tt); the whole run's figure is in the README.

@@ -96,9 +96,13 @@ other block schematic.
 
 | finding | what answers it | result |
 |---|---|---|
-| U1 the timed ratio stress cannot be programmed | The first test mode, its stress bench, sweep, tests and fault are gone; the weak write replaces it. benches/stress.py weak-writes two weak cells' words at the corner's step on the whole macro (rows stress_weak_detected, stress_no_false_flip at every corner); `make sweep` (tools/weak_sweep.py, docs/weak_sweep.md) tabulates every step's detection threshold at every corner on one column. | sweep: the threshold moves with the step only at ff (119 to 960 kohm over steps 0-4); flat at tt, ss and fs (every step writes the good cell) and at sf (only step 0 has one), failures 63; the whole-macro rows wait for the new umars_top |
-| U5 the weak write is partly a race | benches/stress.py feeds the write drivers of slices 2 and 3 their WDEN about 300 ps late (a resistor and load in the bench's copy of umars_top; the control's own WDEN and the product untouched), so each run weak-writes good cells on time and late (row stress_no_false_flip_late); the one-column bench holds the wordline up 20 ns and prints the pulled line's drift over the last 2 ns, and the sweep marks each step settled and within the 5.5 ns of a 100 MHz write. | not met: settled, the line sits below the good cell's trip at every step at tt, ss and fs and at steps 1-7 at sf; it reaches it only after the 3 ns that the check looked at (failures 63); the held line stays at 0.63-1.60 V, not VDD (failures 64) |
-| U6 four steps of 1.5 cannot reach every window | The sweep marks every step of the eight at every corner detect, hold or write-good. | the built ladder (L 2.31-0.57 um) is too strong: only ff has detecting steps (2-4); a scratch scan puts the settled windows at about L 4-6 um at tt, 8-10 at ss, 5-10 at fs, 3-6 at sf, 1.3-1.6 at ff (failures 63) |
-| U7 a step named per corner cannot be set on a tester | docs/weak_sweep.md's table by test condition: a step valid on every process at a condition, else the per-die search (from step 0 up, the step below the first that writes more than 2% of the good cells, the 40 seeds' share) shown to reach a detecting step at every corner. | 1.98 V, 125 C: steps 2 and 3, the search takes 3; 1.8 V 27 C, 1.62 V -40 C and 1.62 V 125 C: no step, and the search reaches none (step 0 already writes seeds) |
-| U8 good cells with mismatch barely sampled | benches/weak_column.py: the cell on its column with 40 fixed seeds at the corner's step, settled; rows weak_seeds_written (none) and weak_seeds_4sigma (settled level less the seed's write trip, mean less four sigma, taken by the bench). | not met at tt, ss, sf, fs: no step holds the seeds there (failures 63); at ff, step 3: see signoff/pending |
+| U1 the timed ratio stress cannot be programmed | The first test mode is gone from every block (control, predecoders, row decoder, umars_io back to commit 60ca989), with its stress bench, sweep, tests and fault (docs/failures.md 63); the weak write replaces it: umars_wdrv's ladder of eight long-channel steps behind one series NMOS a line and a PMOS holder, TM and TS taken with D by the write-gated flops. benches/stress.py weak-writes two weak cells' words at the corner's step on the whole macro (rows stress_weak_detected, stress_no_false_flip at every corner); `make sweep` (tools/weak_sweep.py, docs/weak_sweep.md) tabulates every step at every corner on one column. | sweep (one column, slice extracted, settled): the detection threshold rises with the step at every corner: tt 114, 132, 162, 219, 369, 1620 kohm over steps 0-5; ss 350, 491, 920 over 0-2; ff 82, 105, 146, 250 over 4-7; sf 139 to 978 over 0-5; fs 168 to 978 over 0-4; the whole-macro rows: __STRESS__ |
+| U2 CI would not land on two cores | Device bypass on the pattern (every corner), walk, power-up and race benches and in the model's short read; the model's offset search alters its sources in place of a reset; the offset bench's trials at a 20 ps largest step, its timing run at 10 ps; the new stress bench is one whole-macro run a corner and sample, with the late-WDEN case inside the same run; the weak write's fault on the one-column bench. Each change with its measured effect beside it in the deck. | __CI__ |
+| U3 the row mask slowed every read | No device of the weak write is on the read path: the row mask, STS and the test devices in the predecoders are gone; the ladder hangs behind one series NMOS a data line, and a PMOS holder's drain. The read bench now times every kind of timed read in both states of the control's toggle flop (read_post fails a run that does not). | read bench, signoff sim: access at tt 2.0915 ns against 2.0922 before the first test mode, within 5 ps; at ss 3.3657 against 3.3604, 5.3 ps later (signoff/pending: test-mode-read-path); read energy at tt 4.5968 pJ against 4.6028 (pattern bench, signoff sim), within 10 fJ; the ladder's cost on the slice's block bench (slice_read.sp, extracted, tt) 0.07 fJ a read more than the first driver (894.97 to 895.04 fJ) |
+| U4 the held-out random bench passes with TM low | Nothing to fix: TM now acts only on writes, through the write drivers. | recorded |
+| U5 the weak write is partly a race | The undriven data line is held by a PMOS in umars_wdrv. benches/stress.py feeds the write drivers of slices 2 and 3 their WDEN about 300 ps late (a resistor and load in the bench's copy of umars_top; the product untouched), so each run weak-writes good cells on time and late (row stress_no_false_flip_late). The line does not settle within a 100 MHz write (docs/failures.md 64): a weak write is specified with CLK high 20 ns, and the bench runs it so. | __U5__ |
+| U6 four steps of 1.5 cannot reach every window | Eight steps from L 11.9 to 1.45 um, about 1.35 apart, spaced for the settled bands measured with the slice extracted (docs/failures.md 65); the sweep marks every step at every corner detect, hold or write-good. | detecting steps: tt 3-5, ss 0-2, ff 7, sf 2-5, fs 0-4 (docs/weak_sweep.md) |
+| U7 a step named per corner cannot be set on a tester | docs/weak_sweep.md's and the datasheet's table by test condition: a step valid on every process at a condition (detects, writes none of 40 seeds, margin above zero by mean less four sigma), else the per-die search. | a valid step at every condition: 1.8 V 27 C steps 3-4; 1.62 V -40 C (ss and fs) steps 0-1; 1.98 V 125 C step 7; 1.62 V 125 C steps 2-4; the benches use 3, 1, 7 and 3; the per-die search also reaches a detecting step at every corner |
+| U8 good cells with mismatch barely sampled | benches/weak_column.py: the cell on its column with 40 fixed seeds at the corner's step, settled; rows weak_seeds_written (none) and weak_seeds_4sigma (settled level less the seed's write trip, mean less four sigma, taken by the bench). | __U8__ |
+| U9 the ladder's drains would cost a read | One series NMOS and one PMOS holder's drain on each data line, minimum size; the eight steps behind the series device. | slice block bench at tt, extracted: 0.07 fJ a read more than with the first driver; pattern bench at tt: 4.5968 pJ against 4.6028 before the first test mode (signoff sim) |
 
