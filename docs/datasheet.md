@@ -83,6 +83,8 @@ wordline rises and Q does not change.
   rise. The wordline is ended by the replica bitline's trip, not by the clock, and
   precharge restarts once the sense amplifiers have resolved. Q holds its value until the
   next read's data arrives; writes and idle cycles leave it unchanged.
+- **Weak write** (CS = 1, WE = 1, TM = 1): the test mode's write, CLK high 20 ns or more;
+  see Weak-cell test mode.
 - One access a cycle: a done latch, cleared only by CLK low, blocks a second start.
 
 **Start sequence.** There is no reset. Ramp the supply with CLK low; the control then

@@ -17,27 +17,25 @@ samples (seeds 1 to 40, one run each, a binary search to 1.9 mV steps, which add
 model in Icarus against a short transistor read of the whole macro (W0 R0 W1 R1 W0 R0 at
 the longest-path address, 40% duty).
 
-## Weak-cell test mode (TM)
+## Weak-cell test mode (TM, TS)
 
-TM is the model's port after WE and goes straight to umars_io, so that the model's M, AR,
-STS, WE_Q and selects are the RTL's own. A stress cycle is a CLK rise with CS and TM high
-(TM taken at the rise with the other inputs): WE is ignored, the data flops take the row
-mask, and the rows {r : ((r ^ AR) & ~M) == 0}, 2^popcount(M) of them, are the ones
-stressed. The model's cells are all good, so a stress flips none: the memory and Q are left
-as they were. The stress's timing and bitline levels are not modelled; they are the
-transistor benches' to show. TM is static and changes only in idle cycles; an unknown TM at
-a CS rise makes WE_Q unknown, so a read gives an unknown Q and a write leaves the addressed
-cells unknown. The model bench and the March bench tie TM low.
+TM and TS[2:0] are the model's ports after WE and go straight to umars_io, so that the
+model's TM_Q and one-hot step TW are the RTL's own: taken at the CLK rise of a write with D,
+by the write-gated flops. A weak write (a write with TM at its rise) is modelled by its
+outcome on good cells, from the sweep (docs/weak_sweep.md): at steps weaker than the
+corner's `weak_write_step` (parameter file; the weakest step that writes a good cell, 8
+where none does: tt 6, ss 3, ff 8, sf 6, fs 5) the word and Q are left as they were, and at
+that step and stronger the word takes D, as in a write. The model has no weak cells, and
+the weak write's levels and timing are the transistor benches' to show. Reads and idle
+cycles ignore TM and TS. The model bench and the March bench tie TM and TS low.
 
-The logic bench (`benches/logic_tb.sv`) runs TM up and down in idle cycles, every mask at
-four addresses with WE low and high, stress cycles back to back and in random runs, and
-checks in each cycle WE_Q, M (DQ with TM, zero without), STS (only in a stress cycle, while
-CLK is high, low 0.2 ns after CLK falls), every select off with TM, the rows that AR and M
-select against the rows built from A and D, the whole array, and that Q moves only in a
-read; after TM falls it writes, reads, and reads back every word. With
-`bash benches/logic.sh` (model, rtl/params/umars_tt.params): 4610 cycles, 631 of them
-stress cycles, 1245962 checks, 0 failures; the reset test finds M and STS known from
-power-up with TM low, and 0 unknown outputs after the start sequence.
+The logic bench (`benches/logic_tb.sv`) checks TM_Q and TW and the modelled word in every
+cycle, with weak writes at all eight steps, reads with TM high, TM and TS changed between
+writes, and the return to normal writes. With `bash benches/logic.sh` (model,
+rtl/params/umars_tt.params, weak_write_step 6): 3753 cycles, 1002051 checks, 0 failures;
+289 weak writes (213 held, 76 written), every step covered, 368 reads with TM high, 217
+returns to normal writes, 496 changes of TM or TS between writes; the reset test finds 0
+unknown outputs after the start sequence (TM_Q and the step known from the first write).
 
 ## Figures
 
