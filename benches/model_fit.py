@@ -423,7 +423,7 @@ def fit_loads(run, vdd, v_trip, top_text):
 * select 3 on, precharge off; its write driver off
 xarr {' '.join(arr)} umars_array
 xs3 vdd vdd vdd bl15 vdd vdd vdd vdd vdd vdd 0 0 0 vdd vdd vdd vdd 0 0 dl dlb q sad vdd 0 umars_slice
-xw 0 0 dl dlb vdd 0 umars_wdrv
+xw 0 0 0 0 0 0 0 0 0 0 0 dl dlb vdd 0 umars_wdrv
 cq q 0 20f
 vb bl15 0 pwl(0 {vdd} 0.5n {vdd} 2.5n {vdd - 2 * DV_BL_FIT})
 * replica bitline: the column with its wordline off and precharge off, the wire that
@@ -535,7 +535,7 @@ def fit_sense(run, vdd, t_wl_sae):
         f"xs{i} {' '.join(f'bl{4 * i + k}' for k in range(4))} {' '.join(f'blb{4 * i + k}' for k in range(4))} "
         f"pch_b eq_b {' '.join(f'sel{k}' for k in range(4))} {' '.join(f'selb{k}' for k in range(4))} "
         f"sae dl{i} dlb{i} q{i} sad{i} vdd 0 umars_slice\n"
-        f"xw{i} 0 0 dl{i} dlb{i} vdd 0 umars_wdrv\ncq{i} q{i} 0 20f" for i in range(4))
+        f"xw{i} 0 0 0 0 0 0 0 0 0 0 0 dl{i} dlb{i} vdd 0 umars_wdrv\ncq{i} q{i} 0 20f" for i in range(4))
     sel = ADDRESS & 3
     sels = "\n".join(f"vsel{k} sel{k} 0 {vdd if k == sel else 0}\nvselb{k} selb{k} 0 {0 if k == sel else vdd}"
                      for k in range(4))
@@ -768,7 +768,7 @@ def short_read(run, vdd):
     if rest.rstrip().endswith(".end"):
         rest = rest.rstrip()[:-4]
     run.deck("read", "model fit: " + title, rest)
-    return read_post.measure(str(run.folder), vdd, cycles)
+    return read_post.measure(str(run.folder), vdd, cycles, both_states=False)
 
 
 def run_model(folder, params_path, cycles, vdd, pdk_root):

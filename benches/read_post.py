@@ -10,7 +10,9 @@ The cycles are schedule.read_cycles(). Prints:
                    sample); access_rise_ns and access_fall_ns by edge of Q. Every bit of
                    a timed read must flip: a missing crossing is an error, never a skip.
                    Each kind of timed read must be timed in both states of the control's
-                   toggle flop (schedule.one_state_kinds), or the run fails.
+                   toggle flop (schedule.one_state_kinds), or the run fails; a caller that
+                   compares one short run with another, not a worst case, passes
+                   both_states=False (model_fit.py's short read).
   dvbl_mv          least bitline differential of the selected column, at SAE rising
                    through VDD/2, signed so that positive helps the data read
   dvdl_mv          the same on the slice's data lines
@@ -96,7 +98,7 @@ def precharge_after_write(wave, k, window, next_rise, half):
     return float(on[-1]) - fall, next_rise - float(on[-1])
 
 
-def measure(folder, vdd, cycles=None):
+def measure(folder, vdd, cycles=None, both_states=True):
     cycles = cycles or schedule.read_cycles()
     wave = m.read_wave(f"{folder}/read.dat", NEEDED)
     windows = m.cycle_windows(wave, cycles, vdd)
@@ -148,7 +150,7 @@ def measure(folder, vdd, cycles=None):
     if not writes:
         raise m.MeasError("the schedule has no write")
     try:
-        lonely = schedule.one_state_kinds(cycles)
+        lonely = schedule.one_state_kinds(cycles) if both_states else []
     except ValueError as error:
         raise m.MeasError(str(error)) from None
     if lonely:

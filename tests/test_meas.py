@@ -534,6 +534,8 @@ def test_read_kind_timed_in_one_state_of_the_toggle_flop_fails(tmp_path):
         assert len(left) == 1
         with pytest.raises(m.MeasError, match=rf"cycles {left[0]} \(by kind\).*one state of the control's toggle flop"):
             read_post.measure(str(tmp_path), VDD, fewer)
+        # a comparison of two short runs (the model's) asks for no worst case: it measures
+        assert read_post.measure(str(tmp_path), VDD, fewer, both_states=False)["access_ns"] == pytest.approx(1.5, abs=1e-6)
 
 
 def test_read_rbl_that_never_falls_fails(tmp_path):
