@@ -755,11 +755,9 @@ def short_read(run, vdd):
     cycles = read_cycles()
     stim_file(run.folder / "read_stim.spice", cycles)
     deck = (ROOT / "benches" / "read.sp").read_text()
-    # bypass in this short read (not in the read bench): 30% less CPU, the margin at ss
-    # 184.44 -> 182.95 mV and at tt 127.14 -> 127.13 (signoff sim model)
+    # the read bench's deck, bypass and all
     for old, new in ((".include spice/umars_top.spice\n", ""),
-                     (".include build/stim/read_stim.spice\n", ".include read_stim.spice\n"),
-                     (".tran 20p {tstop} 0 200p\n", ".option bypass=1\n.tran 20p {tstop} 0 200p\n")):
+                     (".include build/stim/read_stim.spice\n", ".include read_stim.spice\n")):
         if old not in deck:
             raise MeasError(f"benches/read.sp has no line {old.strip()!r}")
         deck = deck.replace(old, new)

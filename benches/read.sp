@@ -27,6 +27,11 @@ cq3 q3 0 20f
 .tran 20p {tstop} 0 200p
 .control
 set num_threads=1
+* bypass, as in the pattern bench: a device whose terminal voltages moved less than the
+* tolerances since the last iteration is not re-evaluated. At tt it takes 26% off the CPU
+* (468 -> 344 s) and moves access 2.09154 -> 2.09153 ns, dV_BL 258.02 -> 257.65 mV and
+* the swing 842.05 -> 842.44 mV (the deck run alone in ngspice, three runs at once)
+option bypass=1
 run
 let i_io = -i(vio)
 let i_ctl = -i(vctl)

@@ -1,6 +1,7 @@
 UMARS bitcell stability: read and hold SNM, read current, write margin (nominal devices)
-* Prints read_snm_mv, hold_snm_mv, iread_ua and write_margin_mv for umars_bitcell, and the
-* weak cell's read_snm_weak_mv with r_weak_kohm.
+* Prints read_snm_mv, hold_snm_mv, iread_ua and write_margin_mv for umars_bitcell, the
+* weak cell's read_snm_weak_mv with r_weak_kohm, and the replica cell's irep_ua with
+* irep_ratio, irep_ua over iread_ua.
 *
 * SNM by rotated axes (E. Seevinck, F. J. List, J. Lohstroh, "Static-noise margin analysis
 * of MOS SRAM cells", IEEE JSSC, 1987). Two copies of the cell each have one storage node
@@ -21,6 +22,8 @@ UMARS bitcell stability: read and hold SNM, read current, write margin (nominal 
 * The weak cell of the stress bench is the bitcell with R_weak between Q and QB; its read
 * butterfly comes from a second pair of copies with that resistor in place.
 * iread_ua: the current a cell storing 0 on Q draws from BL held at VDD, WL at VDD.
+* irep_ua: the current a replica cell (umars_repcell) draws from RBL held at VDD, RWL at
+* VDD; the replica times the read only while it tracks iread_ua.
 * write_margin_mv: a cell storing 1 (Q high), WL and BLB at VDD, BL swept down from VDD;
 * the BL voltage where Q falls through QB. Higher is easier to write.
 
@@ -64,6 +67,10 @@ xbw bl blb wl vdd vss umars_bitcell
 rwb xbw.q xbw.qb {r_weak}
 bqbw xbw.qb 0 v = v(xbw.q) - v(u)
 
+* the replica cell, after the weak cell for the same reason: RBL and RWL at VDD
+vrbl rbl 0 {vdd}
+xrep rbl wl vdd vss umars_repcell
+
 .control
 set num_threads=1
 * Vectors live in the plot that made them; what later analyses need is kept in variables.
@@ -82,6 +89,15 @@ if qr > 0.5 * vd | qbr < 0.5 * vd
 else
   let iread_ua = -i(vblr) * 1e6
   print iread_ua
+end
+let irep_ua = -i(vrbl) * 1e6
+if irep_ua le 0 | iread_ua le 0
+  echo "snm.sp: no read current through the replica cell or the read cell ($&irep_ua uA)"
+  set failed = 1
+else
+  print irep_ua
+  let irep_ratio = irep_ua / iread_ua
+  print irep_ratio
 end
 
 * ---- butterflies. mode 1: read (WL at VDD); mode 0: hold (WL at 0); mode 2: the weak

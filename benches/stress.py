@@ -298,8 +298,9 @@ def deck(title, header, vdd, cyc, weak):
     lines.append(".save " + " ".join(f"v({w})" for w in waves))
     nodes = [f"xtop.xarr.xc_{r}_{c}.{n}" for r in range(ROWS) for c in range(COLS) for n in ("q", "qb")]
     lines += [".save " + " ".join(f"v({n})" for n in nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+    # bypass, as in the pattern and read benches: unchanged devices are not re-evaluated
     lines += [".tran 20p {tstop} 0 200p", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "run"]
+              "set wr_vecnames", "option bypass=1", "run"]
     t_state = state_time(cyc)
     for r in range(ROWS):
         for c in range(COLS):
