@@ -383,7 +383,12 @@ that showed them; all are schematic (no layout is drawn yet).
     the bitline at 1.21-1.36 V at tt, 1.08-1.26 V at fs, 1.17-1.24 V at sf, 1.52-1.60 V at
     ff and 0.63-0.67 V at ss (scratch scan above, the good cell holding), where review U5
     asks VDD. A lower held line weakens the write, so the steps' thresholds hang on the
-    holder at each corner as well. Not fixed: a wider holder adds its drain to every read's
-    data line, and the line's level is set as much by the mux's PMOS (at ss) as by the
-    holder; the steps are chosen with the held line as it is, and the stress bench prints
-    its lowest level (signoff/pending: weak-write-held-line).
+    holder at each corner as well. The holder, not the mux, sets the level: in a scratch
+    stress run at ss with both holders 2.0/0.15 the held line's lowest is 1.38 V against
+    0.61 (nominal; 1.36-1.38 with the 3 seeds), both weak cells still detected and no good
+    cell flipped at step 1. Not fixed: a 2.0 um drain on each data line adds about 2 fF
+    that a read swings by 0.5-0.65 V, about 17 fJ a read over eight lines (estimated from
+    the junction, not simulated), past the 10 fJ that the weak write may cost a read, and
+    a stronger held line moves every step's threshold, so the sweep, the steps and the
+    seeds' bench would all be rerun; the steps are chosen with the held line as it is, and
+    the stress bench prints its lowest level (signoff/pending: weak-write-held-line).
