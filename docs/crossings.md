@@ -11,15 +11,22 @@ run does not extract. Not a sign-off; every figure is from these runs.
 
 | corner | process, supply, temperature, wires | read SNM, mV | access, ns | dV_BL, mV | read errors | precharge after a write, slack to the next edge, ns | offset (nominal), mV | SAE to SA_done, ps |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.62 V, -40 C, R and C high (the signed-off ss corner) | 345 | 3.38 | 349 | 0 | 1.90 | +1.28 | 438 |
-| ff_hot_low | ff, 1.62 V, 125 C, R and C low | 343 | 2.18 | 176 | 0 | 2.36 | +1.48 | 360 |
-| ss_rc_low | ss, 1.62 V, -40 C, R and C low | 345 | 3.38 | 349 | 0 | 1.90 | +1.28 | 438 |
-| ff_rc_high | ff, 1.98 V, 125 C, R and C high | 380 | 1.60 | 222 | 0 | 2.76 | +1.82 | 263 |
-| kit library ss | sky130.lib.spice section ss, 1.62 V, -40 C | 364 | 3.56 | 386 | 0 | 1.22 | not run | not run |
+| ss_cold | ss, 1.62 V, -40 C, R and C high (the signed-off ss corner) | 345 | 3.365 | 350 | 0 | 1.87 | 1.35 | 438 |
+| ff_hot_low | ff, 1.62 V, 125 C, R and C low | 343 | 2.162 | 173 | 0 | 2.33 | 1.35 | 360 |
+| ss_rc_low | ss, 1.62 V, -40 C, R and C low | 345 | 3.365 | 350 | 0 | 1.87 | 1.35 | 438 |
+| ff_rc_high | ff, 1.98 V, 125 C, R and C high | 380 | 1.630 | 219 | 0 | 2.75 | 2.15 | 263 |
+| kit library ss | sky130.lib.spice section ss, 1.62 V, -40 C | 364 | 3.597 | 369 | 0 | 1.16 | not run | not run |
+
+The runs: `signoff sim crossings/umars_crossings.toml snm offset read stress --out
+build/crossings/signoff -j 6` on commit a06f227 (the weak write, the read and stress
+benches with device bypass); three of its four read runs were killed by the machine's
+memory limit (exit code -9, other simulations ran beside them) and were run again one a
+corner with the same command and `--corner` (build/crossings/read_CORNER), the figures in
+the table. The kit-library rows are tools/kitlib_run.py's, as `make crossings` runs them.
 
 Every crossing holds every row that its bench prints: read SNM 120 mV or more, access
 4.0 ns or less, dV_BL 80 mV or more, no read error, no precharge-wordline overlap, no
-wordline in an idle cycle, unselected wordline 7.9 mV at most, precharge back 1 ns or more
+wordline in an idle cycle, unselected wordline 8.1 mV at most, precharge back 1 ns or more
 before the next edge after a 60%-duty write. Nothing needed mending.
 
 What the runs show:
@@ -29,32 +36,30 @@ What the runs show:
   corners do not reach any of them. The crossing is kept in the table so that a later
   block with a kit passive shows there.
 - Fast and hot at the low supply (ff_hot_low) is the corner of least dV_BL of these runs
-  (176 mV against 222 at ff, the least signed-off one being 221 mV at sf).
+  (173 mV against 219 at ff_rc_high).
 - The slow corner on the kit's own ngspice library, where an earlier run outside the
   project dropped accesses after long-high writes (review S9), now reads back with no
-  error; its access is 3.56 ns (3.38 with signoff's ss models), and precharge is back
-  1.22 ns before the next edge after a 60%-duty write (1.90 with signoff's models). The
+  error; its access is 3.597 ns (3.365 with signoff's ss models), and precharge is back
+  1.16 ns before the next edge after a 60%-duty write (1.87 with signoff's models). The
   1 ns bar holds on both model sets, but with a thinner margin on the kit library's.
 
-## With the first test mode
+## With the weak write
 
-The read bench and the stress bench at the four crossings, on the tree with the test mode
-(`signoff sim crossings/umars_crossings.toml stress read --out build/crossings/tm -j 4`;
-the slice extracted, every other block schematic; the stress bench at its process's
-setting, `--by-process`):
+The stress bench at the four crossings, in the same run, nominal devices, each at its
+process's step (ss 1, ff 7; the bench's step by process, as in the sign-off):
 
-| crossing | access, ns | dV_BL, mV | read errors | pch after write, ns | stress: weak detected; good flipped | stress: majority's line lowest, mV; window, ps |
+| crossing | step | weak cells detected, of 2 | good cells flipped, on time; WDEN late | settled level, mV | held line, lowest, mV | WDEN less wordline, on time; late, ps |
 |---|---|---|---|---|---|---|
-| ss_cold | 3.338 | 332 | 0 | 1.92 | 0; 0 | -21; 742 |
-| ff_hot_low | 2.170 | 173 | 0 | 2.38 | 0; 0 | -169; 433 |
-| ss_rc_low | 3.338 | 332 | 0 | 1.92 | 0; 0 | -21; 742 |
-| ff_rc_high | 1.625 | 217 | 0 | 2.80 | 0; 0 | -76; 305 |
+| ss_cold | 1 | 2 | 0; 0 | 567 | 606 | -712; -418 |
+| ff_hot_low | 7 | 2 | 0; 0 | 394 | 1258 | -514; -237 |
+| ss_rc_low | 1 | 2 | 0; 0 | 567 | 606 | -712; -418 |
+| ff_rc_high | 7 | 2 | 0; 0 | 532 | 1503 | -388; -126 |
 
-Every read row holds; ff_hot_low is still the least dV_BL (173 mV). The stress flips no good
-cell at any crossing and, as at the signed-off corners, finds neither weak cell
-(signoff/pending: umars:spec:stress_weak_detected). The kit library's slow corner was not
-rerun with the test mode.
-
-The first test mode is gone (docs/failures.md 63). The crossings have not been rerun with
-the weak write: `make crossings` runs the present stress bench at each crossing, and its
-figures are to come.
+Both weak cells are detected and no good cell flips at every crossing. ff_hot_low is at
+1.62 V and 125 C, the test condition whose valid steps, 2-4, come from the sweep at sf alone
+(docs/weak_sweep.md: sf is the only signed-off corner there); here the whole macro on ff's
+process at ff's step 7 detects with no good cell flipped, in one nominal run. Whether steps
+2-4 also hold on an ff die at that condition was not run: the sweep does not reach the
+crossings. The first
+test mode's crossings (its stress found neither weak cell at any crossing) were removed with
+it (docs/failures.md 63).

@@ -187,7 +187,11 @@ mean less four sigma (the sweep):
 | 1.98 V, 125 C | ff | 7 | 7 |
 | 1.62 V, 125 C | sf | 2, 3, 4 | 3 |
 
-Every condition has a step valid on every process there, so no per-die search is needed;
+The processes are those of the five signed-off corners. Others at a condition are not
+swept: at 1.62 V and 125 C an ff die was run only on the whole macro at ff's step 7, which
+detects with no good cell flipped (docs/crossings.md), so on such a die the per-die search
+below stands. Every condition has a step valid on every swept process there, so no per-die
+search is needed for them;
 the sweep also gives the search's outcome (weak writes from step 0 up, the step below the
 first that writes any of the 40 seeds), which reaches a detecting step at every corner. On
 the whole macro, the stress bench weak-writes the words of two weak cells of opposite
