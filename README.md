@@ -14,8 +14,10 @@ project's sign-off command with the slice simulated from its extracted layout. T
 macro's SPICE; a timed real-number model (rtl/umars_model.sv) is fitted from block runs
 at each corner; the datasheet is docs/datasheet.md. What is not met or not built is
 listed, with its figure, in `signoff/pending`: first of all the read energy, 4.61 pJ
-against the specification's 1.5 (docs/energy.md), and the weak-cell test mode's detection of
-a half-SNM weak cell, which the mode is built for and does not achieve yet.
+against the specification's 1.5 (docs/energy.md). The weak-cell test mode, a programmable
+weak write, detects both of the stress bench's half-SNM weak cells with no good cell
+flipped at every corner; its held line stays below VDD, and `.ci/run` is still over the
+160 CPU-minutes that it must stay within (both in signoff/pending).
 
 ## Block diagram
 
@@ -64,9 +66,10 @@ predecoder's lines low, so that a read's wordline ends two stages after the trip
 the data flops whose clock runs only in writes, so reads and idle cycles ignore them and a
 read costs nothing more. A write with TM = 1 is a weak write: the control runs it as any
 write, and only the write drivers differ: the strong pull-down stays off, one step of an
-eight-step ladder of long-channel NMOS (TS = 0 the weakest, L 2.31 um; 7 the strongest,
-L 0.57 um) pulls DL or DLB by D's bit through one series NMOS, and a PMOS holds the other data
-line at VDD. The selected cell then faces a bitline pulled by the step against its own
+eight-step ladder of long-channel NMOS (TS = 0 the weakest, L 11.9 um; 7 the strongest,
+L 1.45 um) pulls DL or DLB by D's bit through one series NMOS, and a PMOS holds the other data
+line up (its bitline no higher than 0.61 V at ss: signoff/pending). A weak write needs CLK
+high for 20 ns, so that the line settles (docs/failures.md 64). The selected cell then faces a bitline pulled by the step against its own
 pull-up: a good cell keeps its value, a weak cell (one whose noise margin a defect or
 mismatch has cut) takes the written value, and ordinary reads find it. The datasheet's
 test-mode section gives the use, the analysis of the bitline's level against the step,

@@ -392,3 +392,26 @@ that showed them; all are schematic (no layout is drawn yet).
     a stronger held line moves every step's threshold, so the sweep, the steps and the
     seeds' bench would all be rerun; the steps are chosen with the held line as it is, and
     the stress bench prints its lowest level (signoff/pending: weak-write-held-line).
+
+## CI's cost
+67. **`.ci/run` stays over 160 CPU-minutes** (review U2): __CI67__. Tried on the read
+    bench's deck at tt (the deck alone in ngspice with `rusage`, three or four runs at
+    once): device bypass, 468 -> 344 CPU-seconds with access within 0.01 ps and dV_BL
+    within 0.4 mV, taken in the read and stress benches (the stress bench at ss, nominal:
+    3.8 -> 2.6 CPU-minutes, every figure within 0.3 mV); trapezoidal integration in place
+    of Gear, 326 CPU-seconds but access 2.0915 -> 2.2017 ns, rejected; trtol 10, 304
+    CPU-seconds but access 13.8 ps later, rejected; chgtol 1e-13, 223 CPU-seconds but Q1
+    never fell in a timed read, rejected; abstol 1e-10 with vntol 1e-5, slower. The
+    replica's planted fault moved from the margin row (the model bench at five corners) to
+    a row on the snm bench (replica_tracking: the replica cell's current over a read
+    cell's, 2.99 with the fault). Analysis, from the same runs: a whole-macro run's
+    analysis is device evaluation (transient load 359 of 468 CPU-seconds, factor and solve
+    58), over 3454 devices (the array 1536, umars_io 952, control 269); 27,100 Newton
+    iterations for 4,400 accepted timepoints and 935 rejected; parsing takes 11 s. The
+    deck on commit 60ca989's netlists takes 410 CPU-seconds for the same iteration count:
+    the weak write's drivers and umars_io's 9 more flops and 14 more hold buffers cost
+    about 15% an iteration. The same deck took 327 CPU-seconds in a run with one to three
+    others beside it and 410 with five: the eight simulations at once that the Makefile
+    runs cost more CPU each. Left: fewer devices a run (umars_io's step decoded after three
+    flops in place of eight, about 230 devices) or fewer whole-macro cycles, which no row
+    may lose (signoff/pending: ci-time).
