@@ -13,7 +13,7 @@ project's sign-off command with the slice simulated from its extracted layout. T
 (umars_io) goes through the stock OpenROAD flow and its final netlist is the one in the
 macro's SPICE; a timed real-number model (rtl/umars_model.sv) is fitted from block runs
 at each corner; the datasheet is docs/datasheet.md. What is not met or not built is
-listed, with its figure, in `signoff/pending`: first of all the read energy, 4.61 pJ
+listed, with its figure, in `signoff/pending`: first of all the read energy, 4.60 pJ
 against the specification's 1.5 (docs/energy.md). The weak-cell test mode, a programmable
 weak write, detects both of the stress bench's half-SNM weak cells with no good cell
 flipped at every corner; its held line stays below VDD, and `.ci/run` is still over the
@@ -88,7 +88,7 @@ two select lines caught by LVS.
 
 ## Results
 
-From the whole sign-off run of `.ci/run` in a clean clone of commit 096fe9d (`make test`:
+From the whole sign-off run of `.ci/run` in a clean clone of commit c031e7b (`make test`:
 `signoff run signoff/umars.toml`, then `signoff/slice.toml`), runs under
 build/signoff/umars/spec/BENCH/CORNER.
 The rows on the slice (pattern, access, dV_BL, offset) and every whole-macro figure are
@@ -96,78 +96,84 @@ with the slice **extracted**: the slice from its extracted layout (capacitance o
 inside the schematic array. The rest is **schematic** (leaf cells from their xschem
 schematics, the levels above from their SPICE, umars_io as the stock flow's netlist of kit
 cells, estimated wire loads, junction areas on every device). Model figures are marked
-**model**. The macro's configuration ends SIGNOFF OPEN, its two failed rows being the read
-energy and the test mode's weak-cell detection, both listed in signoff/pending; the slice's
-ends SIGNOFF PASS. The datasheet's results table names, for each row, the blocks that its
-bench simulated from layout, read from each run's netlist.
+**model**. The macro's configuration ends SIGNOFF OPEN, its one failed row being the read
+energy, listed in signoff/pending; the slice's ends SIGNOFF PASS. The datasheet's results
+table names, for each row, the blocks that its bench simulated from layout, read from each
+run's netlist.
 
 | figure (bench) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | pattern: bits wrong, 16 rows and 4 selects covered (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q at 50%, 20 fF, worst timed read, both states of the control's toggle flop, ns (read) | 4.0 (stretch 2.5 at tt) | 2.08 | 3.34 | 1.62 | 2.57 | 2.50 |
-| dV_BL at the sense enable, least, mV (read) | 80 or more | 264 | 332 | 217 | 216 | 255 |
-| dV_DL at the sense enable, least, mV (read) | | 157 | 209 | 123 | 132 | 162 |
-| sense-amplifier offset, 40 fixed seeds, mV (offset) | sigma 8 or less | sigma 4.34, mean +2.23 | | | | |
-| sensing margin, dV_DL - 6 x 1.23 sigma - abs(mean), 40 seeds a corner, mV (model) | 30 or more | 127 | 184 | 83 | 99 | 146 |
-| model's read access against the transistors', % (model) | 10 or less at tt | 4.2 | 5.4 | 0.4 | 3.9 | 4.9 |
+| read access, CLK to Q at 50%, 20 fF, worst timed read, both states of the control's toggle flop, ns (read) | 4.0 (stretch 2.5 at tt) | 2.09 | 3.36 | 1.63 | 2.57 | 2.54 |
+| dV_BL at the sense enable, least, mV (read) | 80 or more | 258 | 350 | 219 | 212 | 250 |
+| dV_DL at the sense enable, least, mV (read) | | 152 | 226 | 124 | 131 | 162 |
+| sense-amplifier offset, 40 fixed seeds, mV (offset) | sigma 8 or less | sigma 4.41 | | | | |
+| sensing margin, dV_DL - 6 x 1.23 sigma - abs(mean), 40 seeds a corner, mV (model) | 30 or more | 119 | 196 | 83 | 97 | 125 |
+| model's read access against the transistors', % (model) | 10 or less at tt | 4.0 | 6.7 | 0.2 | 3.7 | 4.2 |
 | read SNM, nominal devices, mV (snm) | 120 or more | 369 | 345 | 380 | 300 | 391 |
 | read SNM with mismatch, 40 seeds, mean less 3 sigma; less 4 sigma, mV (snm; snm_seeds) | above 0 | | | | 275.7; 269.7 (sigma 5.93) | |
 | write margin, BL at which a stored 1 flips, mV (snm) | 300 or more | 541 | 541 | 461 | 502 | 443 |
 | write margin with mismatch, 40 seeds, mean less 3 sigma, mV (snm) | 300 or more | | | | | 407 |
-| read energy a read, pJ (pattern) | 1.5 or less at tt | **4.61: unmet** | | | | |
-| ... umars_io / control / row decoder / array and replica / slices | | 0.40 / 1.47 / 0.64 / 0.08 / 2.03 | | | | |
+| replica cell's current over a read cell's, lines at VDD, nominal (snm) | 0.95-1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| read energy a read, pJ (pattern) | 1.5 or less at tt | **4.60: unmet** | | | | |
+| ... umars_io / control / row decoder / array and replica / slices | | 0.40 / 1.46 / 0.62 / 0.08 / 2.03 | | | | |
 | wordline pulses in a cycle, most (pattern) | 1 | 1 | 1 | 1 | 1 | 1 |
-| unselected wordline, largest, mV (read) | 162 | 4.2 | 2.1 | 8.3 | 5.0 | 3.4 |
-| unselected wordline with mismatch, every address bit flipping, 3 seeds, largest, mV (race) | 162 | | | 8.5 | 5.2 | 3.5 |
+| unselected wordline, largest, mV (read) | 162 | 4.2 | 2.1 | 8.1 | 5.0 | 3.4 |
+| unselected wordline with mismatch, every address bit flipping, 3 seeds, largest, mV (race) | 162 | | | 8.4 | 5.3 | 3.5 |
 | race: bits wrong, 3 seeds (race) | 0 | | | 0 | 0 | 0 |
 | precharge-wordline overlap, ps (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read errors; wordline pulses and Q changes in idle cycles (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | walk: bits wrong at addresses 0, 1, 2, 4, 8, 16, 32 (walk) | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-up from two forced states, one run each: bits wrong; precharge on, ns (powerup) | 0; 9 | 0; 0.33 | 0; 0.52 | 0; 0.28 | 0; 0.41 | 0; 1.56 |
-| precharge back before the next edge after a 60%-duty write, ns (read) | 1.0 or more | 2.51 | 1.92 | 2.80 | 2.13 | 2.19 |
-| CLK to WLEN, ns (read) | target 0.60 at tt | 0.83 | 1.42 | 0.65 | 1.02 | 1.02 |
-| wordline far end to RBL at 50%, t_rep, least, ps (read) | target t_det or more | 148 | 168 | 142 | 205 | 143 |
-| RBL to SAE at 50%, t_det, worst, ps (read) | target 100 at tt | 285 | 470 | 195 | 344 | 343 |
-| wordline far-end on-time, worst, ps (read) | target 250 at tt | 589 | 834 | 463 | 725 | 691 |
-| bitline swing when the wordline turns off, mV (read) | target 390 at tt | 828 | 950 | 720 | 686 | 795 |
-| lowest RBL, mV (read) | target -200 or higher | -229 | -285 | -68 | -150 | -251 |
+| power-up from two forced states, one run each: bits wrong; precharge on, ns (powerup) | 0; 9 | 0; 0.33 | 0; 0.52 | 0; 0.28 | 0; 0.41 | 0; 0.40 |
+| precharge back before the next edge after a 60%-duty write, ns (read) | 1.0 or more | 2.45 | 1.87 | 2.75 | 2.07 | 2.13 |
+| CLK to WLEN, ns (read) | target 0.60 at tt | 0.84 | 1.43 | 0.66 | 1.03 | 1.02 |
+| wordline far end to RBL at 50%, t_rep, least, ps (read) | target t_det or more | 156 | 190 | 149 | 206 | 155 |
+| RBL to SAE at 50%, t_det, worst, ps (read) | target 100 at tt | 285 | 471 | 195 | 342 | 345 |
+| wordline far-end on-time, worst, ps (read) | target 250 at tt | 597 | 859 | 467 | 719 | 705 |
+| bitline swing when the wordline turns off, mV (read) | target 390 at tt | 842 | 984 | 727 | 679 | 820 |
+| lowest RBL, mV (read) | target -200 or higher | -222 | -281 | -57 | -139 | -248 |
 | SAE to SA_done, 100 mV in, nominal, ps (offset) | | 310 | 438 | 263 | 395 | 383 |
 | logic: failed checks; unknown outputs after the start sequence (logic) | 0; 0 | 0; 0 | | | | |
-| test mode: weak cells detected, of 2 (stress) | 2 | **0: unmet** | **0** | **0** | **0** | **0** |
-| test mode: good cells flipped; with 3 mismatch seeds (stress) | 0; 0 | 0 | 0 | 0 | 0; 0 | 0; 0 |
-| test mode: setting n, k; wordline far end up, longest, ps (stress) | | 8, 7; 391 | 4, 3; 742 | 8, 7; 305 | 8, 7; 553 | 8, 7; 528 |
-| test mode: lowest levels of the weak cell's pair in the stress, majority's and minority's line, mV (stress) | | -219, 1493 | -21, 1317 | -76, 1620 | -268, 1338 | -300, 1356 |
-| stock flow: violations; worst setup and hold slack at slow and fast, 5% derate, ns (flow) | 0; 0 or more | 0; 0.11 and 0.26 | | | | |
+| weak write: the corner's step (stress, weak_column) | | 3 | 1 | 7 | 3 | 1 |
+| weak write: weak cells detected, of 2 (stress) | 2 | 2 | 2 | 2 | 2 | 2 |
+| weak write: good cells flipped, WDEN on time; 300 ps late; with 3 mismatch seeds (stress) | 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0; 0 | 0; 0; 0 |
+| weak write: settled level of the good cells' pulled lines, least; held line, lowest, mV (stress) | | 634; 1169 | 566; 606 | 530; 1503 | 607; 1131 | 546; 1025 |
+| weak write: 40 seeds of a good cell, written; level less trip, mean less 4 sigma, mV (weak_column) | 0; above 0 | 0; 80.8 | 0; 32.8 | 0; 48.2 | 0; 91.7 | 0; 90.6 |
+| stock flow: violations; worst setup and hold slack at slow and fast, 5% derate, ns (flow) | 0; 0 or more | 0; 0.04 and 0.25 | | | | |
 
 The model's error budget at each corner (I_read, C_BL, C_RBL, N_rep, V_trip, t_rep,
 t_det, dV_BL, dV_DL, the offset's sigma and mean, the margin) is in docs/datasheet.md and
 docs/model.md; the other figures that the benches print are in the run's spec/values.csv.
 The crossings (slow and cold, fast and hot at the low supply, passives against
-transistors, the slow corner on the kit's own ngspice library) are in docs/crossings.md;
-every row they print holds. The review's findings and what answers each are in
-docs/review.md; each design failure met, with its cause and fix, is in docs/failures.md.
+transistors, the slow corner on the kit's own ngspice library), with the weak write at
+each, are in docs/crossings.md; every row they print holds. The weak write's sweep of
+every step at every corner is docs/weak_sweep.md (`make sweep`, outside CI). The review's
+findings and what answers each are in docs/review.md; each design failure met, with its
+cause and fix, is in docs/failures.md.
 Planted faults, each a patch that the sign-off applies to a copy (tests/faults/), all
 caught: a bitcell access device at the kit's minimum length (read_snm), the replica's
-devices at the kit's default length (margin, docs/model.md), two select lines crossed in
-the slice's layout (LVS, signoff/slice.toml), the column decode's select order reversed
-(logic_bench), the stress window's closing input left on VDD so that a stress runs to the
-CLK fall (stress_no_false_flip: 60 good cells flipped at tt in a scratch run).
+devices at the kit's default length (replica_tracking: 2.99 at tt), two select lines
+crossed in the slice's layout (LVS, signoff/slice.toml), the column decode's select order
+reversed (logic_bench), the write driver's strong pull-down left enabled in test mode
+(weak_seeds_written on the one-column bench).
 
 CPU-minutes of that run, by bench (wall time of each one-thread run, eight at once on eight
-cores, summed from the run folders' file times): pattern 72 (about 14.4 a corner), stress 45
-(two whole-macro runs a corner and a sample: five corners and 3 seeds at sf and fs), read 30,
-model 21 (about 4 a corner), walk 17, offset 16 (40 seeds and five nominal runs), powerup 11
-(one macro a run, two forced states a corner), race 11, snm 6, snm_seeds 3, logic and flow
-under 0.1 (the flow itself is built by `make`, about 1). The planted faults took 13.2 minutes
-of wall time after the rows (790 s in report.json; the stress and replica faults rerun their
-benches at every corner). In all, `.ci/run` took 47.0 minutes on eight cores and 277
-CPU-minutes of user and system time (`time bash .ci/run` in a clean clone of commit 096fe9d
-with an empty HOME): the sign-off's rows 31.0 minutes, its faults 13.2, the build and unit
-tests about 3. That is over the 30 minutes that the specification aims at (signoff/pending:
-ci-time). Every whole-macro run now holds one macro, about 2.1 GB, so the Makefile runs as
-many at once as cores and memory allow (`SIGNOFF_JOBS`, eight here); benches are listed in
-signoff/umars.toml longest first. The pattern bench's step and device counts are as in
-docs/failures.md 18 and 52. No row, cycle, corner or seed was dropped.
+cores, summed from the run folders' file times): pattern 57.6 (about 11.5 a corner), read
+30.3, stress 28.8 (one whole-macro run a corner and sample: five corners and 3 seeds at sf
+and fs), model 17.1 (about 3.4 a corner), walk 15.0, weak_column 12.6 (41 one-column runs a
+corner), powerup 11.3 (one macro a run, two forced states a corner), race 9.2, snm 8.5,
+snm_seeds 6.3, offset 5.1 (40 seeds and five nominal runs), logic and flow under 0.1 (the
+flow itself is built by `make`, about 1). The planted faults took 4.3 minutes of wall time
+after the rows (258 s in report.json; the weak write's fault reruns the one-column bench at
+every corner, 14.1 CPU-minutes). In all, `.ci/run` took 32.1 minutes on eight cores and
+202.7 CPU-minutes of user and system time (`/usr/bin/time -v bash .ci/run` in a clean clone
+of commit c031e7b with an empty HOME): the sign-off's rows 24.8 minutes, its faults 4.3,
+the slice's configuration under 1, the build and unit tests about 3. That is over the 160
+CPU-minutes within which the whole run must stay, so that a two-core machine lands it, and
+over the 30 minutes that the specification aims at (signoff/pending: ci-time;
+docs/failures.md 67). Every whole-macro run holds one macro, about 2.1 GB, so the Makefile
+runs as many at once as cores and memory allow (`SIGNOFF_JOBS`, eight here); benches are
+listed in signoff/umars.toml longest first. No row, cycle, corner or seed was dropped.
 
 ## Using it
 
