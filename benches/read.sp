@@ -30,7 +30,7 @@ set num_threads=1
 * bypass, as in the pattern bench: a device whose terminal voltages moved less than the
 * tolerances since the last iteration is not re-evaluated. At tt it takes 26% off the CPU
 * (468 -> 344 s) and moves access 2.09154 -> 2.09153 ns, dV_BL 258.02 -> 257.65 mV and
-* the swing 842.05 -> 842.44 mV (the deck run alone in ngspice, three runs at once)
+* the swing 842.05 -> 842.44 mV (the deck run alone in ngspice, three or four runs at once)
 option bypass=1
 run
 let i_io = -i(vio)

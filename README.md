@@ -68,7 +68,7 @@ read costs nothing more. A write with TM = 1 is a weak write: the control runs i
 write, and only the write drivers differ: the strong pull-down stays off, one step of an
 eight-step ladder of long-channel NMOS (TS = 0 the weakest, L 11.9 um; 7 the strongest,
 L 1.45 um) pulls DL or DLB by D's bit through one series NMOS, and a PMOS holds the other data
-line up (its bitline no higher than 0.61 V at ss: signoff/pending). A weak write needs CLK
+line up (its bitline still falls to 0.61 V at ss: signoff/pending). A weak write needs CLK
 high for 20 ns, so that the line settles (docs/failures.md 64). The selected cell then faces a bitline pulled by the step against its own
 pull-up: a good cell keeps its value, a weak cell (one whose noise margin a defect or
 mismatch has cut) takes the written value, and ordinary reads find it. The datasheet's
@@ -136,7 +136,7 @@ run's netlist.
 | logic: failed checks; unknown outputs after the start sequence (logic) | 0; 0 | 0; 0 | | | | |
 | weak write: the corner's step (stress, weak_column) | | 3 | 1 | 7 | 3 | 1 |
 | weak write: weak cells detected, of 2 (stress) | 2 | 2 | 2 | 2 | 2 | 2 |
-| weak write: good cells flipped, WDEN on time; 300 ps late; with 3 mismatch seeds (stress) | 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0; 0 | 0; 0; 0 |
+| weak write: good cells flipped, WDEN on time; 262-294 ps late; with 3 mismatch seeds (stress) | 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0; 0 | 0; 0; 0 |
 | weak write: settled level of the good cells' pulled lines, least; held line, lowest, mV (stress) | | 634; 1169 | 566; 606 | 530; 1503 | 607; 1131 | 546; 1025 |
 | weak write: 40 seeds of a good cell, written; level less trip, mean less 4 sigma, mV (weak_column) | 0; above 0 | 0; 80.8 | 0; 32.8 | 0; 48.2 | 0; 91.7 | 0; 90.6 |
 | stock flow: violations; worst setup and hold slack at slow and fast, 5% derate, ns (flow) | 0; 0 or more | 0; 0.04 and 0.25 | | | | |
@@ -152,7 +152,8 @@ findings and what answers each are in docs/review.md; each design failure met, w
 cause and fix, is in docs/failures.md.
 Planted faults, each a patch that the sign-off applies to a copy (tests/faults/), all
 caught: a bitcell access device at the kit's minimum length (read_snm), the replica's
-devices at the kit's default length (replica_tracking: 2.99 at tt), two select lines
+devices at the kit's default length (replica_tracking: 2.99 at tt in a scratch run of the
+patched copy, schematic), two select lines
 crossed in the slice's layout (LVS, signoff/slice.toml), the column decode's select order
 reversed (logic_bench), the write driver's strong pull-down left enabled in test mode
 (weak_seeds_written on the one-column bench).

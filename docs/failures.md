@@ -399,7 +399,8 @@ that showed them; all are schematic (no layout is drawn yet).
     bench's deck at tt (the deck alone in ngspice with `rusage`, three or four runs at
     once): device bypass, 468 -> 344 CPU-seconds with access within 0.01 ps and dV_BL
     within 0.4 mV, taken in the read and stress benches (the stress bench at ss, nominal:
-    3.8 -> 2.6 CPU-minutes, every figure within 0.3 mV); trapezoidal integration in place
+    3.8 -> 2.6 CPU-minutes, every figure within 0.3 mV; the run without bypass saved eight
+    more vectors, the data lines); trapezoidal integration in place
     of Gear, 326 CPU-seconds but access 2.0915 -> 2.2017 ns, rejected; trtol 10, 304
     CPU-seconds but access 13.8 ps later, rejected; chgtol 1e-13, 223 CPU-seconds but Q1
     never fell in a timed read, rejected; abstol 1e-10 with vntol 1e-5, slower. The

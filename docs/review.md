@@ -100,7 +100,7 @@ other block schematic.
 | U2 CI would not land on two cores | Device bypass on the pattern (every corner), walk, power-up and race benches and in the model's short read; the model's offset search alters its sources in place of a reset; the offset bench's trials at a 20 ps largest step, its timing run at 10 ps; the new stress bench is one whole-macro run a corner and sample, with the late-WDEN case inside the same run; the weak write's fault on the one-column bench; device bypass in the read and stress benches as well, and the replica's fault moved from the model bench's margin row to the snm bench's replica_tracking row (docs/failures.md 67, with the options tried and rejected). Each change with its measured effect beside it in the deck. | not met: `.ci/run` in a clean clone of commit c031e7b took 202.7 CPU-minutes and 32.1 minutes on eight cores (230 in the review's run of the landed tree; README: by bench), over the 160 (signoff/pending: ci-time); pattern 57.6, read 30.3, stress 28.8, model 17.1, the weak write's fault 14.1 |
 | U3 the row mask slowed every read | No device of the weak write is on the read path: the row mask, STS and the test devices in the predecoders are gone; the ladder hangs behind one series NMOS a data line, and a PMOS holder's drain. The read bench now times every kind of timed read in both states of the control's toggle flop (read_post fails a run that does not). | read bench, signoff sim at tt and ss, with the present schedule on both trees (every kind of timed read in both states of the control's toggle flop), schematic with the slice extracted: access at tt 2.0915 ns against 2.0922 on commit 60ca989's netlists (the figure before the first test mode), at ss 3.3650 against 3.3680, 0.7 and 3.0 ps earlier; with device bypass in the read bench (U2) 2.09153 at tt (the deck alone) and 3.3647 at ss. 60ca989 with its own schedule gave 2.0922 and 3.3604: that schedule timed some kinds of read in one state of the toggle flop only, 7.6 ps faster at ss. Read energy at tt 4.5968 pJ against 4.6028 (pattern bench, signoff sim), within 10 fJ; the ladder's cost on the slice's block bench (slice_read.sp, extracted, tt) 0.07 fJ a read more than the first driver (894.97 to 895.04 fJ) |
 | U4 the held-out random bench passes with TM low | Nothing to fix: TM now acts only on writes, through the write drivers. | recorded |
-| U5 the weak write is partly a race | The undriven data line is held by a PMOS in umars_wdrv. benches/stress.py feeds the write drivers of slices 2 and 3 their WDEN about 300 ps late (a resistor and load in the bench's copy of umars_top; the product untouched), so each run weak-writes good cells on time and late (row stress_no_false_flip_late). The line does not settle within a 100 MHz write (docs/failures.md 64): a weak write is specified with CLK high 20 ns, and the bench runs it so. | same run: no good cell flipped with WDEN on time or about 280-300 ps later at any corner (WDEN rises 388-712 ps before the wordline on time, 126-418 ps late); the held bitline's lowest is 1169 mV at tt, 606 at ss, 1503 at ff, 1131 at sf, 1025 at fs, not VDD (signoff/pending: weak-write-held-line; a 2.0/0.15 holder gave 1.38 V at ss in a scratch run, docs/failures.md 66) |
+| U5 the weak write is partly a race | The undriven data line is held by a PMOS in umars_wdrv. benches/stress.py feeds the write drivers of slices 2 and 3 their WDEN about 300 ps late (a resistor and load in the bench's copy of umars_top; the product untouched), so each run weak-writes good cells on time and late (row stress_no_false_flip_late). The line does not settle within a 100 MHz write (docs/failures.md 64): a weak write is specified with CLK high 20 ns, and the bench runs it so. | same run: no good cell flipped with WDEN on time or 262-294 ps later at any corner (WDEN rises 388-712 ps before the wordline on time, 126-418 ps late); the held bitline's lowest is 1169 mV at tt, 606 at ss, 1503 at ff, 1131 at sf, 1025 at fs, not VDD (signoff/pending: weak-write-held-line; a 2.0/0.15 holder gave 1.38 V at ss in a scratch run, docs/failures.md 66) |
 | U6 four steps of 1.5 cannot reach every window | Eight steps from L 11.9 to 1.45 um, about 1.35 apart, spaced for the settled bands measured with the slice extracted (docs/failures.md 65); the sweep marks every step at every corner detect, hold or write-good. | detecting steps: tt 3-5, ss 0-2, ff 7, sf 2-5, fs 0-4 (docs/weak_sweep.md) |
 | U7 a step named per corner cannot be set on a tester | docs/weak_sweep.md's and the datasheet's table by test condition: a step valid on every process at a condition (detects, writes none of 40 seeds, margin above zero by mean less four sigma), else the per-die search. | a valid step at every condition: 1.8 V 27 C steps 3-4; 1.62 V -40 C (ss and fs) steps 0-1; 1.98 V 125 C step 7; 1.62 V 125 C steps 2-4; the benches use 3, 1, 7 and 3; the per-die search also reaches a detecting step at every corner |
 | U8 good cells with mismatch barely sampled | benches/weak_column.py: the cell on its column with 40 fixed seeds at the corner's step, settled; rows weak_seeds_written (none) and weak_seeds_4sigma (settled level less the seed's write trip, mean less four sigma, taken by the bench). | same run, one column with the slice extracted: 0 of 40 seeds written at every corner; level less trip, mean less four sigma 80.8 mV at tt, 32.8 at ss, 48.2 at ff, 91.7 at sf, 90.6 at fs (sigma 10.6-14.4 mV) |
