@@ -169,7 +169,9 @@ after the rows (258 s in report.json; the weak write's fault reruns the one-colu
 every corner, 14.1 CPU-minutes). In all, `.ci/run` took 32.1 minutes on eight cores and
 202.7 CPU-minutes of user and system time (`/usr/bin/time -v bash .ci/run` in a clean clone
 of commit c031e7b with an empty HOME): the sign-off's rows 24.8 minutes, its faults 4.3,
-the slice's configuration under 1, the build and unit tests about 3. That is over the 160
+the slice's configuration under 1, the build and unit tests about 3. A later clean clone of
+commit ec980fa (a comment and docs changed) gave every figure the same and took 36.1 minutes
+and 234.4 CPU-minutes: the machine's CPU-minutes vary by about 15% from run to run. That is over the 160
 CPU-minutes within which the whole run must stay, so that a two-core machine lands it, and
 over the 30 minutes that the specification aims at (signoff/pending: ci-time;
 docs/failures.md 67). Every whole-macro run holds one macro, about 2.1 GB, so the Makefile

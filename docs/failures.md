@@ -395,7 +395,8 @@ that showed them; all are schematic (no layout is drawn yet).
 
 ## CI's cost
 67. **`.ci/run` stays over 160 CPU-minutes** (review U2): `.ci/run` in a clean clone of commit c031e7b took 202.7 CPU-minutes
-    and 32.1 minutes on eight cores, against 230 in the review's run of the landed tree (U2). Tried on the read
+    and 32.1 minutes on eight cores (234.4 and 36.1 in a later clean clone of ec980fa, every
+    figure the same), against 230 in the review's run of the landed tree (U2). Tried on the read
     bench's deck at tt (the deck alone in ngspice with `rusage`, three or four runs at
     once): device bypass, 468 -> 344 CPU-seconds with access within 0.01 ps and dV_BL
     within 0.4 mV, taken in the read and stress benches (the stress bench at ss, nominal:
