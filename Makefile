@@ -128,16 +128,18 @@ march:
 
 # Crossings, outside CI: each block's shortest bench (snm for the bitcell, offset for the
 # slice, read for the whole macro) at the corners that the ranges allow beyond the five
-# signed-off ones, and the slow corner on the kit's own ngspice library (review S9).
-# The results are written up in docs/crossings.md.
+# signed-off ones, and the slow corner on the kit's own ngspice library (review S9) with the
+# first run's netlists (the slice and the kit's cells extracted). The results are written up
+# in docs/crossings.md.
 crossings: all
 	@mkdir -p build/crossings
 	set -o pipefail; signoff sim crossings/umars_crossings.toml snm offset read stress --out build/crossings/signoff \
 	  -j 2 | tee build/crossings/signoff.txt
 	set -o pipefail; $(PYTHON) tools/kitlib_run.py snm ss 1.62 -40 build/crossings/kitlib_snm_ss \
-	  | tee build/crossings/kitlib_snm_ss.txt
+	  --cells build/crossings/signoff/spec/snm/ss_cold/cells.spice | tee build/crossings/kitlib_snm_ss.txt
 	set -o pipefail; $(PYTHON) tools/kitlib_run.py read ss 1.62 -40 build/crossings/kitlib_read_ss \
-	  --post read_post.py | tee build/crossings/kitlib_read_ss.txt
+	  --cells build/crossings/signoff/spec/read/ss_cold/cells.spice --post read_post.py \
+	  | tee build/crossings/kitlib_read_ss.txt
 
 # Datasheet, outside CI: the generated blocks of docs/datasheet.md and its plots in docs/,
 # from the last whole sign-off run of both configurations (make signoff). Needs matplotlib

@@ -9,8 +9,11 @@ detector's threshold (a slow fall of RBL), the bitline and replica-bitline capac
 charge (loads), CLK to the far wordline and the detector's delay with RBL driven (front),
 the data lines' lag and the sense amplifier's delays on a real column (sense), the offset's
 mean and sigma over 40 mismatch samples, seeds 1 to 40, one run each (offset). The model
-then reads in Icarus, and a short read of the whole macro at the same corner gives the
-access that it is compared with, and the dV_BL and dV_DL of the budget.
+then reads in Icarus, with the parameters just fitted and with the committed file
+rtl/params/umars_CORNER.params, and a short read of the whole macro at the same corner gives
+the access that both are compared with, and the dV_BL and dV_DL of the budget. Every run
+takes the slice and the kit's standard cells as the sign-off netlist gives them, extracted
+from their layouts.
 """
 
 import argparse
@@ -48,8 +51,8 @@ OFFSET_RANGE = (-0.06, 0.0617)   # V, off-centre so that no trial sits at exactl
 OFFSET_STEPS = 6    # halvings: 1.9 mV steps, which add 0.55 mV in quadrature to a 5.5 mV sigma (0.5%)
 OFFSET_JUDGE, OFFSET_TSTOP, OFFSET_TMAX = 1.5e-9, 1.6e-9, 20e-12   # s: a trial's decision, end, largest step
 SIM_TIMEOUT = 1200    # s, for any one ngspice run
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+COMMITTED_PARAMS = "rtl/params/umars_{corner}.params"
 PROJECT_SPICE = ("build/xschem/*.spice", "build/spice/umars_array.spice", "spice/umars_rowdec.spice",
                  "spice/umars_replica.spice", "build/spice/umars_io.spice", "spice/umars_top.spice")
 # the timed reads at the read bench's address: W0 R0 W1 R1 W0 R0, 40% duty, Q flips both ways
@@ -134,9 +137,42 @@ def caps_on(text, subckt, net):
     return found
 
 
-def library(netlist_path, pdk_root):
-    """One SPICE text: the sign-off netlist's cells (the extracted slice), the project's
-    blocks that it does not hold, and the kit cells that they use."""
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+
+
+def junction_areas(name, body):
+    """Every MOS device of a subckt gives its drain and source junctions (ad, as, pd, ps):
+    the kit's models take them as zero where a netlist leaves them out."""
+    for line in elements(body):
+        words = line.split()
+        if words[0][0].lower() not in "xm" or not any(MOS.fullmatch(w) for w in words):
+            continue
+        given = {w.split("=", 1)[0].lower() for w in words if "=" in w}
+        lacking = [key for key in ("ad", "as", "pd", "ps") if key not in given]
+        if lacking:
+            raise MeasError(f"{name}: the device {words[0]} has no {', '.join(lacking)}: its "
+                            f"junctions would be simulated as none")
+
+
+def kit_cells(given, blocks):
+    """The kit's standard cells that the blocks use, as the sign-off netlist gives them (each
+    extracted from the kit's layout: a [[cell]] with parasitics = "c", named in the bench's
+    cell). A kit cell that the netlist lacks, or one without junction areas, is an error."""
+    used = set()
+    for body in blocks:
+        used |= {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", body, flags=re.I)}
+    missing = sorted(name for name in used if name not in given)
+    if missing:
+        raise MeasError(f"the sign-off netlist has no {', '.join(missing)}: name each in the "
+                        f"bench's cell, with a [[cell]] entry (parasitics = \"c\")")
+    for name in sorted(used):
+        junction_areas(name, given[name])
+    return sorted(used)
+
+
+def library(netlist_path):
+    """One SPICE text: the sign-off netlist's cells (the extracted slice and the kit's
+    standard cells), and the project's blocks that it does not hold."""
     netlist = Path(netlist_path).read_text()
     given = subckts(netlist)
     if "umars_slice" not in given:
@@ -151,18 +187,8 @@ def library(netlist_path, pdk_root):
             for name, body in subckts(Path(path).read_text()).items():
                 if name not in given:
                     own[name] = body
+    kit_cells(given, own.values())
     parts += [f"* project blocks"] + list(own.values())
-    used = set()
-    for body in own.values():
-        used |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", body, flags=re.I))
-    kit_path = Path(pdk_root) / KIT_CELLS
-    if not kit_path.is_file():
-        raise MeasError(f"no kit cell library {kit_path}")
-    kit = subckts(kit_path.read_text())
-    missing = sorted(name for name in used if name.lower() not in kit)
-    if missing:
-        raise MeasError(f"the kit has no {', '.join(missing)}")
-    parts += ["* kit cells"] + [kit[name.lower()] for name in sorted(used)]
     return "\n".join(parts) + "\n", netlist + "\n".join(own.values())
 
 
@@ -340,12 +366,14 @@ def write_params(path, values, comment):
 # ---------------------------------------------------------------- runs
 
 class Runner:
-    def __init__(self, folder, header, lib_name):
-        self.folder, self.header, self.lib = Path(folder), header, lib_name
+    def __init__(self, folder, header, lib_name, given):
+        """given: the sign-off netlist's subckts, where each deck's kit cells must be."""
+        self.folder, self.header, self.lib, self.given = Path(folder), header, lib_name, given
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
     def deck(self, name, title, body, header=None):
+        kit_cells(self.given, [body])
         text = (f"{title}\n.include {header or self.header}\n.include {self.lib}\n{body}\n.end\n")
         path = self.folder / f"{name}.sp"
         path.write_text(text)
@@ -769,8 +797,9 @@ def short_read(run, vdd):
     return read_post.measure(str(run.folder), vdd, cycles, both_states=False)
 
 
-def run_model(folder, params_path, cycles, vdd, pdk_root):
-    """Compile and run the model on the cycles; (worst access of the timed reads in s, figures)."""
+def run_model(folder, params_path, cycles, vdd, pdk_root, tag="model"):
+    """Compile and run the model on the cycles; (worst access of the timed reads in s, figures).
+    The simulation's log is TAG_sim.log."""
     folder = Path(folder)
     lines = [f"{c.op} {c.addr:x} {c.data:x} {c.duty}" for c in cycles]
     (folder / "model_cycles.txt").write_text("\n".join(lines) + "\n")
@@ -789,9 +818,9 @@ def run_model(folder, params_path, cycles, vdd, pdk_root):
     sim = subprocess.run(["vvp", "-n", str(folder / "model_tb.vvp"), f"+umars_params={params_path}",
                           f"+cycles={folder / 'model_cycles.txt'}", f"+vdd={vdd}"],
                          capture_output=True, text=True, timeout=300)
-    (folder / "model_sim.log").write_text(sim.stdout + sim.stderr)
+    (folder / f"{tag}_sim.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0 or "FATAL" in sim.stdout + sim.stderr:
-        raise MeasError(f"the model's simulation failed; see {folder / 'model_sim.log'}")
+        raise MeasError(f"the model's simulation failed; see {folder / (tag + '_sim.log')}")
     timed = {k: c.data for k, c in enumerate(cycles) if c.timed}
     worst_ps, figures = model_reads(sim.stdout, timed)
     return worst_ps * 1e-12, figures
@@ -829,10 +858,10 @@ def main(argv=None):
     args = settings(argv)
     step = weak_write_step(args.corner)
     folder, vdd = Path(args.dir).resolve(), args.vdd
-    lib_text, netlist_text = library(args.netlist, args.pdk_root)
+    lib_text, netlist_text = library(args.netlist)
     (folder / "lib.spice").write_text(lib_text)
     (folder / "front_top.spice").write_text(cut_top(netlist_text))
-    run = Runner(folder, Path(args.header).resolve(), "lib.spice")
+    run = Runner(folder, Path(args.header).resolve(), "lib.spice", subckts(Path(args.netlist).read_text()))
 
     p = {"n_rep": replica_cells(netlist_text)}
     i_read, i_rep, p["v_trip_v"] = fit_dc(run, vdd)
@@ -857,6 +886,11 @@ def main(argv=None):
         "block runs of the transistors with the slice extracted; weak_write_step from the",
         "table in benches/model_fit.py. Do not edit: run it again."])
     model_access, model = run_model(folder, params_path, read_cycles(), vdd, args.pdk_root)
+    # the parameter file that the product ships (make model-params), on the same reads
+    committed = ROOT / COMMITTED_PARAMS.format(corner=args.corner)
+    if not committed.is_file():
+        raise MeasError(f"no parameter file {committed} for the corner: make model-params writes it")
+    committed_access, _ = run_model(folder, committed, read_cycles(), vdd, args.pdk_root, tag="committed")
     spice = short_read(run, vdd)
     if spice["errors"]:
         raise MeasError(f"the transistor read got {spice['errors']} bits wrong")
@@ -866,6 +900,8 @@ def main(argv=None):
     figures = {
         "access_error_pct": error_pct(model_access, spice_access),
         "model_access_ns": model_access * 1e9,
+        "committed_access_error_pct": error_pct(committed_access, spice_access),
+        "committed_model_access_ns": committed_access * 1e9,
         "spice_access_ns": spice_access * 1e9,
         "i_read_ua": p["i_read_ua"],
         "i_rep_ua": p["i_rep_ua"],

@@ -54,7 +54,7 @@ import gen_stimuli  # noqa: E402  (its pwl and source impedance)
 import schedule  # noqa: E402
 import umars_meas as m  # noqa: E402
 from umars_meas import MeasError  # noqa: E402
-from model_fit import subckts  # noqa: E402  (the netlist reader the model bench uses)
+from model_fit import kit_cells, subckts  # noqa: E402  (the model bench's netlist reader)
 import weak_column  # noqa: E402  (the step of each corner)
 
 ROWS = COLS = 16
@@ -65,7 +65,6 @@ DUTY = 0.6             # CLK high in the idle and read cycles
 WEAK_PERIOD, WEAK_DUTY = 40e-9, 0.5
 STATE_BEFORE = 0.5e-9  # s: the cells are read this long before the first read's CLK rise
 LEVEL_BEFORE = 50e-12  # s: the settled level is taken this long before the wordline falls
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROJECT_SPICE = ("build/xschem/*.spice", "build/spice/umars_array.spice", "spice/umars_rowdec.spice",
                  "spice/umars_replica.spice", "spice/umars_slice.spice", "build/spice/umars_io.spice",
                  "spice/umars_top.spice")
@@ -228,10 +227,10 @@ def check_ports(body):
         raise MeasError(f"umars_top's ports are {' '.join(words[2:])}, not {' '.join(TOP_PORTS)}")
 
 
-def library(netlist_path, pdk_root, weak):
-    """One SPICE text: the sign-off netlist's cells, the project's blocks that it does not
-    hold (the array with the weak cells, the top with WDEN late to the LATE slices), and the
-    kit cells that they use."""
+def library(netlist_path, weak):
+    """One SPICE text: the sign-off netlist's cells (the extracted slice and the kit's
+    standard cells), and the project's blocks that it does not hold (the array with the weak
+    cells, the top with WDEN late to the LATE slices)."""
     given = subckts(Path(netlist_path).read_text())
     own = {}
     for pattern in PROJECT_SPICE:
@@ -250,19 +249,9 @@ def library(netlist_path, pdk_root, weak):
     home = given if "umars_top" in given else own
     check_ports(home["umars_top"])
     home["umars_top"] = late_top(home["umars_top"], LATE, R_LATE, C_LATE)
-    used = set()
-    for body in list(given.values()) + list(own.values()):
-        used |= {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", body, flags=re.I)}
-    kit_path = Path(pdk_root) / KIT_CELLS
-    if not kit_path.is_file():
-        raise MeasError(f"no kit cell library {kit_path}")
-    kit = subckts(kit_path.read_text())
-    missing = sorted(name for name in used if name not in kit)
-    if missing:
-        raise MeasError(f"the kit has no {', '.join(missing)}")
+    kit_cells(given, list(given.values()) + list(own.values()))
     parts = [f"* cells of the sign-off netlist {netlist_path}"] + list(given.values())
     parts += ["* project blocks"] + list(own.values())
-    parts += ["* kit cells"] + [kit[name] for name in sorted(used)]
     return "\n".join(parts) + "\n"
 
 
@@ -478,7 +467,6 @@ def settings(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     for name in ("dir", "header", "netlist", "vdd", "corner"):
         parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--by-process", action="store_true",
                         help="take the step of the corner's process (SIGNOFF_PROCESS), for the crossings' corners")
     args = parser.parse_args(argv)
@@ -513,7 +501,7 @@ def main(argv=None):
         ohms = weak_column.r_weak_of((ROOT / "benches" / "snm.sp").read_text())
     except weak_column.BenchError as error:
         raise MeasError(str(error)) from None
-    (folder / "lib.spice").write_text(library(args.netlist, args.pdk_root, {cell: ohms for cell in weak}))
+    (folder / "lib.spice").write_text(library(args.netlist, {cell: ohms for cell in weak}))
     cyc = cycles(args.step, weak)
     (folder / "stim.spice").write_text(stim_text(cyc))
     title = f"UMARS weak write, corner {args.corner}, step {args.step}"

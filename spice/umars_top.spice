@@ -12,6 +12,7 @@
 .include spice/umars_replica.spice
 .include spice/umars_slice.spice
 .include build/spice/umars_io.spice
+.include build/xschem/umars_ctrl.spice
 
 .subckt umars_top CLK CS WE TM TS0 TS1 TS2 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
 + VDD_IO VDD_CTL VDD_DEC VDD_ARR VDD_SL VSS

@@ -58,8 +58,9 @@ def synthetic_read_dat(path):
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
 
 
-# Each run's own netlist, as signoff writes its head: the slice extracted in the benches of
-# the whole macro and in the offset bench, the bitcell's benches all schematic.
+# Each run's own netlist, as signoff writes its head: the slice and two kit cells extracted in
+# the benches of the whole macro, the slice in the offset bench, the bitcell's benches all
+# schematic.
 CELLS_SPICE = {"pattern": ["tt", "ss"], "read": ["tt", "ss"], "walk": ["tt"], "powerup": ["tt"],
                "offset": ["tt"], "snm": ["tt", "sf"]}
 
@@ -68,7 +69,11 @@ def cells_spice(bench):
     head = f"* The cells of bench {bench}\n"
     if bench == "snm":
         return head + ".subckt umars_bitcell BL BLB WL VDD VSS\n.ends\n"
-    return head + "* umars_slice, extracted by Magic\n.subckt umars_slice A B\n.ends\n"
+    text = head + "* umars_slice, extracted by Magic\n.subckt umars_slice A B\n.ends\n"
+    if bench != "offset":
+        for cell in ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"):
+            text += f"* {cell}, extracted by Magic\n.subckt {cell} A Y\n.ends\n"
+    return text
 
 
 @pytest.fixture
@@ -225,7 +230,8 @@ def test_blocks_from_layout_read_from_each_runs_netlist(run):
     text = (run / "datasheet.md").read_text()
     rows = {line.split("|")[2].strip(): line for line in text.splitlines()
             if line.startswith("| ") and line.count("|") > 10}
-    assert rows["access"].rstrip(" |").endswith("umars_slice")
+    assert rows["access"].rstrip(" |").endswith("| umars_slice, 2 kit cells (sky130_fd_sc_hd)")
+    assert rows["offset"].rstrip(" |").endswith("| umars_slice")
     assert rows["read_snm"].rstrip(" |").endswith("none (all schematic)")
 
 

@@ -184,6 +184,50 @@ def test_subckts_fails_on_a_missing_ends():
         f.subckts(".subckt a X\nr1 X 0 1k\n")
 
 
+# a kit cell as the sign-off netlist gives it once extracted, and as the kit's plain netlist has it
+NAND_EXTRACTED = """.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15
+X1 Y A a_113_47 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
+Cw0 A Y 8.548e-17
+.ends sky130_fd_sc_hd__nand2_1
+"""
+NAND_PLAIN = """.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A a_113_47 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends sky130_fd_sc_hd__nand2_1
+"""
+BLOCK = """.subckt umars_blk A Y VDD VSS
+x1 A A VSS VSS VDD VDD Y sky130_fd_sc_hd__nand2_1
+.ends umars_blk
+"""
+
+
+def test_kit_cells_takes_the_netlists_cells():
+    assert f.kit_cells(f.subckts(NAND_EXTRACTED), [BLOCK]) == ["sky130_fd_sc_hd__nand2_1"]
+    assert f.kit_cells(f.subckts(NAND_EXTRACTED), [".subckt umars_blk A\nr1 A 0 1k\n.ends\n"]) == []
+
+
+def test_kit_cells_fails_on_a_cell_the_netlist_lacks():
+    with pytest.raises(MeasError, match="nand2_1"):
+        f.kit_cells({}, [BLOCK])
+
+
+def test_kit_cells_fails_on_a_cell_without_junction_areas():
+    with pytest.raises(MeasError, match="X0 has no ad, as, pd, ps"):
+        f.kit_cells(f.subckts(NAND_PLAIN), [BLOCK])
+    one_lacking = NAND_EXTRACTED.replace(" as=0.08775", "")
+    with pytest.raises(MeasError, match="X1 has no as:"):
+        f.kit_cells(f.subckts(one_lacking), [BLOCK])
+
+
+def test_the_kits_plain_netlist_has_no_junction_areas():
+    """The kit's own netlist of the cell: the reason each kit cell is taken extracted."""
+    path = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    plain = f.subckts(path.read_text())
+    with pytest.raises(MeasError, match="has no ad"):
+        f.junction_areas("sky130_fd_sc_hd__nand2_1", plain["sky130_fd_sc_hd__nand2_1"])
+
+
 def test_latch_nodes():
     extracted = ".subckt umars_slice DL DLB VSS\nX1 xsa_ol xsa_or VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
     schematic = ".subckt umars_slice DL DLB VSS\nxsa DL DLB VSS umars_senseamp\n.ends\n"

@@ -233,6 +233,7 @@ def energy_budget(path):
 # ---------------------------------------------------------------- the run
 
 LAYOUT_LINE = re.compile(r"^\*\s+(\S+), extracted by\b")
+KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
 
 
 class Run:
@@ -434,7 +435,11 @@ def from_layout(run, row):
     blocks = run.layout_blocks(run.spec(row)["figure"].split(".")[0])
     if isinstance(blocks, Missing):
         return NOT_IN_RUN
-    return ", ".join(blocks) if blocks else "none (all schematic)"
+    if not blocks:
+        return "none (all schematic)"
+    kit = [b for b in blocks if KIT_CELL.fullmatch(b)]
+    own = [b for b in blocks if b not in kit]
+    return ", ".join(own + [f"{len(kit)} kit cells (sky130_fd_sc_hd)"] * bool(kit))
 
 
 def block_results(run):

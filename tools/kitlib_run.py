@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """Run one of the project's decks in plain ngspice on the kit's own ngspice library.
 
-    python3 tools/kitlib_run.py BENCH SECTION VDD TEMP OUTDIR [--post SCRIPT]
+    python3 tools/kitlib_run.py BENCH SECTION VDD TEMP OUTDIR --cells FILE [--post SCRIPT]
 
 signoff simulates with the kit's combined models; the kit also ships
 libs.tech/ngspice/sky130.lib.spice, whose slow section has been seen to time the macro
 differently (review S9). This writes OUTDIR/run.sp: the library's SECTION, the supply and
-temperature, the leaf netlists from build/xschem, the kit's standard cells, then the deck
-benches/BENCH.sp with its relative includes made absolute (and links to spice/ and build/
-for the includes nested in them); runs ngspice in OUTDIR; then
-runs the post script on OUTDIR, if any. A failed simulation or post script is exit 1.
-It is a crossing run outside the sign-off (make crossings), not a sign-off check.
+temperature, FILE (a sign-off run's netlist of the same bench, spec/BENCH/CORNER/cells.spice:
+the slice and the kit's standard cells extracted from their layouts, the listed leaves'
+schematics), the leaf netlists from build/xschem, then the deck benches/BENCH.sp with its
+relative includes made absolute (and links to spice/ and build/ for the includes nested in
+them); runs ngspice in OUTDIR; then runs the post script on OUTDIR, if any. ngspice keeps a
+subcircuit's first definition, so FILE's cells stand. A failed simulation or post script is
+exit 1. It is a crossing run outside the sign-off (make crossings), not a sign-off check.
 """
 
 import argparse
@@ -24,15 +26,16 @@ ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 
 
-def deck_text(bench, section, vdd, temp, pdk_root):
+def deck_text(bench, section, vdd, temp, pdk_root, cells):
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
         raise SystemExit(f"kitlib_run: no deck benches/{bench}.sp")
     lib = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    cells = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    for needed in (lib, cells):
-        if not needed.is_file():
-            raise SystemExit(f"kitlib_run: the kit has no {needed}")
+    if not lib.is_file():
+        raise SystemExit(f"kitlib_run: the kit has no {lib}")
+    cells = Path(cells).resolve()
+    if not cells.is_file() or not re.search(r"^\.subckt\s", cells.read_text(errors="replace"), re.M | re.I):
+        raise SystemExit(f"kitlib_run: {cells} is no netlist of a sign-off run (no .subckt in it)")
     leaves = sorted((ROOT / "build" / "xschem").glob("umars_*.spice"))
     if not leaves:
         raise SystemExit("kitlib_run: no leaf netlists in build/xschem: run make first")
@@ -60,6 +63,8 @@ def main(argv):
     parser.add_argument("vdd", type=float)
     parser.add_argument("temp", type=float)
     parser.add_argument("outdir")
+    parser.add_argument("--cells", required=True,
+                        help="a sign-off run's netlist of the bench, e.g. build/crossings/signoff/spec/read/ss_cold/cells.spice")
     parser.add_argument("--post", help="post script under benches/, e.g. read_post.py")
     args = parser.parse_args(argv)
     if not 1.0 <= args.vdd <= 2.2:
@@ -69,7 +74,7 @@ def main(argv):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     out = Path(args.outdir)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "run.sp").write_text(deck_text(args.bench, args.section, args.vdd, args.temp, pdk_root))
+    (out / "run.sp").write_text(deck_text(args.bench, args.section, args.vdd, args.temp, pdk_root, args.cells))
     # nested includes (umars_top.spice includes build/spice/...) are relative to the root:
     # the run folder gets links to the two folders they name
     for name in ("spice", "build"):
