@@ -85,13 +85,17 @@ clean:
 # The timed model's parameter files, rtl/params/umars_CORNER.params: the model bench run
 # through the sign-off at each corner (build/model_params/CORNER), its fitted file copied
 # with the header that says what made it. One simulation a corner; make -j2 runs two.
+# signoff sim exits 1 where a row misses, as model_committed does while the committed file
+# is stale, so its status is not what stops this: the bench names its file only once every
+# run and figure has come out, and a missing file stops it.
 MODEL_CORNERS := tt ss ff sf fs
 model-params: $(MODEL_CORNERS:%=model-params-%)
 model-params-%: all
 	@mkdir -p rtl/params
-	signoff sim signoff/umars.toml model --corner $* --out build/model_params/$* -j 1
+	rm -rf build/model_params/$*
+	-signoff sim signoff/umars.toml model --corner $* --out build/model_params/$* -j 1
 	@test -s build/model_params/$*/spec/model/$*/umars_$*.params || \
-	  { echo "the model bench wrote no parameter file at $*"; exit 1; }
+	  { echo "the model bench did not finish at $*: no parameter file (build/model_params/$*/spec/model/$*/command.log)"; exit 1; }
 	cp build/model_params/$*/spec/model/$*/umars_$*.params rtl/params/umars_$*.params
 
 # Logic
