@@ -172,7 +172,8 @@ def kit_cells(given, blocks):
 
 def library(netlist_path):
     """One SPICE text: the sign-off netlist's cells (the extracted slice and the kit's
-    standard cells), and the project's blocks that it does not hold."""
+    standard cells), and the project's blocks that it does not hold. Every MOS device in it
+    must give its junction areas."""
     netlist = Path(netlist_path).read_text()
     given = subckts(netlist)
     if "umars_slice" not in given:
@@ -188,6 +189,8 @@ def library(netlist_path):
                 if name not in given:
                     own[name] = body
     kit_cells(given, own.values())
+    for name, body in {**given, **own}.items():
+        junction_areas(name, body)
     parts += [f"* project blocks"] + list(own.values())
     return "\n".join(parts) + "\n", netlist + "\n".join(own.values())
 

@@ -220,6 +220,14 @@ def test_kit_cells_fails_on_a_cell_without_junction_areas():
         f.kit_cells(f.subckts(one_lacking), [BLOCK])
 
 
+def test_junction_areas_of_a_schematic_device_with_expressions():
+    body = (".subckt umars_x A VDD VSS\nXM1 A A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 "
+            "ad='0.6*0.29' as='0.6*0.29' pd='2*(0.6+0.29)'\n+ ps='2*(0.6+0.29)' m=1\n.ends\n")
+    f.junction_areas("umars_x", f.subckts(body)["umars_x"])
+    with pytest.raises(MeasError, match="XM1 has no ps"):
+        f.junction_areas("umars_x", f.subckts(body.replace("+ ps='2*(0.6+0.29)' ", "+ "))["umars_x"])
+
+
 def test_the_kits_plain_netlist_has_no_junction_areas():
     """The kit's own netlist of the cell: the reason each kit cell is taken extracted."""
     path = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
