@@ -225,6 +225,19 @@ def test_where_and_report_figures():
         ds.report_figure(report, "c.width_um", "r")
 
 
+def test_config_with_a_list_of_includes(tmp_path):
+    (tmp_path / "a.limits.toml").write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "r1"\nfigure = "b.x"\n')
+    (tmp_path / "cells.toml").write_text('[[cell]]\nname = "c1"\n')
+    (tmp_path / "top.toml").write_text('include = ["a.limits.toml", "cells.toml"]\nname = "top"\n'
+                                       '[[spec]]\nname = "r2"\nfigure = "b.y"\n')
+    config = ds.load_config(tmp_path / "top.toml", tmp_path)
+    assert [c["name"] for c in config["corner"]] == ["tt"]
+    assert [r["name"] for r in config["spec"]] == ["r1", "r2"] and config["name"] == "top"
+    (tmp_path / "top.toml").write_text('include = ["cells.toml"]\n')
+    with pytest.raises(ds.SheetError, match="no \\[\\[corner"):
+        ds.load_config(tmp_path / "top.toml", tmp_path)
+
+
 def test_blocks_from_layout_read_from_each_runs_netlist(run):
     assert ds.main(args(run, "--optional", "model logic flow stress weak_column")) == 0
     text = (run / "datasheet.md").read_text()

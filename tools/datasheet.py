@@ -64,23 +64,29 @@ def need_file(path, what):
 
 
 def load_config(path, root=ROOT):
-    """A signoff configuration with its includes merged: {'corner': [...], 'spec': [...], ...}."""
+    """A signoff configuration with its includes (one file or a list) merged:
+    {'corner': [...], 'spec': [...], ...}."""
+    merged = read_config(path, root)
+    if not merged["corner"]:
+        raise SheetError(f"{path}: no [[corner]]")
+    return merged
+
+
+def read_config(path, root):
     path = need_file(path, "sign-off configuration")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SheetError(f"{path}: {error}") from None
     merged = {"corner": [], "spec": [], "bench": []}
-    include = data.get("include")
-    if include:
-        for key, value in load_config(Path(root) / include, root).items():
+    include = data.get("include", [])
+    for one in [include] if isinstance(include, str) else include:
+        for key, value in read_config(Path(root) / one, root).items():
             merged.setdefault(key, [])
             merged[key] += value if isinstance(value, list) else []
     for key in merged:
         merged[key] += data.get(key, [])
     merged["name"] = data.get("name", path.stem)
-    if not merged["corner"]:
-        raise SheetError(f"{path}: no [[corner]]")
     return merged
 
 
