@@ -13,7 +13,7 @@ project's sign-off command with the slice simulated from its extracted layout. T
 (umars_io) goes through the stock OpenROAD flow and its final netlist is the one in the
 macro's SPICE; a timed real-number model (rtl/umars_model.sv) is fitted from block runs
 at each corner; the datasheet is docs/datasheet.md. What is not met or not built is
-listed, with its figure, in `signoff/pending`: first of all the read energy, 4.60 pJ
+listed, with its figure, in `signoff/pending`: first of all the read energy, 5.23 pJ
 against the specification's 1.5 (docs/energy.md). The weak-cell test mode, a programmable
 weak write, detects both of the stress bench's half-SNM weak cells with no good cell
 flipped at every corner; its held line stays below VDD, and `.ci/run` is still over the
@@ -88,15 +88,18 @@ two select lines caught by LVS.
 
 ## Results
 
-From the whole sign-off run of `.ci/run` in a clean clone of commit c031e7b (`make test`:
+From the whole sign-off run of `.ci/run` in a clean clone of commit 3088de9 (`make test`:
 `signoff run signoff/umars.toml`, then `signoff/slice.toml`), runs under
 build/signoff/umars/spec/BENCH/CORNER.
 The rows on the slice (pattern, access, dV_BL, offset) and every whole-macro figure are
 with the slice **extracted**: the slice from its extracted layout (capacitance only)
-inside the schematic array. The rest is **schematic** (leaf cells from their xschem
-schematics, the levels above from their SPICE, umars_io as the stock flow's netlist of kit
-cells, estimated wire loads, junction areas on every device). Model figures are marked
-**model**. The macro's configuration ends SIGNOFF OPEN, its one failed row being the read
+inside the schematic array. The rest is **schematic**: leaf cells from their xschem
+schematics and the levels above from their SPICE, with estimated wire loads and junction
+areas on every device (the model bench stops on a device without them), and the kit's
+standard cells inside umars_io (the stock flow's netlist) and umars_ctrl each from the
+kit's own layout, extracted with capacitance (signoff/kit_cells.toml), since the kit's
+plain netlists give no junction areas and none of the cells' wiring. Model figures are
+marked **model**. The macro's configuration ends SIGNOFF OPEN, its one failed row being the read
 energy, listed in signoff/pending; the slice's ends SIGNOFF PASS. The datasheet's results
 table names, for each row, the blocks that its bench simulated from layout, read from each
 run's netlist.
@@ -104,40 +107,40 @@ run's netlist.
 | figure (bench) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | pattern: bits wrong, 16 rows and 4 selects covered (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q at 50%, 20 fF, worst timed read, both states of the control's toggle flop, ns (read) | 4.0 (stretch 2.5 at tt) | 2.09 | 3.36 | 1.63 | 2.57 | 2.54 |
-| dV_BL at the sense enable, least, mV (read) | 80 or more | 258 | 350 | 219 | 212 | 250 |
-| dV_DL at the sense enable, least, mV (read) | | 152 | 226 | 124 | 131 | 162 |
+| read access, CLK to Q at 50%, 20 fF, worst timed read, both states of the control's toggle flop, ns (read) | 4.0 (stretch 2.5 at tt) | 2.43 | 3.97 | 1.88 | 3.00 | 2.99 |
+| dV_BL at the sense enable, least, mV (read) | 80 or more | 285 | 390 | 232 | 236 | 293 |
+| dV_DL at the sense enable, least, mV (read) | | 177 | 249 | 135 | 152 | 199 |
 | sense-amplifier offset, 40 fixed seeds, mV (offset) | sigma 8 or less | sigma 4.41 | | | | |
-| sensing margin, dV_DL - 6 x 1.23 sigma - abs(mean), 40 seeds a corner, mV (model) | 30 or more | 119 | 196 | 83 | 97 | 125 |
-| model's read access against the transistors', % (model) | 10 or less at tt | 4.0 | 6.7 | 0.2 | 3.7 | 4.2 |
+| sensing margin, dV_DL - 6 x 1.23 sigma - abs(mean), 40 seeds a corner, mV (model) | 30 or more | 143 | 228 | 94 | 117 | 172 |
+| model's read access against the transistors', the parameters fitted in the run and the committed files alike, % (model) | 10 or less at tt | 1.3 | 4.5 | 0.3 | 1.1 | 3.4 |
 | read SNM, nominal devices, mV (snm) | 120 or more | 369 | 345 | 380 | 300 | 391 |
 | read SNM with mismatch, 40 seeds, mean less 3 sigma; less 4 sigma, mV (snm; snm_seeds) | above 0 | | | | 275.7; 269.7 (sigma 5.93) | |
 | write margin, BL at which a stored 1 flips, mV (snm) | 300 or more | 541 | 541 | 461 | 502 | 443 |
 | write margin with mismatch, 40 seeds, mean less 3 sigma, mV (snm) | 300 or more | | | | | 407 |
 | replica cell's current over a read cell's, lines at VDD, nominal (snm) | 0.95-1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| read energy a read, pJ (pattern) | 1.5 or less at tt | **4.60: unmet** | | | | |
-| ... umars_io / control / row decoder / array and replica / slices | | 0.40 / 1.46 / 0.62 / 0.08 / 2.03 | | | | |
+| read energy a read, pJ (pattern) | 1.5 or less at tt | **5.23: unmet** | | | | |
+| ... umars_io / control / row decoder / array and replica / slices | | 0.71 / 1.77 / 0.62 / 0.08 / 2.06 | | | | |
 | wordline pulses in a cycle, most (pattern) | 1 | 1 | 1 | 1 | 1 | 1 |
-| unselected wordline, largest, mV (read) | 162 | 4.2 | 2.1 | 8.1 | 5.0 | 3.4 |
-| unselected wordline with mismatch, every address bit flipping, 3 seeds, largest, mV (race) | 162 | | | 8.4 | 5.3 | 3.5 |
+| unselected wordline, largest, mV (read) | 162 | 4.1 | 2.1 | 7.6 | 4.8 | 3.4 |
+| unselected wordline with mismatch, every address bit flipping, 3 seeds, largest, mV (race) | 162 | | | 7.7 | 5.2 | 3.5 |
 | race: bits wrong, 3 seeds (race) | 0 | | | 0 | 0 | 0 |
 | precharge-wordline overlap, ps (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read errors; wordline pulses and Q changes in idle cycles (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | walk: bits wrong at addresses 0, 1, 2, 4, 8, 16, 32 (walk) | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-up from two forced states, one run each: bits wrong; precharge on, ns (powerup) | 0; 9 | 0; 0.33 | 0; 0.52 | 0; 0.28 | 0; 0.41 | 0; 0.40 |
-| precharge back before the next edge after a 60%-duty write, ns (read) | 1.0 or more | 2.45 | 1.87 | 2.75 | 2.07 | 2.13 |
-| CLK to WLEN, ns (read) | target 0.60 at tt | 0.84 | 1.43 | 0.66 | 1.03 | 1.02 |
-| wordline far end to RBL at 50%, t_rep, least, ps (read) | target t_det or more | 156 | 190 | 149 | 206 | 155 |
-| RBL to SAE at 50%, t_det, worst, ps (read) | target 100 at tt | 285 | 471 | 195 | 342 | 345 |
-| wordline far-end on-time, worst, ps (read) | target 250 at tt | 597 | 859 | 467 | 719 | 705 |
-| bitline swing when the wordline turns off, mV (read) | target 390 at tt | 842 | 984 | 727 | 679 | 820 |
-| lowest RBL, mV (read) | target -200 or higher | -222 | -281 | -57 | -139 | -248 |
+| power-up from two forced states, one run each: bits wrong; precharge on, ns (powerup) | 0; 9 | 0; 1.82 | 0; 0.68 | 0; 0.35 | 0; 0.51 | 0; 2.26 |
+| precharge back before the next edge after a 60%-duty write, ns (read) | 1.0 or more | 1.88 | 1.05 | 2.35 | 1.36 | 1.42 |
+| CLK to WLEN, ns (read) | target 0.60 at tt | 1.14 | 1.97 | 0.87 | 1.41 | 1.41 |
+| wordline far end to RBL at 50%, t_rep, least, ps (read) | target t_det or more | 168 | 206 | 151 | 228 | 182 |
+| RBL to SAE at 50%, t_det, worst, ps (read) | target 100 at tt | 312 | 521 | 217 | 371 | 381 |
+| wordline far-end on-time, worst, ps (read) | target 250 at tt | 609 | 910 | 484 | 765 | 723 |
+| bitline swing when the wordline turns off, mV (read) | target 390 at tt | 864 | 1050 | 763 | 735 | 855 |
+| lowest RBL, mV (read) | target -200 or higher | -240 | -289 | -77 | -153 | -254 |
 | SAE to SA_done, 100 mV in, nominal, ps (offset) | | 310 | 438 | 263 | 395 | 383 |
 | logic: failed checks; unknown outputs after the start sequence (logic) | 0; 0 | 0; 0 | | | | |
 | weak write: the corner's step (stress, weak_column) | | 3 | 1 | 7 | 3 | 1 |
 | weak write: weak cells detected, of 2 (stress) | 2 | 2 | 2 | 2 | 2 | 2 |
-| weak write: good cells flipped, WDEN on time; 262-294 ps late; with 3 mismatch seeds (stress) | 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0; 0 | 0; 0; 0 |
-| weak write: settled level of the good cells' pulled lines, least; held line, lowest, mV (stress) | | 634; 1169 | 566; 606 | 530; 1503 | 607; 1131 | 546; 1025 |
+| weak write: good cells flipped, WDEN on time; 261-295 ps late; with 3 mismatch seeds (stress) | 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0; 0 | 0; 0; 0 |
+| weak write: settled level of the good cells' pulled lines, least; held line, lowest, mV (stress) | | 634; 1163 | 566; 606 | 530; 1504 | 607; 1135 | 546; 1025 |
 | weak write: 40 seeds of a good cell, written; level less trip, mean less 4 sigma, mV (weak_column) | 0; above 0 | 0; 80.8 | 0; 32.8 | 0; 48.2 | 0; 91.7 | 0; 90.6 |
 | stock flow: violations; worst setup and hold slack at slow and fast, 5% derate, ns (flow) | 0; 0 or more | 0; 0.04 and 0.25 | | | | |
 
@@ -159,23 +162,27 @@ reversed (logic_bench), the write driver's strong pull-down left enabled in test
 (weak_seeds_written on the one-column bench).
 
 CPU-minutes of that run, by bench (wall time of each one-thread run, eight at once on eight
-cores, summed from the run folders' file times): pattern 57.6 (about 11.5 a corner), read
-30.3, stress 28.8 (one whole-macro run a corner and sample: five corners and 3 seeds at sf
-and fs), model 17.1 (about 3.4 a corner), walk 15.0, weak_column 12.6 (41 one-column runs a
-corner), powerup 11.3 (one macro a run, two forced states a corner), race 9.2, snm 8.5,
-snm_seeds 6.3, offset 5.1 (40 seeds and five nominal runs), logic and flow under 0.1 (the
-flow itself is built by `make`, about 1). The planted faults took 4.3 minutes of wall time
-after the rows (258 s in report.json; the weak write's fault reruns the one-column bench at
-every corner, 14.1 CPU-minutes). In all, `.ci/run` took 32.1 minutes on eight cores and
-202.7 CPU-minutes of user and system time (`/usr/bin/time -v bash .ci/run` in a clean clone
-of commit c031e7b with an empty HOME): the sign-off's rows 24.8 minutes, its faults 4.3,
-the slice's configuration under 1, the build and unit tests about 3. A later clean clone of
-commit ec980fa (a comment and docs changed) gave every figure the same and took 36.1 minutes
-and 234.4 CPU-minutes: the machine's CPU-minutes vary by about 15% from run to run. That is over the 160
-CPU-minutes within which the whole run must stay, so that a two-core machine lands it, and
-over the 30 minutes that the specification aims at (signoff/pending: ci-time;
-docs/failures.md 67). Every whole-macro run holds one macro, about 2.1 GB, so the Makefile
-runs as many at once as cores and memory allow (`SIGNOFF_JOBS`, eight here); benches are
+cores, summed from the run folders' file times): pattern 107.2 (about 21 a corner), stress
+70.7 (one whole-macro run a corner and sample: five corners and 3 seeds at sf and fs, 3.7 to
+10.5 a run), read 52.7, model 28.2 (about 5.6 a corner), walk 23.4, powerup 19.3 (one macro
+a run, two forced states a corner), race 15.2, weak_column 12.0 (41 one-column runs a
+corner), snm 11.3, offset 9.6 (40 seeds and five nominal runs), snm_seeds 6.1, logic and
+flow under 0.1 (the flow itself is built by `make`, about 1). The planted faults took 5.0
+minutes of wall time after the rows (301 s in report.json). In all, `.ci/run` took 55.4
+minutes on eight cores and 368.4 CPU-minutes of user and system time (`/usr/bin/time -v
+bash .ci/run` in a clean clone of commit 3088de9 with an empty HOME): the sign-off's rows
+47.4 minutes, its faults 5.0, the slice's configuration under 1, the build and unit tests
+about 3. The machine ran slower that day than in the earlier runs: benches with no kit
+cell took about 1.3 to 1.9 times their CPU-minutes of the run of commit c031e7b (offset 9.6
+against 5.1, snm 11.3 against 8.5), and the pattern bench at tt on the tree before the kit's
+cells were extracted (commit 2ea8e03) took 1248 CPU-seconds beside 1409 for the present
+tree, four simulations at once (signoff sim, the same hour): the extracted kit cells cost
+a whole-macro run about 13%. The earlier clean clones took 202.7 CPU-minutes and 32.1
+minutes (c031e7b) and 234.4 and 36.1 (ec980fa). Each is over the 160 CPU-minutes within
+which the whole run must stay, so that a two-core machine lands it, and over the 30
+minutes that the specification aims at (signoff/pending: ci-time; docs/failures.md 67,
+68). Every whole-macro run holds one macro, about 2.1 GB, so the Makefile runs as many at
+once as cores and memory allow (`SIGNOFF_JOBS`, eight here); benches are
 listed in signoff/umars.toml longest first. No row, cycle, corner or seed was dropped.
 
 ## Using it
@@ -219,7 +226,7 @@ drives X where the read's margin is below zero (docs/model.md).
 | layout/ | umars_slice.tcl (the slice, drawn by Magic's device generators), umars_slice_png.py (its picture) |
 | tools/ | v2spice.py (gate netlist to SPICE), gen_array.py (the array), kitlib_run.py (a deck on the kit's own ngspice library, for the crossings), datasheet.py (the datasheet's tables and plots), weak_sweep.py (the weak-write sweep, docs/weak_sweep.md) |
 | benches/ | the ngspice decks (pattern, read, race, snm, offset, walk, powerup, slice_read), their schedule and measurement scripts; the command benches model_fit.py (the model's fit and error budget), snm_seeds.py (R13's four sigma), stress.py (weak writes to two weak cells' words on the whole macro, the weak cells in a copy of the array), weak_column.py (the weak write on one column with 40 mismatch seeds, and the sweep), logic.sh with logic_tb.sv and logic_reset_tb.sv, march.sh |
-| signoff/ | umars.toml (the macro), slice.toml (the drawn slice, kind analog), umars.limits.toml (the locked limits, an equal copy), pending |
+| signoff/ | umars.toml (the macro), slice.toml (the drawn slice, kind analog), umars.limits.toml (the locked limits, an equal copy), kit_cells.toml (the kit's standard cells from their layouts, included by the macro's and the crossings' configurations), pending |
 | crossings/ | the configuration of the crossings' corners |
 | tests/ | unit tests of every script the benches use; own inputs in tests/cases/; planted faults in tests/faults/ |
 | docs/ | datasheet.md and its plots, model.md (the model and the error budget), review.md (the design review and what answers each finding), failures.md (design failures met), energy.md (the energy table measured), crossings.md, march.txt, umars_slice.png |

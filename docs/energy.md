@@ -1,23 +1,27 @@
 # Read energy, measured against the energy table
 
-The specification's limit is 1.5 pJ a read at tt, 1.8 V, 27 C. The macro reads at 4.60 pJ
+The specification's limit is 1.5 pJ a read at tt, 1.8 V, 27 C. The macro reads at 5.23 pJ
 (pattern bench at tt, whole sign-off run `signoff run signoff/umars.toml` of `.ci/run` in a
-clean clone; the slice from its extracted layout, umars_io the stock flow's netlist, every
-other block schematic). Each supply pin of umars_top sums
+clean clone of commit 3088de9; the slice from its extracted layout, umars_io the stock
+flow's netlist, every other block schematic, the kit's standard cells in umars_io and the
+control from their extracted layouts). It read at 4.60 pJ while those cells were the kit's
+plain netlists, which give no junction areas and no wiring (docs/failures.md 68): the same
+circuit, measured more fully. Each supply pin of umars_top sums
 whole lines of the architecture's energy table, so the pattern bench prints the table by
 group; finer lines come from scratch runs with the blocks' supplies split further, named
 with each figure.
 
 | group (pin) | lines of the table | budget, fJ | floor, fJ | measured, fJ | first circuit, fJ |
 |---|---|---|---|---|---|
-| umars_io (VDD_IO) | input flops, select decode, data clock gate; the flow's clock tree | 240 | about 250 | 398 (257 with the Yosys netlist, no tree) | 260 |
-| control (VDD_CTL) | control logic; control lines and their drivers | 100 + 330 | about 450 | 1467 | 2560 with the decoder |
-| row decoder (VDD_DEC) | predecoders, row driver and wordline, replica wordline | 80 + 170 + 50 | about 290 | 617 | (with the control) |
-| array and replica (VDD_ARR) | replica column (the cells draw their read current from the bitlines) | 40 | about 35 | 78 | 120 |
-| slices (VDD_SL) | bitline restore, sense amplifiers, data lines, outputs and loads, write drivers | 180 + 300 + 40 + 110 | about 630 | 2042 | 1990 |
-| total | | 1640 | about 1650 | 4603 | 4930 |
+| umars_io (VDD_IO) | input flops, select decode, data clock gate; the flow's clock tree | 240 | about 250 | 715 (398 on the kit cells' plain netlists; 257 so with the Yosys netlist, no tree) | 260 |
+| control (VDD_CTL) | control logic; control lines and their drivers | 100 + 330 | about 450 | 1767 (1463 on the plain netlists) | 2560 with the decoder |
+| row decoder (VDD_DEC) | predecoders, row driver and wordline, replica wordline | 80 + 170 + 50 | about 290 | 615 | (with the control) |
+| array and replica (VDD_ARR) | replica column (the cells draw their read current from the bitlines) | 40 | about 35 | 76 | 120 |
+| slices (VDD_SL) | bitline restore, sense amplifiers, data lines, outputs and loads, write drivers | 180 + 300 + 40 + 110 | about 630 | 2060 | 1990 |
+| total | | 1640 | about 1650 | 5234 | 4930 |
 
-Finer, from scratch runs (not the sign-off run):
+Finer, from scratch runs (not the sign-off run), and every comparison below, were made
+with the kit's cells as their plain netlists:
 - Control, first pass (split-supply scratch read at tt, schematic slice): logic 655-757 fJ,
   lines and drivers 530-542 fJ. The logic is kit cells at about 6 fF a toggled node; the
   done latch, the matched address delay (a flop, a latch and an XOR that move every
@@ -42,15 +46,17 @@ Why 1.5 pJ is out of reach with this structure, line by line:
 - The bitline restore follows the swing: 459 fJ per volt for 16 pairs; at the measured
   0.81 V swing it is about 370 fJ against 180 at the 0.39 V target. The swing follows the
   loop from the replica's trip to the wordline's fall (docs/failures.md 15, 43).
-- The control is the largest group over its budget (1.46 pJ against 0.43): kit-cell logic
-  and drivers sized for the first slice's loads.
+- The control is the largest group over its budget (1.77 pJ against 0.43): kit-cell logic
+  and drivers sized for the first slice's loads; with umars_io, it is where the kit cells'
+  junctions and wiring add their 0.63 pJ (umars_io +0.32, control +0.30).
 
 What is left to try, each priced before it is built: control logic of the project's own
 transistors (about -600 fJ by the measured logic share), the wordline ended in the row
 driver's output stage (swing to 0.39 V: about -200 fJ of restore), the selected column's
 mux turned off as SAE rises (about -80 fJ a slice by a charge-sharing estimate), the
 control lines' drivers resized to the extracted loads. Together they would leave about
-3 pJ by these estimates, still twice the limit.
+3 pJ by these estimates, made on the kit cells' plain netlists, and about 3.6 pJ with the
+0.63 pJ that the cells' junctions and wiring add: still more than twice the limit.
 
 ## The first test mode's cost on a read
 

@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while building UMARS, with its cause and its fix. Figures name the run
-that showed them; all are schematic (no layout is drawn yet).
+that showed them; until 67 the kit's standard cells in them are the kit's plain netlists
+(68).
 
 ## Logic (umars_io)
 1. **The synthesised decode used low-power isolation cells.** abc mapped the column
@@ -418,3 +419,38 @@ that showed them; all are schematic (no layout is drawn yet).
     runs cost more CPU each. Left: fewer devices a run (umars_io's step decoded after three
     flops in place of eight, about 230 devices) or fewer whole-macro cycles, which no row
     may lose (signoff/pending: ci-time).
+
+## The kit's standard cells
+68. **The model was 16% fast once the kit's cells carried their junctions and wiring**
+    (row model_committed). The kit cells inside umars_io and umars_ctrl were simulated
+    from the kit's plain netlists, whose devices give no ad, as, pd or ps (the kit's models
+    take zero) and none of the cells' own wiring, in every whole-macro bench and in the
+    model's block runs; the model bench fitted t_clk2wl and t_det on the same light
+    netlists, so it agreed within 2.4% and the gap did not show. Each of the 30 kit cells
+    now has a [[cell]] entry with parasitics = "c" (signoff/kit_cells.toml), so signoff
+    extracts it from the kit's layout. umars_ctrl had been a listed cell, and a listed
+    parent's kit cells come from the plain netlist whatever their entries say: with
+    umars_io's cells alone extracted the read bench gave 2.248 ns at tt, with the
+    control's too 2.435 (signoff sim read at tt, scratch configuration, then commit
+    892921f); so the control is now included by umars_top.spice as the levels above are.
+    Before the refit, on commit 892921f (model bench, signoff sim at each corner), the
+    committed files' model missed the transistors' short read by 16.28% at tt (2.0094 ns
+    against 2.4003), 20.45 at ss, 13.46 at ff, 16.24 at sf and 18.86 at fs; t_clk2wl at
+    tt 1229.8 ps in the stale file against 1557.7 fitted. Fix: the model and stress
+    benches take the kit cells from the sign-off netlist and stop on one that it lacks or
+    whose devices lack junction areas; the five files fitted again (make model-params),
+    after which the bench names its file only once every run has come out, since
+    signoff sim now exits 1 on the stale file's missed row. The same circuit, measured
+    more fully, is slower: the read bench's access at tt 2.0915 -> 2.4348 ns, at ss
+    3.3650 -> 3.9742 (26 ps inside the 4.0 ns row), and precharge is back 1.052 ns before
+    the next edge after a 60%-duty write at ss, against 1.87 (signoff sim read, commit
+    892921f). In the whole run of .ci/run in a clean clone of 3088de9 every row but the
+    read energy holds: read energy 5.23 pJ at tt against 4.60, umars_io 0.40 -> 0.71 pJ
+    and the control 1.46 -> 1.77; access 2.43 ns at tt and 3.97 at ss; model_committed
+    1.3% at tt. The power-up bench's forced state 0 now turns precharge on 1.82 ns after
+    the start at tt and 2.26 at fs (0.33 and 0.40 before; row at most 9 ns): not looked
+    into further. A whole-macro run costs about 13% more CPU (pattern bench at tt, 1409
+    against 1248 CPU-seconds for commit 2ea8e03, four runs at once; read bench at tt 426
+    against 387, two at once), and that run took 368.4 CPU-minutes and 55.4 minutes on a
+    day when the machine ran slower (README; signoff/pending: ci-time).
+

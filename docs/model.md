@@ -15,7 +15,11 @@ detector's delay with the macro's RBL driven at the replica's slope, k_dl, t_sa 
 on a real column with four slices, and the sense amplifier's offset over 40 mismatch
 samples (seeds 1 to 40, one run each, a binary search to 1.9 mV steps, which add 0.55 mV in quadrature to the sigma). It then runs the
 model in Icarus against a short transistor read of the whole macro (W0 R0 W1 R1 W0 R0 at
-the longest-path address, 40% duty).
+the longest-path address, 40% duty), once with the parameters just fitted (row
+model_agreement) and once with the committed file of its corner, the one that the product
+ships (row model_committed at tt). Every run takes the slice and the kit's standard cells
+as the sign-off netlist gives them, extracted from their layouts; the bench stops on a kit
+cell that the netlist lacks and on any device without junction areas.
 
 ## Weak-cell test mode (TM, TS)
 
@@ -39,50 +43,50 @@ unknown outputs after the start sequence (TM_Q and the step known from the first
 
 ## Figures
 
-From the whole sign-off run of `.ci/run` in a clean clone (runs in
-build/signoff/umars/spec/model/CORNER). Transistor figures are the bench's own short read
+From the whole sign-off run of `.ci/run` in a clean clone of commit 3088de9 (runs in
+build/signoff/umars/spec/model/CORNER), with the parameter files of commit 6d47452. Transistor figures are the bench's own short read
 of the whole macro (and its block runs), with the slice **extracted** (capacitance only)
-and every other block schematic; model figures are the model's equations with the fitted
-parameters.
+and every other block schematic, the kit's standard cells from their extracted layouts;
+model figures are the model's equations with the fitted parameters.
 
 | figure | source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| read access, ns | transistors | 2.052 | 3.363 | 1.601 | 2.570 | 2.515 |
-| read access, ns | model | 2.003 | 3.131 | 1.604 | 2.471 | 2.409 |
-| access error, % (limit 10 at tt) |  | 2.4 | 6.9 | 0.2 | 3.9 | 4.2 |
+| read access, ns | transistors | 2.400 | 3.963 | 1.860 | 2.955 | 2.982 |
+| read access, ns | model (fitted in the run; the committed files give the same) | 2.369 | 3.783 | 1.854 | 2.922 | 2.881 |
+| access error, % (limit 10 at tt; row model_committed the same at tt) |  | 1.3 | 4.5 | 0.3 | 1.1 | 3.4 |
 | I_read, uA | fit | 32.8 | 27.3 | 35.8 | 21.2 | 28.3 |
-| I_rep, uA | fit | 32.1 | 26.4 | 35.2 | 20.6 | 27.8 |
-| C_BL, with the data line, fF | fit | 42.3 | 42.0 | 42.6 | 41.6 | 43.1 |
-| C_RBL, fF | fit | 20.7 | 20.2 | 21.6 | 20.8 | 20.6 |
+| I_rep, uA | fit | 32.1 | 26.3 | 35.2 | 20.6 | 27.8 |
+| C_BL, with the data line, fF | fit | 42.8 | 42.5 | 43.2 | 42.1 | 43.6 |
+| C_RBL, fF | fit | 20.8 | 20.2 | 21.6 | 20.8 | 20.6 |
 | N_rep | netlist | 4 | 4 | 4 | 4 | 4 |
-| V_trip, V | fit | 0.890 | 0.589 | 1.168 | 0.809 | 0.741 |
-| t_rep, far wordline to V_trip, ps | model | 147 | 197 | 124 | 204 | 163 |
-| t_rep, far wordline to RBL at 50%, ps | transistors | 167 | 207 | 150 | 209 | 155 |
-| t_det, V_trip to SAE, ps | fit | 241 | 331 | 209 | 300 | 273 |
-| t_det, RBL at 50% to SAE, ps | transistors | 274 | 466 | 191 | 341 | 348 |
-| dV_BL at SAE, mV | transistors | 276 | 368 | 224 | 227 | 260 |
-| dV_BL at SAE, mV | model | 302 | 344 | 280 | 256 | 286 |
-| dV_DL at SAE, mV | transistors | 171 | 241 | 130 | 141 | 172 |
-| dV_DL at SAE, mV | model | 208 | 266 | 195 | 180 | 219 |
-| offset sigma, 40 seeds, mV | transistors | 5.45 | 5.29 | 5.82 | 5.46 | 5.09 |
-| offset mean, mV | transistors | +2.80 | +2.32 | +3.27 | +2.61 | +2.51 |
-| margin, mV (at least 30) | transistors | 128 | 199 | 84 | 98 | 132 |
-| margin, mV | model | 165 | 225 | 149 | 138 | 179 |
+| V_trip, V | fit | 0.886 | 0.581 | 1.170 | 0.805 | 0.733 |
+| t_clk2wl, CLK to the far wordline, ps | fit | 1558 | 2566 | 1206 | 1908 | 1923 |
+| t_rep, far wordline to V_trip, ps | model | 148 | 199 | 124 | 205 | 164 |
+| t_rep, far wordline to RBL at 50%, ps | transistors | 175 | 215 | 161 | 246 | 199 |
+| t_det, V_trip to SAE, ps | fit | 271 | 381 | 235 | 327 | 302 |
+| t_det, RBL at 50% to SAE, ps | transistors | 299 | 522 | 212 | 366 | 371 |
+| dV_BL at SAE, mV | transistors | 295 | 408 | 243 | 248 | 304 |
+| dV_BL at SAE, mV | model | 321 | 373 | 298 | 267 | 303 |
+| dV_DL at SAE, mV | transistors | 186 | 270 | 142 | 160 | 212 |
+| dV_DL at SAE, mV | model | 233 | 314 | 221 | 202 | 245 |
+| offset sigma, 40 seeds, mV | transistors | 5.41 | 5.29 | 6.06 | 5.46 | 5.09 |
+| offset mean, mV | transistors | +2.85 | +2.32 | +3.37 | +2.61 | +2.51 |
+| margin, mV (at least 30) | transistors | 143 | 228 | 94 | 117 | 172 |
+| margin, mV | model | 190 | 272 | 173 | 160 | 205 |
 
 The margin row (`margin`) takes dV_DL from the transistor read, not from the model: the
-model's dV_DL is high by 26 to 65 mV, most at ff, where its k_dl (0.70, from the sense run)
+model's dV_DL is high by 33 to 79 mV, most at ff, where its k_dl (0.74, from the sense run)
 is above the read's 0.58, and its dV_BL counts from the far wordline's 50% point where the
 bitline starts later. The model's margin, which sends a read to X, is therefore optimistic
-by that much. Its access is within 7% of the transistors' at every corner.
+by that much. Its access is within 5% of the transistors' at every corner.
 
 The offset sigma here (5.1-5.8 mV, seeds 1 to 40 in this bench's own one-slice deck) is
 above the offset bench's 4.34 mV at tt over its own 40 seeds; the two draw different
 samples (the decks differ in their devices), and a 40-sample sigma has a 95% range of
 about +-22%.
 
-One corner takes about 4 CPU-minutes (the whole run above: 3.6 to 4.2 a corner by the
-bench's own count): the short macro read 1.4, the 40 offset samples about 1, the front,
-sense and load runs about 1 together.
+One corner takes about 5 to 6 CPU-minutes (the whole run above: 5.1 to 6.3 a corner by the
+bench's own count, eight simulations at once).
 
 ## Planted fault: replica_short_devices
 
@@ -102,8 +106,8 @@ the design's figures of build/model_params (both with the earlier Yosys netlist 
 | access error, % | 3.9, 2.0 | 0.07, 6.2 | 4.2, 1.7 |
 
 The read bench itself at ff with the fault: dV_BL 66.9 mV, so its row dvbl (at least 80)
-misses too (222 mV in the last whole sign-off run), with t_rep -57 ps and no bit read
-wrong. RBL trips before the selected wordline's far end is up, so the bitlines are sensed
-with 30 to 40% of their signal. The [[fault]] entry names the margin row, whose bench
-also prints the model's moved t_rep and dV_BL; the fault check reruns the model bench at
-every corner, about 20 CPU-minutes.
+misses too (222 mV in the whole sign-off run of that time), with t_rep -57 ps and no bit
+read wrong. RBL trips before the selected wordline's far end is up, so the bitlines are
+sensed with 30 to 40% of their signal. The [[fault]] entry now names the snm bench's row
+replica_tracking (the replica cell's current over a read cell's), a shorter bench than the
+model's: in the whole run above the fault gave 2.31 to 3.92 against 0.95-1.05.
