@@ -149,7 +149,9 @@ t_det, dV_BL, dV_DL, the offset's sigma and mean, the margin) is in docs/datashe
 docs/model.md; the other figures that the benches print are in the run's spec/values.csv.
 The crossings (slow and cold, fast and hot at the low supply, passives against
 transistors, the slow corner on the kit's own ngspice library), with the weak write at
-each, are in docs/crossings.md; every row they print holds. The weak write's sweep of
+each, are in docs/crossings.md; every row they print holds on signoff's models, and the slow
+corner on the kit's own ngspice library misses access (4.67 ns) and precharge after a write
+(0.03 ns) with no bit wrong (signoff/pending: crossing-kitlib-ss). The weak write's sweep of
 every step at every corner is docs/weak_sweep.md (`make sweep`, outside CI). The review's
 findings and what answers each are in docs/review.md; each design failure met, with its
 cause and fix, is in docs/failures.md.

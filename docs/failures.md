@@ -449,7 +449,11 @@ that showed them; until 67 the kit's standard cells in them are the kit's plain 
     and the control 1.46 -> 1.77; access 2.43 ns at tt and 3.97 at ss; model_committed
     1.3% at tt. The power-up bench's forced state 0 now turns precharge on 1.82 ns after
     the start at tt and 2.26 at fs (0.33 and 0.40 before; row at most 9 ns): not looked
-    into further. A whole-macro run costs about 13% more CPU (pattern bench at tt, 1409
+    into further. The crossings were run again (make crossings, docs/crossings.md):
+    every signoff crossing holds, but the slow corner on the kit's own ngspice library
+    now misses access (4.674 ns) and precharge after a write (0.03 ns before the next
+    edge), with no bit wrong; listed, not mended, since mending it changes the circuit
+    (signoff/pending: crossing-kitlib-ss). A whole-macro run costs about 13% more CPU (pattern bench at tt, 1409
     against 1248 CPU-seconds for commit 2ea8e03, four runs at once; read bench at tt 426
     against 387, two at once), and that run took 368.4 CPU-minutes and 55.4 minutes on a
     day when the machine ran slower (README; signoff/pending: ci-time).

@@ -59,7 +59,7 @@ unless one is named; the rows on the slice are extracted, the rest schematic.
 | S6 CI does not fit a 2-core machine | `.tran 20p {tstop} 0 200p` on the whole-macro decks, fewer devices, searches no finer than their figures need (docs/failures.md 52); the README lists each bench's CPU-minutes; the Makefile runs at most five simulations at once. | About 179 CPU-minutes for the sign-off run with the model, its fault, the logic and the flow (`.ci/run` in a clean clone: 181 in all with the build and unit tests), under 180 with little to spare; on two cores about 95 minutes by that count, not run on a 2-core machine |
 | S7 CLK to WLEN took 0.96 ns | The read bench prints CLK to WLEN (stretch row clk_wlen). The matched delay waits for SEL from umars_io, which now leaves the stock flow's clock tree. | 1.14 ns at tt, 1.97 at ss, against 0.60 and 1.20: not met (signoff/pending: clk-to-wlen; 0.84 and 1.43 on the kit cells' plain netlists) |
 | S8 the project copied locked rows to hold them on the schematic | umars_slice is a listed cell, now with its layout: the locked rows pattern, access, dvbl and offset are judged on it; the *_schematic copies and their pending rows are gone. | The four rows met with the extracted slice at every corner (offset at tt over 40 seeds) |
-| S9 an access could be dropped at ss | The end of a write, precharge and DONE's clearing fit the low phase: RBL's own pull-up, a stronger detector pull-down, DONE cleared from the trip after ARDY falls. Row pch_after_write: precharge back 1 ns or more before the next edge after a 60%-duty write, every corner; the crossings run the slow corner on the kit's own ngspice library. | 1.90 ns at ss (2.09-2.76 elsewhere), 0 errors in every read, walk, pattern and power-up run; on the kit library's ss section 1.22 ns and 0 errors, access 3.56 ns (docs/crossings.md) |
+| S9 an access could be dropped at ss | The end of a write, precharge and DONE's clearing fit the low phase: RBL's own pull-up, a stronger detector pull-down, DONE cleared from the trip after ARDY falls. Row pch_after_write: precharge back 1 ns or more before the next edge after a 60%-duty write, every corner; the crossings run the slow corner on the kit's own ngspice library. | 1.05 ns at ss (1.36-2.35 elsewhere; whole run), 0 errors in every read, walk, pattern and power-up run; on the kit library's ss section, with the kit's cells extracted, 0.03 ns and access 4.67 ns, both missing, with 0 errors (1.22 ns and 3.56 ns on the plain netlists; docs/crossings.md; signoff/pending: crossing-kitlib-ss) |
 
 Lesser: the lowest RBL is -240 mV at tt and -289 mV at ss (target -200 mV; stretch row
 rbl_min; signoff/pending: read-loop). Files touched since open with their title or
