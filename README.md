@@ -179,8 +179,11 @@ cell took about 1.3 to 1.9 times their CPU-minutes of the run of commit c031e7b 
 against 5.1, snm 11.3 against 8.5), and the pattern bench at tt on the tree before the kit's
 cells were extracted (commit 2ea8e03) took 1248 CPU-seconds beside 1409 for the present
 tree, four simulations at once (signoff sim, the same hour): the extracted kit cells cost
-a whole-macro run about 13%. The earlier clean clones took 202.7 CPU-minutes and 32.1
-minutes (c031e7b) and 234.4 and 36.1 (ec980fa). Each is over the 160 CPU-minutes within
+a whole-macro run about 13%. A later clean clone of commit 7e5dd9a (documents changed) gave
+every figure the same and took 72.6 minutes and 502.2 CPU-minutes, the offset bench alone
+22.8 against 9.6: on this machine the CPU-minutes of the same run vary by half or more from
+one run to the next. The earlier clean clones took 202.7 CPU-minutes and 32.1 minutes
+(c031e7b) and 234.4 and 36.1 (ec980fa). Each is over the 160 CPU-minutes within
 which the whole run must stay, so that a two-core machine lands it, and over the 30
 minutes that the specification aims at (signoff/pending: ci-time; docs/failures.md 67,
 68). Every whole-macro run holds one macro, about 2.1 GB, so the Makefile runs as many at

@@ -403,7 +403,7 @@ table in docs/energy.md is its analysis.
 | `flow-netlister` | Parts of the specification not built yet | review S12: umars_io's SPICE still comes from tools/v2spice.py, not from the flow's own write_cdl with the kit's CDL masters |
 | `values-label` | A label of the sign-off command that the project cannot mend; the own figure that stands in is named | tool: signoff's spec/values.csv labels the rows of the whole-macro benches 'schematic' (access, dvbl, pattern) although each run's cells.spice holds umars_slice and the kit's standard cells 'extracted by Magic'; tools/datasheet.py reads each run's netlist and names the blocks from layout in the datasheet's results table (review S14) |
 | `crossing-kitlib-ss` | A crossing outside CI that misses rows (docs/crossings.md); not mended yet | the slow corner on the kit's own ngspice library (sky130.lib.spice section ss, 1.62 V, -40 C; tools/kitlib_run.py with the ss_cold runs' netlists, make crossings on commit 3088de9): access 4.674 ns against the 4.0 ns row, precharge back 0.03 ns before the next edge after a 60%-duty write against 1.0 ns, no bit read wrong; signoff's ss models give 3.974 and 1.05; it held (3.597 ns, 1.16 ns) while the kit's cells were their plain netlists (docs/failures.md 68); mending it means a faster front end or write tail, a change of the circuit |
-| `ci-time` | The specification's aim for CI | .ci/run in a clean clone of 3088de9 took 55.4 minutes and 368.4 CPU-minutes on eight cores (eight simulations at once), over the 160 CPU-minutes within which it must stay (a two-core machine's 120-minute landing) and the 30 minutes the specification aims at: the sign-off's rows 47.4 minutes, its planted faults 5.0 (README: CPU-minutes by bench); the kit's cells from their layouts cost a whole-macro run about 13% (pattern at tt, 1409 against 1248 CPU-seconds beside the tree before them), and the machine ran slower that day (benches with no kit cell 1.3 to 1.9 times their CPU-minutes of c031e7b's run, which took 202.7 CPU-minutes and 32.1 minutes; 234.4 and 36.1 in a clean clone of ec980fa); device bypass in the read and stress benches and the replica's fault on the snm bench are in it; the options tried and rejected, and the analysis (device evaluation over 3454 devices), in docs/failures.md 67 |
+| `ci-time` | The specification's aim for CI | .ci/run in a clean clone of 3088de9 took 55.4 minutes and 368.4 CPU-minutes on eight cores (eight simulations at once; 72.6 minutes and 502.2 CPU-minutes, the same figures, in a later clean clone of 7e5dd9a), over the 160 CPU-minutes within which it must stay (a two-core machine's 120-minute landing) and the 30 minutes the specification aims at: the sign-off's rows 47.4 minutes, its planted faults 5.0 (README: CPU-minutes by bench); the kit's cells from their layouts cost a whole-macro run about 13% (pattern at tt, 1409 against 1248 CPU-seconds beside the tree before them), and the machine ran slower that day (benches with no kit cell 1.3 to 1.9 times their CPU-minutes of c031e7b's run, which took 202.7 CPU-minutes and 32.1 minutes; 234.4 and 36.1 in a clean clone of ec980fa); device bypass in the read and stress benches and the replica's fault on the snm bench are in it; the options tried and rejected, and the analysis (device evaluation over 3454 devices), in docs/failures.md 67 |
 | `read-loop` | Targets of the architecture not met yet (printed as stretch rows; worst over the corners) | at tt: wordline on-time 609 ps (target 250), bitline swing 864 mV (390), t_det 312 ps (100), t_rep 168 ps (at least t_det), dV_BL 285 mV (window 150-250); lowest RBL -289 mV at ss (-200); best figures after three recorded attempts on the loop (docs/failures.md 38 a skewed RWL driver, 43 a kill line into the high predecoder, 44 eight replica cells); what is left is the kill path's slow edges (80-120 ps a stage), so they stay open until a kill in the row driver's output stage is tried |
 | `clk-to-wlen` | Targets of the architecture not met yet (printed as stretch rows; worst over the corners) | CLK to WLEN 1.14 ns at tt (budget 0.60), 1.97 ns at ss (1.20), 0.84 and 1.43 while the kit's cells were their plain netlists (docs/failures.md 68): the matched delay (ARDY, a copy of the address flop and the select's load) waits for SEL, which leaves umars_io behind the stock flow's clock tree (a root and one level of buffers, docs/failures.md 46) and crosses 50% at most 0.89 ns after CLK at tt (read bench, whole run; 0.66 on the plain netlists); an earlier WLEN needs a faster select path |
 | `timing-budget` | Targets of the architecture not met yet (printed as stretch rows; worst over the corners) | SAE to Q at 50% into 20 fF: 377 ps at tt on the extracted slice (offset bench, nominal) against the timing budget's 300 ps; 438 ps SAE to SA_done at ss |

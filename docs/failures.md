@@ -456,5 +456,6 @@ that showed them; until 67 the kit's standard cells in them are the kit's plain 
     (signoff/pending: crossing-kitlib-ss). A whole-macro run costs about 13% more CPU (pattern bench at tt, 1409
     against 1248 CPU-seconds for commit 2ea8e03, four runs at once; read bench at tt 426
     against 387, two at once), and that run took 368.4 CPU-minutes and 55.4 minutes on a
-    day when the machine ran slower (README; signoff/pending: ci-time).
+    day when the machine ran slower; a clean clone of 7e5dd9a, every figure the same, took
+    502.2 and 72.6 (README; signoff/pending: ci-time).
 

@@ -98,7 +98,7 @@ other block schematic.
 | finding | what answers it | result |
 |---|---|---|
 | U1 the timed ratio stress cannot be programmed | The first test mode is gone from every block (control, predecoders, row decoder, umars_io back to commit 60ca989), with its stress bench, sweep, tests and fault (docs/failures.md 63); the weak write replaces it: umars_wdrv's ladder of eight long-channel steps behind one series NMOS a line and a PMOS holder, TM and TS taken with D by the write-gated flops. benches/stress.py weak-writes two weak cells' words at the corner's step on the whole macro (rows stress_weak_detected, stress_no_false_flip at every corner); `make sweep` (tools/weak_sweep.py, docs/weak_sweep.md) tabulates every step at every corner on one column. | sweep (one column, slice extracted, settled): the detection threshold rises with the step at every corner: tt 114, 132, 162, 219, 369, 1620 kohm over steps 0-5; ss 350, 491, 920 over 0-2; ff 82, 105, 146, 250 over 4-7; sf 139 to 978 over 0-5; fs 168 to 978 over 0-4; the whole-macro rows: whole sign-off runs of .ci/run (commits c031e7b and 3088de9): both weak cells detected at every corner (steps tt 3, ss 1, ff 7, sf 3, fs 1), no good cell flipped anywhere in the array, nominal and with 3 seeds at sf and fs, and read back flipped with no other bit wrong |
-| U2 CI would not land on two cores | Device bypass on the pattern (every corner), walk, power-up and race benches and in the model's short read; the model's offset search alters its sources in place of a reset; the offset bench's trials at a 20 ps largest step, its timing run at 10 ps; the new stress bench is one whole-macro run a corner and sample, with the late-WDEN case inside the same run; the weak write's fault on the one-column bench; device bypass in the read and stress benches as well, and the replica's fault moved from the model bench's margin row to the snm bench's replica_tracking row (docs/failures.md 67, with the options tried and rejected). Each change with its measured effect beside it in the deck. | not met: `.ci/run` in a clean clone of commit c031e7b took 202.7 CPU-minutes and 32.1 minutes on eight cores, and 234.4 and 36.1 in a later clean clone of ec980fa with the same figures (230 in the review's run of the landed tree), over the 160; with the kit's cells extracted (V1), 368.4 and 55.4 (commit 3088de9, on a slower day; README: by bench; signoff/pending: ci-time) |
+| U2 CI would not land on two cores | Device bypass on the pattern (every corner), walk, power-up and race benches and in the model's short read; the model's offset search alters its sources in place of a reset; the offset bench's trials at a 20 ps largest step, its timing run at 10 ps; the new stress bench is one whole-macro run a corner and sample, with the late-WDEN case inside the same run; the weak write's fault on the one-column bench; device bypass in the read and stress benches as well, and the replica's fault moved from the model bench's margin row to the snm bench's replica_tracking row (docs/failures.md 67, with the options tried and rejected). Each change with its measured effect beside it in the deck. | not met: `.ci/run` in a clean clone of commit c031e7b took 202.7 CPU-minutes and 32.1 minutes on eight cores, and 234.4 and 36.1 in a later clean clone of ec980fa with the same figures (230 in the review's run of the landed tree), over the 160; with the kit's cells extracted (V1), 368.4 and 55.4 (commit 3088de9), 502.2 and 72.6 (7e5dd9a, the same figures), on slower days; README: by bench; signoff/pending: ci-time) |
 | U3 the row mask slowed every read | No device of the weak write is on the read path: the row mask, STS and the test devices in the predecoders are gone; the ladder hangs behind one series NMOS a data line, and a PMOS holder's drain. The read bench now times every kind of timed read in both states of the control's toggle flop (read_post fails a run that does not). | read bench, signoff sim at tt and ss, with the present schedule on both trees (every kind of timed read in both states of the control's toggle flop), schematic with the slice extracted: access at tt 2.0915 ns against 2.0922 on commit 60ca989's netlists (the figure before the first test mode), at ss 3.3650 against 3.3680, 0.7 and 3.0 ps earlier; with device bypass in the read bench (U2) 2.09153 at tt (the deck alone) and 3.3647 at ss. 60ca989 with its own schedule gave 2.0922 and 3.3604: that schedule timed some kinds of read in one state of the toggle flop only, 7.6 ps faster at ss. Read energy at tt 4.5968 pJ against 4.6028 (pattern bench, signoff sim), within 10 fJ; the ladder's cost on the slice's block bench (slice_read.sp, extracted, tt) 0.07 fJ a read more than the first driver (894.97 to 895.04 fJ) |
 | U4 the held-out random bench passes with TM low | Nothing to fix: TM now acts only on writes, through the write drivers. | recorded |
 | U5 the weak write is partly a race | The undriven data line is held by a PMOS in umars_wdrv. benches/stress.py feeds the write drivers of slices 2 and 3 their WDEN about 300 ps late (a resistor and load in the bench's copy of umars_top; the product untouched), so each run weak-writes good cells on time and late (row stress_no_false_flip_late). The line does not settle within a 100 MHz write (docs/failures.md 64): a weak write is specified with CLK high 20 ns, and the bench runs it so. | whole sign-off run of .ci/run (commit 3088de9): no good cell flipped with WDEN on time or 261-295 ps later at any corner (WDEN rises 388-700 ps before the wordline on time, 127-405 ps late); the held bitline's lowest is 1163 mV at tt, 606 at ss, 1504 at ff, 1135 at sf, 1025 at fs, not VDD (signoff/pending: weak-write-held-line; a 2.0/0.15 holder gave 1.38 V at ss in a scratch run, docs/failures.md 66) |
