@@ -443,8 +443,8 @@ that showed them; until 67 the kit's standard cells in them are the kit's plain 
     signoff sim now exits 1 on the stale file's missed row. The same circuit, measured
     more fully, is slower: the read bench's access at tt 2.0915 -> 2.4348 ns, at ss
     3.3650 -> 3.9742 (26 ps inside the 4.0 ns row), and precharge is back 1.052 ns before
-    the next edge after a 60%-duty write at ss, against 1.87 (signoff sim read, commit
-    892921f). In the whole run of .ci/run in a clean clone of 3088de9 every row but the
+    the next edge after a 60%-duty write at ss, against 1.87 (signoff sim read on commit
+    892921f; the figures before are review U3's and the whole run of c031e7b). In the whole run of .ci/run in a clean clone of 3088de9 every row but the
     read energy holds: read energy 5.23 pJ at tt against 4.60, umars_io 0.40 -> 0.71 pJ
     and the control 1.46 -> 1.77; access 2.43 ns at tt and 3.97 at ss; model_committed
     1.3% at tt. The power-up bench's forced state 0 now turns precharge on 1.82 ns after
@@ -453,9 +453,9 @@ that showed them; until 67 the kit's standard cells in them are the kit's plain 
     every signoff crossing holds, but the slow corner on the kit's own ngspice library
     now misses access (4.674 ns) and precharge after a write (0.03 ns before the next
     edge), with no bit wrong; listed, not mended, since mending it changes the circuit
-    (signoff/pending: crossing-kitlib-ss). A whole-macro run costs about 13% more CPU (pattern bench at tt, 1409
-    against 1248 CPU-seconds for commit 2ea8e03, four runs at once; read bench at tt 426
-    against 387, two at once), and that run took 368.4 CPU-minutes and 55.4 minutes on a
-    day when the machine ran slower; a clean clone of 7e5dd9a, every figure the same, took
-    502.2 and 72.6 (README; signoff/pending: ci-time).
+    (signoff/pending: crossing-kitlib-ss). A whole-macro run costs about 13% more CPU
+    (pattern bench at tt, 1409 against 1248 CPU-seconds for commit 2ea8e03, four runs at
+    once; read bench at tt 426 against 387, two at once), and that run took 368.4
+    CPU-minutes and 55.4 minutes on a day when the machine ran slower; a clean clone of
+    7e5dd9a, every figure the same, took 502.2 and 72.6 (README; signoff/pending: ci-time).
 
